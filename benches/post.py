@@ -1,0 +1,190 @@
+#!/usr/bin/env python3
+# =====================================================================
+# post.py   Figures of the whole-macro and ramp testbenches
+# =====================================================================
+"""Read a bench's wrdata file from $SIGNOFF_DIR and print its figures.
+
+Usage: post.py BENCH, where BENCH is macro, far_rw, energy, reenable,
+standby or ramp. Any input that cannot be measured exits non-zero.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from scrampkey import psnm, readout, stimulus, waveform  # noqa: E402
+
+BITS = stimulus.BITS
+
+
+def report(**figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+def load(bench, folder):
+    columns = [f"v(q{bit})" for bit in range(BITS)] + stimulus.PROBES[bench]
+    table = waveform.read_table(folder / f"{bench}.data", len(columns))
+    data = {name: table[:, index + 1] for index, name in enumerate(columns)}
+    return table[:, 0], data
+
+
+def sampled(time, data, reads, supply):
+    outputs = np.column_stack([data[f"v(q{bit})"] for bit in range(BITS)])
+    return readout.sample_bits(time, outputs, [read.time for read in reads], supply)
+
+
+def data_lines(time, data, reads, supply):
+    """Largest DL/DLB distance from VDD before the wordline, and the smallest split at SAE, bit 7."""
+    dl, dlb = data["v(xdut.dl7)"], data["v(xdut.dlb7)"]
+    before = [max(abs(np.interp(read.clock, time, line) - supply) for line in (dl, dlb)) for read in reads]
+    splits = []
+    for read in reads:
+        fire = waveform.crossing(time, data["v(xdut.sae)"], supply / 2, start=read.clock - 1e-9)
+        if fire > read.clock + stimulus.CLOCK_HIGH:
+            raise waveform.WaveformError(f"SAE did not fire in the read at {read.clock:.4g} s")
+        splits.append(abs(np.interp(fire, time, dl) - np.interp(fire, time, dlb)))
+    return max(before) * 1e3, min(splits) * 1e3
+
+
+def droop(time, data, sequence, supply):
+    first = min(cycle[0] for cycle in sequence.cycles)
+    window = time >= first
+    return (supply - np.min(data["v(xdut.vdda)"][window])) * 1e3
+
+
+def macro(time, data, sequence, supply):
+    bits = sampled(time, data, sequence.reads, supply)
+    errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
+    dl_pre, split = data_lines(time, data, sequence.reads, supply)
+    report(errors=errors, dl_pre_mv=dl_pre, split_mv=split,
+           vdda_droop_mv=droop(time, data, sequence, supply))
+
+
+def far_rw(time, data, sequence, supply):
+    bits = sampled(time, data, sequence.reads, supply)
+    errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
+    dl_pre, split = data_lines(time, data, sequence.reads, supply)
+
+    # access of every read that moves Q7
+    access = []
+    previous = None
+    for read, row in zip(sequence.reads, bits):
+        if previous is not None and row[7] != previous:
+            edge = waveform.crossing(time, data["v(q7)"], supply / 2, rising=bool(row[7] == 1),
+                                     start=read.clock)
+            access.append(edge - read.clock)
+        previous = row[7]
+    if not access:
+        raise waveform.WaveformError("no read moved Q7, so access was not measured")
+
+    # write slack: wordline fall minus the flip of each far cell
+    slack = []
+    wordline = data["v(xdut.wl15)"]
+    for write in sequence.writes:
+        cell = "xc15_14" if write.address == stimulus.FAR_EVEN else "xc15_15"
+        difference = data[f"v(xdut.xarray.{cell}.q)"] - data[f"v(xdut.xarray.{cell}.qb)"]
+        target = (write.word >> 7) & 1
+        before = np.interp(write.clock, time, difference)
+        if (before > 0) == bool(target):
+            continue
+        flip = waveform.crossing(time, difference, 0.0, rising=bool(target), start=write.clock)
+        close = waveform.crossing(time, wordline, supply / 2, rising=False, start=write.clock + 1e-9)
+        slack.append(close - flip)
+    if not slack:
+        raise waveform.WaveformError("no write flipped a far cell, so write slack was not measured")
+
+    report(errors=errors, dl_pre_mv=dl_pre, split_mv=split, access_ns=max(access) * 1e9,
+           write_slack_ns=min(slack) * 1e9)
+
+
+def energy(time, data, sequence, supply):
+    edges = dict(sequence.enable_edges)
+    joules = waveform.energy(time, -data["i(vdd)"], supply, edges["rise"], edges["fall"])
+    # idle current once the ramp is done, over the last 100 ns before the first read
+    first = sequence.reads[0].clock
+    idle = waveform.energy(time, -data["i(vdd)"], 1.0, first - 102e-9, first - 2e-9) / 100e-9
+    bits = sampled(time, data, sequence.reads, supply)
+    report(energy_pj=joules * 1e12, idle_na=idle * 1e9, ones=readout.ones_fraction(bits))
+
+
+def reenable(time, data, sequence, supply):
+    bits = sampled(time, data, sequence.reads, supply)
+    tags = np.array([read.tag for read in sequence.reads])
+    first, complement, second = (bits[tags == tag] for tag in ("first", "complement", "second"))
+    complement_errors = readout.differing_bits(1 - first, complement)
+    second_rise = [time for kind, time in sequence.enable_edges if kind == "rise"][1]
+    ramp = waveform.ramp(time, data["v(xdut.vdda)"], second_rise, supply)
+    report(differ_bits=readout.differing_bits(first, second), complement_errors=complement_errors,
+           ones=readout.ones_fraction(first), ramp_ns=ramp.rise_s * 1e9)
+
+
+def standby(time, data, sequence, supply):
+    stop = time[-1]
+    current = waveform.energy(time, -data["i(vdd)"], 1.0, stop - 500e-9, stop) / 500e-9
+    levels = {f"q{bit}_v": float(data[f"v(q{bit})"][-1]) for bit in range(BITS)}
+    off_rail = max(min(level, supply - level) for level in levels.values()) / supply * 100
+    bits = sampled(time, data, sequence.reads, supply)
+    report(standby_na=current * 1e9, latch_off_rail_pct=off_rail,
+           errors=readout.bit_errors(bits, [read.expected for read in sequence.reads]), **levels)
+
+
+def ramp(folder, supply):
+    table = waveform.read_table(folder / "ramp.data", 1)
+    result = waveform.ramp(table[:, 0], table[:, 1], stimulus.ENABLE_START, supply)
+    report(ramp_ns=result.rise_s * 1e9, dip_mv=result.dip_v * 1e3,
+           vdda_min_mv=result.lowest_v * 1e3, tready_ns=result.ready_s * 1e9)
+
+
+def ones(folder, supply):
+    table = waveform.read_table(folder / "ones.data", 3)
+    result = waveform.ramp(table[:, 0], table[:, 1], stimulus.ENABLE_START, supply)
+    split = table[-1, 2] - table[-1, 3]
+    if abs(split) < 0.5 * supply:
+        raise waveform.WaveformError(f"the cell has not decided by the end of the run (Q - QB = {split:.3f} V)")
+    report(one=int(split > 0), split_v=split, vdda_min_mv=result.lowest_v * 1e3,
+           ramp_ns=result.rise_s * 1e9)
+
+
+def butterfly(folder, supply):
+    result = psnm.margins(psnm.read_curve(folder / "psnm_q.data"),
+                          psnm.read_curve(folder / "psnm_qb.data"))
+    report(psnm_noise_mv=result.noise * 1e3, psnm_ratio=result.ratio,
+           nm_mv=result.nm * 1e3, nm_complement_mv=result.nm_complement * 1e3)
+
+
+def whole_macro(measure):
+    """Adapt a figure function of the whole-macro decks to (folder, supply)."""
+    def run(folder, supply):
+        bench = measure.__name__
+        time, data = load(bench, folder)
+        measure(time, data, stimulus.SEQUENCES[bench](), supply)
+    return run
+
+
+BENCHES = {
+    "macro": whole_macro(macro),
+    "far_rw": whole_macro(far_rw),
+    "energy": whole_macro(energy),
+    "reenable": whole_macro(reenable),
+    "standby": whole_macro(standby),
+    "ramp": ramp,
+    "ones": ones,
+    "psnm": butterfly,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    supply = float(os.environ["SIGNOFF_VDD"])
+    BENCHES[argv[1]](folder, supply)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

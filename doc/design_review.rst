@@ -1,0 +1,171 @@
+=======================================================================
+design_review.rst   Review findings, fixes and the runs that cover them
+=======================================================================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had no part
+in it, working from the requirements and the plan alone. The table
+below keeps each finding with its fix and the test or run that covers
+it. "Not built yet" names the stage that adds the cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The kit's sf section is fast NMOS with slow PMOS, so the corner
+       planned as the worst write was the easiest one.
+     - high
+     - Corners renamed: fs_cold (slow N, fast P, 1.6 V, -20 C) and
+       sf_hot (fast N, slow P, 1.95 V, 85 C). Crossings add fs at
+       1.95 V, 85 C and sf at 1.6 V.
+     - far_rw prints write_slack_ns (wordline fall minus the cell flip)
+       at every corner, fs_cold included. Crossing runs are not made
+       yet (stage 2).
+   * - R2
+     - EN low clamps VDDA but leaves a stored 1 isolated, so a quick
+       re-enable returns the previous or a written pattern as the key.
+     - high
+     - While EN is low every wordline is high and every bitline at VSS.
+       EN must stay low for t_off (200 ns) and while VDD ramps.
+     - reenable row (project's own): power-up, complement written, EN
+       low for 200 ns, power-up again, differing bits = 0 at tt and
+       ss_cold with two samples. The board-ramp run (VDD over 1 ms, EN
+       low) is not made yet.
+   * - R3
+     - An NMOS-only column mux leaves DL/DLB at VDD - Vtn and fails a
+       read after opposite data.
+     - high
+     - CMOS transmission-gate mux, DL/DLB precharged and equalised on
+       PRE_N.
+     - macro and far_rw print dl_pre_mv (largest DL/DLB distance from
+       VDD at the WLCLK rise) and split_mv (DL minus DLB at SAE). far_rw
+       reads opposite data on one DL pair.
+   * - R4
+     - The clamp releases while the header gate still falls about
+       0.9 V, so Cm kicks VDDA below VSS and the dead time delays the
+       ramp.
+     - medium
+     - Pre-slew of G to a replica-PMOS level while the clamp holds
+       VDDA, then clamp release and the Miller ramp. t_ready under
+       500 ns.
+     - ramp bench prints ramp_ns, dip_mv, vdda_min_mv and tready_ns at
+       every corner. The islew end points are run by the offset search.
+   * - R5
+     - A plain deck cannot shift a pull-up of the flat extracted core,
+       and replacing delvto drops the corner shift and the mismatch.
+     - high
+     - Command bench finds the pull-up by its nets in
+       $SIGNOFF_NETLIST, adds the shift to the device's own delvto and
+       sets islew from a ramp run and a correction.
+     - tests/test_netlist.py on tests/cases/flat_core.spice. The
+       planted +5 mV on the other pull-up is not run yet.
+   * - R6
+     - A 0.1 fF Q/QB coupling budget splits the nodes by about 25 mV
+       early in the ramp.
+     - high
+     - Coupling budgets of 2 aF on nets that move in the ramp and
+       10 aF on static nets.
+     - Not built yet: the sensitivity run on the schematic offset
+       bench and the coupling listing of the extracted core (stage 2).
+   * - R7
+     - CI time was undercounted.
+     - high
+     - Budget rewritten as runs times minutes.
+     - CI prints its wall time and the core-minutes of each bench
+       (scripts/bench_minutes.py).
+   * - R8
+     - The undecided budget of 3 % cannot hold, and .noise at the
+       symmetric point needs care.
+     - medium
+     - Budget 10 %, stretch row printed unmet with its estimate.
+     - Not built yet: the undecided bench and its noise tests (stage 3).
+   * - R9
+     - The standby bench started the sense latches at their symmetric
+       point, drawing crowbar current.
+     - low
+     - Every latch is set by a read before EN falls, and standby is
+       read from a transient.
+     - standby prints q0_v to q7_v and latch_off_rail_pct.
+   * - R10
+     - In the ones bench the header drives one cell, so VDDA kicks to
+       about -0.8 V.
+     - medium
+     - VDDA loaded with the rest of the array as a MIM capacitor, and
+       the pre-slew removes the kick.
+     - ones prints vdda_min_mv and ramp_ns for every sample.
+
+2. Second plan review
+=====================
+
+A second reading of the plan and the specification found the cases
+below. Each was checked against the first-cut circuits where they
+exist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - At the EN rise the bitlines start to precharge while the
+       wordlines are still high, so cells can latch before the ramp.
+     - high
+     - ctrl has a separate output BLCLR for the bitline pull-downs. It
+       falls only after a delay line that is longer than the wordline
+       fall at every corner, and PRE_N stays high until BLCLR is low.
+     - Block testbench rowctrl_tb prints gap_ns (BLCLR fall minus the
+       last wordline fall), at least 2.0 ns at every corner. The ones
+       bench and the offset search drive the cell through the real
+       ctrl, rowdec and wldrv.
+   * - S2
+     - The decoder has no address hold rule, so a sequencer that
+       changes A with the WLCLK fall can open the next row onto swung
+       bitlines.
+     - medium
+     - A, WE and D change only while WLCLK is low, with 2 ns of setup
+       and 8 ns of hold in the testbenches.
+     - tests/test_readout.py checks the testbench sequences. The
+       sequencer and the model's violation flag are not built yet.
+   * - S3
+     - A checkerboard writes only 00 or FF, so an address slip that
+       aliases rows passes the macro bench.
+     - high
+     - The macro bench adds a second pass with a different word at
+       every address and a different sequence on every data bit.
+     - macro row; tests/test_readout.py shows that a decoder dropping
+       A4 gives 16 wrong words in that pass.
+   * - S4
+     - The bias runs while EN is high, so a readout at a slow clock
+       costs more than 400 pJ.
+     - medium
+     - The header latches "ramp done", holds its gate at VSS and drops
+       BEN, which cuts the bias branch until EN falls.
+     - energy row at the sequencer's pace. A run at the lowest clock is
+       not made yet.
+   * - S5
+     - A short reset followed by START can re-enable the array before
+       t_off.
+     - medium
+     - Reset must enter the t_off wait, and START is taken only when
+       the count ends.
+     - Not built yet: sequencer and seq_bench (stage 3).
+   * - S6
+     - The offset bench solved for Q = QB at one VDDA crossing, not for
+       the shift at which the cell settles the other way.
+     - medium
+     - The search works on the settled state after the full ramp. It
+       brackets the flip by +-20 mV and halves the bracket below
+       0.5 mV.
+     - offset row prints offset_mv and bracket_mv.

@@ -1,0 +1,131 @@
+=======================================================================
+failures.rst   Design failures met and how they were fixed
+=======================================================================
+
+Each entry gives the symptom, the cause and the fix. Block-level runs
+were made with ``signoff sim`` on the block testbenches in
+``benches/blocks``, whole-macro runs with the decks of ``benches``.
+
+1. Header
+=========
+
+1.1 Non-physical node voltages
+------------------------------
+
+Symptom
+   Inner header nodes reached 38 V between two devices of L = 20 um,
+   and G and VDDA were kicked.
+Cause
+   The kit's nfet_01v8 model drives a node left floating between long
+   channels to non-physical voltages.
+Fix
+   No long-channel device sits on a node that can float. Current limits
+   are res_high_po resistors instead.
+
+1.2 Gate kicked by charge sharing
+---------------------------------
+
+Symptom
+   G jumped by 30 to 80 mV at the EN rise and at ramp done, and VDDA
+   dipped by 3 to 29 mV.
+Cause
+   Channel charge of the current-limit switches, resistor parasitics and
+   a fast pull of G at ramp done all couple into G, and through Cm into
+   VDDA.
+Fix
+   Resistors sit on the G side of each switch, and the hold current is
+   limited to about 3 uA, close to the starve current.
+
+1.3 Ramp done fired in the middle of the ramp
+---------------------------------------------
+
+Symptom
+   BEN fell 37 ns after the EN rise at ss_cold, during the ramp.
+Cause
+   An NMOS threshold detector on G switched near 0.4 V, too close to
+   the Miller plateau of G at that corner (about 0.6 V).
+Fix
+   Ramp done is sensed by a PMOS replica about 400 times weaker than
+   the switch, which conducts only once G is far below the plateau.
+
+1.4 Standby leakage of the header
+---------------------------------
+
+Symptom
+   3.5 nA from VDD with EN low.
+Cause
+   Off leakage of 0.15 um PMOS devices (about 0.3 nA/um at tt).
+Fix
+   L = 0.18 um on every PMOS that is off in standby, giving 0.19 nA.
+
+2. Column path
+==============
+
+2.1 Sense offset followed the previous read
+-------------------------------------------
+
+Symptom
+   15.7 mV of offset at tt with no mismatch.
+Cause
+   A NAND latch sat directly on the StrongARM outputs, and its
+   state-dependent load unbalanced them.
+Fix
+   Equal buffer inverters feed a NOR latch. The offset is now 0.18 mV.
+
+2.2 Sense offset sigma of 40 mV
+-------------------------------
+
+Symptom
+   Offset sigma 40 mV against the 14 mV budget.
+Cause
+   Threshold mismatch of the small latch NMOS pair counted one to two
+   times as much as the input pair.
+Fix
+   Input pair and latch NMOS both 8/0.3 um. Sigma is now 10 to 12 mV.
+
+2.3 Data lines lifted above VDD
+-------------------------------
+
+Symptom
+   DL and DLB sat 64 mV above VDD before the wordline rose.
+Cause
+   The PRE_N rise couples through the gate overlap of the precharge
+   devices into the floating lines.
+Fix
+   Precharge and equaliser devices at minimum width. The lift is now
+   30 to 45 mV.
+
+3. Rows and control
+===================
+
+3.1 Erase standby leakage
+-------------------------
+
+Symptom
+   ctrl and rowdec drew 12 nA at tt with EN low, against a 2 nA budget
+   for the whole macro.
+Cause
+   pfet_01v8 off current at tt is 317 pA/um at L = 0.15 um, 3.5 pA/um
+   at 0.18 um.
+Fix
+   L = 0.18 um on every PMOS that is off with a low drain while EN is
+   low, in ctrl, rowdec, precharge and the data-line precharge of
+   colmux. ctrl and rowdec now draw 0.48 nA.
+
+4. Testbenches
+==============
+
+4.1 Ramp dip of 122 mV with the nominal array
+---------------------------------------------
+
+Symptom
+   The ramp testbench at tt showed VDDA falling 122 mV below its peak
+   at 106 ns, near VDDA = 1.25 V.
+Cause
+   A nominal run draws no mismatch, so all 256 identical cells stayed
+   at their metastable point and flipped together, drawing a current
+   pulse that no real array draws.
+Fix
+   The ramp deck gives each cell's Q-side pull-up a fixed threshold
+   shift from a seeded normal distribution (sigma 40 mV) on top of its
+   own delvto. The dip is 2.4 mV at tt.

@@ -1,0 +1,234 @@
+# =====================================================================
+# stimulus.py   Pin sequences for the whole-macro testbenches
+# =====================================================================
+"""Cycle-level sequences for the macro pins and the reads they expect.
+
+A cycle is 20 ns. A, WE and D change only at the start of a cycle,
+while WLCLK is low, and WLCLK is high from 2 ns to 12 ns into it, so
+every input has 2 ns of setup before the WLCLK rise and 8 ns of hold
+after its fall. Q is sampled 1 ns before the end of a read cycle.
+"""
+
+from dataclasses import dataclass, field
+
+CYCLE = 20e-9
+CLOCK_RISE = 2e-9
+CLOCK_HIGH = 10e-9
+EDGE = 200e-12
+SAMPLE = 19e-9
+ENABLE_START = 20e-9
+WAIT_CYCLES = 32
+OFF_TIME = 200e-9
+ROWS = 16
+ADDRESSES = 32
+BITS = 8
+
+
+@dataclass(frozen=True)
+class Read:
+    time: float          # sample instant of Q
+    clock: float         # WLCLK rise, 50 %
+    address: int
+    expected: int | None
+    tag: str
+
+
+@dataclass(frozen=True)
+class Write:
+    clock: float
+    address: int
+    word: int | None     # None: D comes from the testbench's own inverters on Q
+    tag: str
+
+
+def checkerboard_word(address):
+    """Word that puts a physical checkerboard in the array (bit i is column 2i + A0)."""
+    row, half = address >> 1, address & 1
+    return 0xFF if (row + half) % 2 else 0x00
+
+
+def unique_word(address):
+    """A different word at every address, with a different sequence on every data bit."""
+    return (address * 73 + 0x5A) & 0xFF
+
+
+@dataclass
+class Sequence:
+    """Pin events of one testbench run, built cycle by cycle."""
+    enable: list = field(default_factory=lambda: [(0.0, 0)])
+    cycles: list = field(default_factory=list)
+    reads: list = field(default_factory=list)
+    writes: list = field(default_factory=list)
+    enable_edges: list = field(default_factory=list)
+    time: float = 0.0
+
+    def enable_on(self, at=None, wait_cycles=WAIT_CYCLES):
+        at = self.time if at is None else at
+        self.enable.append((at, 1))
+        self.enable_edges.append(("rise", at))
+        self.time = at + wait_cycles * CYCLE
+
+    def enable_off(self, off_time=OFF_TIME):
+        self.enable.append((self.time, 0))
+        self.enable_edges.append(("fall", self.time))
+        self.time += off_time
+
+    def idle(self, cycles=1):
+        self.time += cycles * CYCLE
+
+    def write(self, address, word, tag=""):
+        self._check(address, word)
+        clock = self.time + CLOCK_RISE
+        self.cycles.append((self.time, address, 1, word))
+        self.writes.append(Write(clock, address, word, tag))
+        self.time += CYCLE
+
+    def read(self, address, expected=None, tag=""):
+        self._check(address, expected)
+        clock = self.time + CLOCK_RISE
+        self.cycles.append((self.time, address, 0, None))
+        self.reads.append(Read(self.time + SAMPLE, clock, address, expected, tag))
+        self.time += CYCLE
+
+    @staticmethod
+    def _check(address, word):
+        if not 0 <= address < ADDRESSES:
+            raise ValueError(f"address {address} out of range")
+        if word is not None and not 0 <= word < 1 << BITS:
+            raise ValueError(f"word {word} out of range")
+
+    def waveforms(self):
+        """Piecewise-linear points (time, level 0 or 1) of every input pin."""
+        pins = {name: [(0.0, 0)] for name in
+                ["WLCLK", "WE"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(BITS)]}
+        pins["EN"] = list(self.enable)
+        for start, address, write, word in self.cycles:
+            levels = {"WE": write}
+            levels.update({f"A{bit}": (address >> bit) & 1 for bit in range(5)})
+            if word is not None:
+                levels.update({f"D{bit}": (word >> bit) & 1 for bit in range(BITS)})
+            for name, level in levels.items():
+                pins[name].append((start, level))
+            pins["WLCLK"].append((start + CLOCK_RISE, 1))
+            pins["WLCLK"].append((start + CLOCK_RISE + CLOCK_HIGH, 0))
+        return {name: _edges(points) for name, points in pins.items()}
+
+
+def _edges(points):
+    """Turn level changes into PWL corners with EDGE-long transitions, 50 % at the event."""
+    corners = [(0.0, points[0][1])]
+    level = points[0][1]
+    for time, new in points[1:]:
+        if new == level:
+            continue
+        begin = time - EDGE / 2
+        if begin <= corners[-1][0]:
+            raise ValueError(f"events too close at {time:.4g} s")
+        corners += [(begin, level), (time + EDGE / 2, new)]
+        level = new
+    return corners
+
+
+def pwl_source(name, node, corners, high="{vdd}"):
+    """One ngspice PWL voltage source line, wrapped at about 90 characters."""
+    items = [f"{time * 1e9:.3f}n {high if level else '0'}" for time, level in corners]
+    lines = [f"V{name} {node} 0 pwl("]
+    for item in items:
+        if len(lines[-1]) + len(item) > 88:
+            lines.append("+")
+        lines[-1] += (" " if not lines[-1].endswith("(") else "") + item
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+# ---------------------------------------------------------------------
+# Testbench sequences
+# ---------------------------------------------------------------------
+
+def macro_sequence():
+    """Power-up, checkerboard write and read, then an address-unique write and read."""
+    sequence = Sequence()
+    sequence.enable_on(ENABLE_START)
+    for address in range(ADDRESSES):
+        sequence.write(address, checkerboard_word(address), "checkerboard")
+    for address in range(ADDRESSES):
+        sequence.read(address, checkerboard_word(address), "checkerboard")
+    for address in range(ADDRESSES):
+        sequence.write(address, unique_word(address), "unique")
+    for address in range(ADDRESSES):
+        sequence.read(address, unique_word(address), "unique")
+    return sequence
+
+
+FAR_EVEN = 30   # row 15, even columns: bit 7 is column 14
+FAR_ODD = 31    # row 15, odd columns: bit 7 is column 15
+
+
+def far_sequence():
+    """Far cells of both mux halves write and read both values, opposite data on one DL pair."""
+    sequence = Sequence()
+    sequence.enable_on(ENABLE_START)
+    for even, odd in ((0xFF, 0x00), (0x00, 0xFF)):
+        sequence.write(FAR_EVEN, even, "far")
+        sequence.write(FAR_ODD, odd, "far")
+        sequence.read(FAR_EVEN, even, "far")
+        sequence.read(FAR_ODD, odd, "far")
+        sequence.read(FAR_EVEN, even, "far")
+    return sequence
+
+
+def energy_sequence(reads_every=8):
+    """One readout paced as the sequencer paces it: 32 waiting clocks, a read every 8 clocks."""
+    sequence = Sequence()
+    sequence.enable_on(ENABLE_START)
+    for address in range(ADDRESSES):
+        sequence.read(address, None, "key")
+        sequence.idle(reads_every - 1)
+    sequence.enable_off(off_time=CYCLE)
+    return sequence
+
+
+def reenable_sequence():
+    """Power-up key, the complement written back, EN low for t_off, a second power-up key."""
+    sequence = Sequence()
+    sequence.enable_on(ENABLE_START)
+    for address in range(ADDRESSES):
+        sequence.read(address, None, "first")
+        sequence.write(address, None, "complement")
+    for address in range(ADDRESSES):
+        sequence.read(address, None, "complement")
+    sequence.enable_off()
+    sequence.enable_on()
+    for address in range(ADDRESSES):
+        sequence.read(address, None, "second")
+    return sequence
+
+
+def standby_sequence():
+    """Every latch set by a read of a known word, then EN low for the standby window."""
+    sequence = Sequence()
+    sequence.enable_on(ENABLE_START)
+    sequence.write(0, 0xA5, "latch")
+    sequence.read(0, 0xA5, "latch")
+    sequence.enable_off(off_time=1.5e-6)
+    return sequence
+
+
+SEQUENCES = {
+    "macro": macro_sequence,
+    "far_rw": far_sequence,
+    "energy": energy_sequence,
+    "reenable": reenable_sequence,
+    "standby": standby_sequence,
+}
+
+# Nodes each testbench writes beside Q0 to Q7
+PROBES = {
+    "macro": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)"],
+    "far_rw": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)", "v(xdut.wl15)",
+               "v(xdut.xarray.xc15_14.q)", "v(xdut.xarray.xc15_14.qb)",
+               "v(xdut.xarray.xc15_15.q)", "v(xdut.xarray.xc15_15.qb)"],
+    "energy": ["v(xdut.vdda)", "i(vdd)"],
+    "reenable": ["v(xdut.vdda)"],
+    "standby": ["v(xdut.vdda)", "i(vdd)"],
+}

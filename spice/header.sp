@@ -1,0 +1,151 @@
+*=====================================================================
+* header.sp   Slew-controlled PMOS header for the array supply
+*=====================================================================
+* Long-channel devices are avoided on any node that can float: the kit
+* model lets such a node run to several volts. Current limits are poly
+* resistors, placed on the side of the node that must not be kicked.
+
+.subckt header VDD VSS EN NB VDDA BEN
+
+*---------------------------------------------------------------------
+* enable buffer
+*---------------------------------------------------------------------
+* ENI pull-up at L 0.18, because at 0.15 it leaks 0.3 nA/um in standby
+XEN1P ENB EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEN1N ENB EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XEN2P ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XEN2N ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+*---------------------------------------------------------------------
+* switch and Miller capacitor
+*---------------------------------------------------------------------
+* switch, 12 mV droop for 30 uA over 1 ns, L 0.18 for low off leakage
+XSW VDDA G VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.18 nf=4
++ ad=0.870 as=1.160 pd=9.16 ps=12.32
+* Cm, 60 ns ramp at tt with Is of 2.9 uA
+XCM G VDDA sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
+
+* wire estimate, G from the control group to the switch and Cm
+CWG G VSS 5f
+
+* starve mirror, twice the diode in hdr_bias, L 2 to match it
+* and to hold its current as G moves
+XSTV G NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=2.0 nf=4
++ ad=0.290 as=0.435 pd=3.16 ps=4.74
+
+* gate pull-up while EN is low, minimum size
+XGUP G ENI VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate hold once the ramp is done. The resistor limits the pull to
+* about 3 uA, close to Is, so VDDA sees no step through Cm when the
+* bias is cut. It sits on the G side, so closing DONE discharges only
+* the small node GD and draws no step of charge from G.
+XRHLD G  GD   VSS sky130_fd_pr__res_high_po w=0.35 l=150
+XGDS  GD DONE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+*---------------------------------------------------------------------
+* clamp
+*---------------------------------------------------------------------
+* 50 ohm, so the pre-slew current through Cm moves VDDA by under 0.5 mV
+XCLP VDDA CL VSS VSS sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 nf=6
++ ad=1.740 as=2.320 pd=13.74 ps=18.32
+
+* CL rises fast and falls through 120 kohm, so the clamp lets go of
+* VDDA over a few ns and its channel charge drains to VSS.
+XCLDP CL REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRCL  CL CS  VSS sky130_fd_pr__res_high_po w=0.35 l=120
+XCLDN CS REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+*---------------------------------------------------------------------
+* pre-slew
+*---------------------------------------------------------------------
+* about 7 uA from G, limited by the resistor on the G side
+XRPRE G   PA  VSS sky130_fd_pr__res_high_po w=0.35 l=200
+XPS1 PA  PRE PB  VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.061 pd=1.42 ps=0.71
+XPS2 PB  ENI VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.061 as=0.122 pd=0.71 ps=1.42
+
+* replica diode, switch size, stops G at the edge of conduction
+XRPS RS  REL VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.18 nf=4
++ ad=0.870 as=1.160 pd=9.16 ps=12.32
+XRPD G   G   RS  VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.18 nf=4
++ ad=0.870 as=1.160 pd=9.16 ps=12.32
+
+* edge detector, switch size. X trips at about 3 uA (0.8 V on
+* 290 kohm), below the replica diode current, and then holds itself
+* because PRE opens the pull-down.
+XDTP X   G   VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.18 nf=4
++ ad=0.870 as=1.160 pd=9.16 ps=12.32
+XRDET X  XA  VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XDTS XA  PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* minimum logic from here on
+XXIP XN  X   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XXIN XN  X   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* REL = EN and X
+XRLP1 RA  ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRLP2 REL XN  RA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XRLN1 REL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRLN2 REL XN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XPRP PRE REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPRN PRE REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+*---------------------------------------------------------------------
+* ramp done
+*---------------------------------------------------------------------
+* weak replica of the switch, about 400 times weaker, so Y rises only
+* once G is well below the plateau of the fastest ramp
+XDRP Y   G   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XRDN Y   YR  VSS sky130_fd_pr__res_high_po w=0.35 l=300
+XDRN YR  BEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDRR Y   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+XYIP YN  Y   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XYIN YN  Y   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* DONE = EN and Y
+XDNP1 DA   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDNP2 DONE YN  DA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDNN1 DONE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XDNN2 DONE YN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* BEN = EN and not Y
+XBNP1 BA  ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBNP2 BEN Y   BA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XBNN1 BEN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XBNN2 BEN Y   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends header
