@@ -21,6 +21,18 @@ SOURCE_OHMS = "1k"
 TIME_STEP = "0.1n"
 MAX_STEP = "1n"
 
+# Decks that compare two power-ups hold the time step to GRID_STEP for
+# RAMP_WINDOW after each EN rise. With the 1 ns step elsewhere, cells
+# within a few mV of balance settle by step noise alone, so two
+# power-ups of one sample would differ in a noiseless simulation.
+FINE_RAMPS = {"reenable"}
+
+# Every deck uses Gear integration. The trapezoidal rule rings point to
+# point on the supply current, and at 1 ns steps it let two idle cells
+# of column 7 jump state in one step as SAE rose (ss_cold, sample 1).
+GRID_STEP = 0.1e-9
+RAMP_WINDOW = 250e-9
+
 DECKS = {
     "macro": "Whole macro power-up, checkerboard and unique words",
     "far_rw": "Far cells of both mux halves, both values",
@@ -47,10 +59,11 @@ def deck(name):
         ".include spice/array.sp",
         ".include spice/scrampkey.sp",
         ".include benches/bench_cells.inc",
-        ".options klu",
+        ".options klu method=gear",
         "",
-        "* supply",
+        "* supplies, the macro's own and one for the testbench cells",
         "Vdd vdd 0 {vdd}",
+        "Vbench vbench 0 {vdd}",
         "",
         "* inputs through the source resistance",
     ]
@@ -63,8 +76,18 @@ def deck(name):
     if data_from_outputs:
         lines += ["", "* write data is the complement of the last read"]
         for bit in range(stimulus.BITS):
-            lines.append(f"XDINV{bit} q{bit} d{bit}_drive vdd 0 bench_inverter")
+            lines.append(f"XDINV{bit} q{bit} d{bit}_drive vbench 0 bench_inverter")
             lines.append(f"RD{bit} d{bit}_drive d{bit} {SOURCE_OHMS}")
+
+    if name in FINE_RAMPS:
+        lines += ["", "* time-step grid over each ramp, a breakpoint every corner, no load"]
+        corners = []
+        for kind, edge in sequence.enable_edges:
+            if kind == "rise":
+                count = int(round(RAMP_WINDOW / GRID_STEP))
+                corners += [(edge + index * GRID_STEP, index % 2) for index in range(count + 1)]
+        lines.append(stimulus.pwl_source("GRID", "grid", corners, high="1u"))
+        lines.append("RGRID grid 0 1k")
 
     data = " ".join(f"d{bit}" for bit in range(stimulus.BITS))
     qs = " ".join(f"q{bit}" for bit in range(stimulus.BITS))
@@ -78,7 +101,7 @@ def deck(name):
     ]
     for bit in range(stimulus.BITS):
         if not data_from_outputs:
-            lines.append(f"XQLOAD{bit} q{bit} qload{bit} vdd 0 bench_inverter")
+            lines.append(f"XQLOAD{bit} q{bit} qload{bit} vbench 0 bench_inverter")
     lines += [
         "",
         ".control",
@@ -112,7 +135,9 @@ def ramp_deck():
         "* delvto, standing in for the mismatch that a nominal run does not draw.",
         BANNER,
         ".include spice/array.sp",
-        ".options klu",
+        "* Gear integration, because the trapezoidal rule rings point to point",
+        "* on the supply currents and reads as a false dip.",
+        ".options klu method=gear",
         "",
         "* supply and enable",
         "Vdd vdd 0 {vdd}",

@@ -13,6 +13,7 @@ by +-20 mV, which must give opposite final states, and then halved until
 the bracket is narrower than 0.5 mV. The figure is the bracket's centre.
 """
 
+import math
 import os
 import subprocess
 import sys
@@ -28,9 +29,11 @@ INSTANCE = "xdut"
 BRACKET_MV = 20.0
 RESOLUTION_MV = 0.5
 RAMP_TOLERANCE = 0.05
-CALIBRATION_RUNS = 3
+CALIBRATION_RUNS = 5
 TIME_STEP_NS = 0.05
-MAX_STEP_NS = 0.5
+# The decision near balance is lost in step noise unless the step is a
+# small share of the ramp, so the largest step scales with it.
+STEPS_PER_RAMP = 400
 
 SPICE_INIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -48,7 +51,7 @@ def device_path():
     return f"@m.{INSTANCE}.{pullup}.msky130_fd_pr__pfet_01v8[delvto]"
 
 
-def deck(islew, shift_mv, stop_ns, delvto):
+def deck(islew, shift_mv, stop_ns, max_step_ns, delvto):
     loads = (ROOT / "benches" / "cell_loads.inc").read_text()
     return f"""* offset trial: islew {islew:.5f}, shift {shift_mv:+.4f} mV
 .include {os.environ['SIGNOFF_HEADER']}
@@ -60,7 +63,7 @@ def deck(islew, shift_mv, stop_ns, delvto):
 save v(vdda) v(xdut.q) v(xdut.qb)
 let base = {delvto}
 alter {delvto} = base + {shift_mv * 1e-3:.7f}
-tran {TIME_STEP_NS}n {stop_ns:.1f}n 0 {MAX_STEP_NS}n
+tran {min(TIME_STEP_NS, max_step_ns):.4f}n {stop_ns:.1f}n 0 {max_step_ns:.4f}n
 set wr_singlescale
 wrdata trial.data v(vdda) v(xdut.q) v(xdut.qb)
 quit
@@ -72,8 +75,9 @@ quit
 class Trials:
     """One ngspice run per trial in $SIGNOFF_DIR, counted."""
 
-    def __init__(self, folder, supply, delvto):
+    def __init__(self, folder, supply, delvto, target_ns):
         self.folder = folder
+        self.max_step_ns = target_ns / STEPS_PER_RAMP
         self.supply = supply
         self.delvto = delvto
         self.count = 0
@@ -82,7 +86,7 @@ class Trials:
     def run(self, islew, shift_mv, stop_ns):
         self.count += 1
         path = self.folder / "trial.sp"
-        path.write_text(deck(islew, shift_mv, stop_ns, self.delvto))
+        path.write_text(deck(islew, shift_mv, stop_ns, self.max_step_ns, self.delvto))
         (self.folder / "trial.data").unlink(missing_ok=True)
         log = self.folder / f"trial{self.count}.log"
         done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=self.folder,
@@ -94,6 +98,8 @@ class Trials:
         split = table[-1, 2] - table[-1, 3]
         if abs(split) < 0.5 * self.supply:
             raise SearchError(f"trial {self.count} ended undecided (Q - QB = {split:.3f} V)")
+        print(f"trial {self.count}: islew {islew:.5f}, shift {shift_mv:+.4f} mV, ramp {ramp.rise_s * 1e9:.2f} ns,"
+              f" Q - QB {split:+.3f} V", file=sys.stderr)
         return ramp.rise_s * 1e9, split > 0
 
 
@@ -102,13 +108,22 @@ def stop_time(ramp_ns):
 
 
 def calibrate(trials, target_ns):
-    """islew for the target ramp, from a run at islew 1 and corrections."""
+    """islew for the target ramp: a run at islew 1, then secant steps on log ramp against log islew."""
+    points = []
     islew = 1.0
     for _ in range(CALIBRATION_RUNS):
         ramp_ns, _ = trials.run(islew, 0.0, stop_time(1.5 * max(target_ns, 100.0)))
         if abs(ramp_ns / target_ns - 1.0) <= RAMP_TOLERANCE:
             return islew, ramp_ns
-        islew *= ramp_ns / target_ns
+        points.append((math.log(islew), math.log(ramp_ns)))
+        if len(points) == 1:
+            slope = -1.0
+        else:
+            (x0, y0), (x1, y1) = points[-2:]
+            slope = (y1 - y0) / (x1 - x0) if x1 != x0 else -1.0
+            if not -3.0 < slope < -0.2:
+                slope = -1.0
+        islew = math.exp(points[-1][0] + (math.log(target_ns) - points[-1][1]) / slope)
     raise SearchError(f"ramp {ramp_ns:.1f} ns after {CALIBRATION_RUNS} runs, target {target_ns:.0f} ns")
 
 
@@ -135,7 +150,7 @@ def main():
         target_ns = float(os.environ["SIGNOFF_RAMP_NS"])
     except KeyError:
         sys.exit("SIGNOFF_RAMP_NS is not set")
-    trials = Trials(folder, supply, device_path())
+    trials = Trials(folder, supply, device_path(), target_ns)
     try:
         islew, ramp_ns = calibrate(trials, target_ns)
         offset, width, high_state = search(trials, islew, stop_time(ramp_ns))

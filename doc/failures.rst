@@ -129,3 +129,79 @@ Fix
    The ramp deck gives each cell's Q-side pull-up a fixed threshold
    shift from a seeded normal distribution (sigma 40 mV) on top of its
    own delvto. The dip is 2.4 mV at tt.
+
+4.2 False dip from trapezoidal ringing
+--------------------------------------
+
+Symptom
+   With a 0.5 ns largest step, the ramp testbench showed VDDA dips of
+   5 to 8 mV that alternated in sign from one time point to the next.
+Cause
+   The trapezoidal rule rings point to point on the supply currents.
+Fix
+   The ramp deck uses Gear integration. The same holds for the energy
+   and standby decks, whose standby current read 3.4 nA from a current
+   that swung by +-30 uA between time points.
+
+4.3 Ramp dip from cells resolving late
+--------------------------------------
+
+Symptom
+   With Gear integration the ramp still fell 11.5 mV at tt, near
+   VDDA = 0.96 V, and 7.6 mV at ss_cold.
+Cause
+   Cells close to balance resolve late in the ramp and draw charge
+   faster than the header switch answers at its low plateau current.
+   The array alone gives VDDA about 1.3 pF.
+Fix
+   A 1.8 pF MIM reservoir on VDDA in the header. The dip is 0.5 to
+   0.6 mV at tt, ss_cold and sf_hot.
+
+4.4 Offset search lost in step noise
+------------------------------------
+
+Symptom
+   At the 20 ns ramp end the search gave +6.1 mV in one run and
+   -5.5 mV in the next, and the settled state changed sign with a
+   shift of 1 uV.
+Cause
+   With a 0.5 ns largest step the decision of a cell near balance is
+   set by the time-step sequence, and the ramp itself read 8 % long.
+Fix
+   The largest step is 1/400 of the target ramp. The settled state is
+   then monotonic in the shift, and the search gives -0.16 mV at tt.
+   The islew calibration also takes secant steps on the logarithm of
+   the ramp, because three runs of a 1/islew guess missed 20 ns by 7 %.
+
+4.5 Idle cells flipped by a time step
+-------------------------------------
+
+Symptom
+   The macro bench read two wrong bits at ss_cold, sample 1 (bit 3 at
+   addresses 25 and 27). Both cells of column 7 had been written
+   correctly and flipped together, with their wordlines low, in one
+   0.43 ns time step as SAE rose in the read of another row.
+Cause
+   A step of the trapezoidal rule, with the largest step at 1 ns, let
+   the bistable cells converge to their other state. No circuit path
+   can flip a cell whose access devices are off in that time.
+Fix
+   Every whole-macro deck uses Gear integration. The same sample then
+   reads with no error, as it does with the trapezoidal rule at a
+   0.2 ns largest step.
+
+4.6 Two power-ups of one sample differed
+----------------------------------------
+
+Symptom
+   The reenable bench found 12 to 37 of 256 bits that differed between
+   the first and the second power-up, at tt and ss_cold.
+Cause
+   A noiseless simulation repeats a power-up only if the time steps
+   repeat. With 1 ns steps the cells within a few mV of balance settle
+   by step noise, and the second ramp sees a different step history.
+Fix
+   The reenable deck adds breakpoints every 0.1 ns for 250 ns after each
+   EN rise, so the ramp is resolved as finely as in the offset search.
+   The bench testbench output loads and data inverters also moved to a
+   supply of their own, so that the macro's supply current is its own.

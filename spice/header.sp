@@ -29,6 +29,11 @@ XSW VDDA G VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.18 nf=4
 * Cm, 60 ns ramp at tt with Is of 2.9 uA
 XCM G VDDA sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 
+* VDDA reservoir, about 1.8 pF beside the array's own 1.3 pF. Cells that
+* resolve late in the ramp, and a write, draw charge faster than the
+* switch can answer at its low plateau current.
+XRES VDDA VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * wire estimate, G from the control group to the switch and Cm
 CWG G VSS 5f
 

@@ -41,30 +41,33 @@ XRXB  XB   SAE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output buffers
+* The PMOS of the static gates from here on are 0.18 um long, because
+* one of each pair is off for the whole standby, where a 0.15 um PMOS
+* leaks about 0.3 nA/um.
 * Equal inverters take OUTA and OUTB, so both nodes see the same load
 * whatever the latch holds. A NAND latch on OUTA and OUTB directly gave
 * a 16 mV offset that followed the previous read.
-XBPA  SETA OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XBPA  SETA OUTA VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBNA  SETA OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBPB  SETB OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+XBPB  SETB OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XBNB  SETB OUTB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * NOR latch, set by SETA and reset by SETB, series PMOS at 3 x NMOS
-XSPA  QI  SETB SP  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
+XSPA  QI  SETB SP  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 nf=1
 + ad=0.365 as=0.365 pd=3.10 ps=3.10
-XSPB  SP  QNI  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
+XSPB  SP  QNI  VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 nf=1
 + ad=0.365 as=0.365 pd=3.10 ps=3.10
 XSNA  QI  SETB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XSNB  QI  QNI  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRPA  QNI SETA RP  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
+XRPA  QNI SETA RP  VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 nf=1
 + ad=0.365 as=0.365 pd=3.10 ps=3.10
-XRPB  RP  QI   VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1
+XRPB  RP  QI   VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.18 nf=1
 + ad=0.365 as=0.365 pd=3.10 ps=3.10
 XRNA  QNI SETA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -72,7 +75,7 @@ XRNB  QNI QI   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output inverter, keeps the pin load off the latch
-XOP   Q QNI VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 nf=1
+XOP   Q QNI VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 nf=1
 + ad=0.487 as=0.487 pd=3.94 ps=3.94
 XON   Q QNI VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -4,8 +4,8 @@
 
 .subckt write_drv D WEN DL DLB VDD VSS
 
-* data inverter
-XIP   DN D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
+* data inverter, PMOS 0.18 um long against standby leakage
+XIP   DN D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XIN   DN D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
