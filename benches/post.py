@@ -5,7 +5,8 @@
 """Read a bench's wrdata file from $SIGNOFF_DIR and print its figures.
 
 Usage: post.py BENCH, where BENCH is macro, far_rw, energy, reenable,
-standby or ramp. Any input that cannot be measured exits non-zero.
+standby, ramp, ones or psnm. Any input that cannot be measured exits
+non-zero.
 """
 
 import os

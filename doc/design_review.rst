@@ -37,8 +37,9 @@ it. "Not built yet" names the stage that adds the cover.
        EN must stay low for t_off (200 ns) and while VDD ramps.
      - reenable row (project's own): power-up, complement written, EN
        low for 200 ns, power-up again, differing bits = 0 at tt and
-       ss_cold with two samples. The board-ramp run (VDD over 1 ms, EN
-       low) is not made yet.
+       ss_cold with two samples. Open: 1 to 8 bits differ, traced to a
+       second ramp that runs 0.3 ns ahead of the first. The board-ramp
+       run (VDD over 1 ms, EN low) is not made yet.
    * - R3
      - An NMOS-only column mux leaves DL/DLB at VDD - Vtn and fails a
        read after opposite data.
@@ -169,3 +170,35 @@ exist.
        brackets the flip by +-20 mV and halves the bracket below
        0.5 mV.
      - offset row prints offset_mv and bracket_mv.
+
+3. Changes to the plan
+======================
+
+The first cut changes the plan in the places below. Each came out of a
+finding above or of a run, and is covered by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 30
+
+   * - Change
+     - Reason
+     - Covered by
+   * - header has a sixth port, BEN, which drives the EN input of
+       hdr_bias
+     - The header latches "ramp done", holds its gate at VSS and cuts
+       the bias, so a slow readout does not pay for the bias (S4).
+     - energy bench (energy_pj, idle_na)
+   * - ctrl has a second erase output, BLCLR, for the bitline
+       pull-downs in precharge
+     - The bitlines must stay at VSS until every wordline is low after
+       the EN rise (S1).
+     - rowctrl_tb (gap_ns), ones bench
+   * - A 1.8 pF MIM reservoir on VDDA in the header
+     - Cells resolving late in the ramp dipped VDDA by 7 to 11 mV with
+       the array's own 1.3 pF alone. The reservoir also lowers the
+       write droop.
+     - ramp bench (dip_mv), macro bench (vdda_droop_mv)
+   * - rowdec outputs are active low and wldrv inverts them
+     - One gate per row carries both the decode and the erase override.
+     - rowctrl_tb, macro bench

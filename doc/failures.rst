@@ -201,7 +201,38 @@ Cause
    repeat. With 1 ns steps the cells within a few mV of balance settle
    by step noise, and the second ramp sees a different step history.
 Fix
-   The reenable deck adds breakpoints every 0.1 ns for 250 ns after each
-   EN rise, so the ramp is resolved as finely as in the offset search.
-   The bench testbench output loads and data inverters also moved to a
-   supply of their own, so that the macro's supply current is its own.
+   Partial. The reenable deck adds breakpoints every 0.1 ns for 250 ns
+   after each EN rise, so the ramp is resolved as finely as in the
+   offset search. That brings the count to 1 to 4 bits at tt and 5 to
+   8 at ss_cold. The
+   second ramp still runs about 0.3 ns (6.5 mV at mid-ramp) ahead of the
+   first, so a header node does not return fully within t_off, and the
+   cells within about 1 mV of balance settle the other way. The row
+   stays open in signoff/pending until that node is found.
+
+4.7 Testbench cells counted in the macro supply
+-----------------------------------------------
+
+Symptom
+   The standby current included 1.3 nA drawn by the testbench's own
+   output load inverters.
+Cause
+   The load inverters and the data inverters of the reenable bench sat
+   on the macro's VDD source.
+Fix
+   They have a supply of their own (vbench), so i(vdd) is the macro's
+   current alone. The same change removes their share from the energy
+   figure.
+
+4.8 Sense amplifier leakage in standby
+--------------------------------------
+
+Symptom
+   10.8 nA from VDD with EN low at tt, against the 2 nA budget.
+Cause
+   The static gates behind each StrongARM (buffers, NOR latch, output
+   inverter) and the write driver's data inverter used 0.15 um PMOS,
+   one of each pair off for the whole standby.
+Fix
+   Those PMOS are 0.18 um long. With the testbench cells on their own
+   supply, the standby bench reads 2.43 nA at tt.

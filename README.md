@@ -54,12 +54,49 @@ while WLCLK is low, at least 2 ns before its rise.
 
 ## 3 Results
 
-The table lists each row of the specification with its figure from the
-named run. All figures come from the schematic. Rows that the
-specification states on an extracted layout are not signed off until
-the core is drawn, and stand in `signoff/pending`.
+The figures below come from `signoff run signoff/scrampkey.toml` on this
+tree, as `.ci/run` runs it, and every one is from the schematic. Rows
+that the specification states on an extracted layout are met on the
+schematic only and stand open in `signoff/pending` until the core is
+drawn.
 
-RESULTS_TABLE
+| Row            | Limit            | Figure                          | Where                        | Netlist   | Status |
+|----------------|------------------|---------------------------------|------------------------------|-----------|--------|
+| function_tt    | 0 bits           | 0 bits                          | tt, 2 samples                | schematic | met |
+| function       | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | schematic | met |
+| far_cell_rw    | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | schematic | open, needs extraction |
+| access         | 8 ns or less     | 4.75 ns                         | ss_cold                      | schematic | open, needs extraction |
+| ramp           | 20 to 200 ns     | 47.6 to 89.3 ns                 | sf_hot to ss_cold            | schematic | met |
+| ramp_monotonic | 5 mV or less     | 0.62 mV                         | sf_hot (worst)               | schematic | met |
+| offset         | -3 to 3 mV       | -0.16 to 0.16 mV (0.31 mV steps) | 5 corners, 20 and 200 ns ramps | schematic | open, needs extraction |
+| psnm_hold      | 250 mV or more   | 518 mV                          | ss_hot, mean - 3 sigma of 40 | schematic | met |
+| ones_fraction  | 0.3 to 0.7       | 0.42 to 0.56                    | 5 corners, 64 samples each   | schematic | met |
+| energy         | 400 pJ or less   | 150 pJ                          | tt, 2 samples                | schematic | met |
+| standby        | 5 nA (stretch)   | 2.43 nA                         | tt                           | schematic | met |
+| undecided      | 5 % (stretch)    | not built                       |                              | model     | open |
+| model_access   | 15 % or less     | not built                       |                              | model     | open |
+| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | see limits | not built |          | RTL, layout | open |
+| reenable (project) | 0 bits       | 1 to 4 bits (tt), 5 to 8 (ss_cold) | tt and ss_cold, 2 samples    | schematic | open, listed |
+
+The energy row counts one power-up and a readout paced at 50 MHz. Once
+the ramp is done the header cuts its bias, and the macro then draws
+28.5 nA at tt (energy bench, schematic), so by that current a readout
+stays under 400 pJ down to a sequencer clock of about 60 kHz. This is
+an estimate from the idle current and has not been run at that clock.
+
+The ramp at the five corners and a hold butterfly, both from the same
+run, are plotted below.
+
+![Array supply ramp at the five corners](doc/ramp.png)
+
+![Hold butterfly at ss_hot](doc/butterfly.png)
+
+The reenable row is the project's own: two power-ups of one sample,
+with the complement written between them and EN low for 200 ns, must
+give the same 256 bits. They differ in 1 to 8 bits. The second ramp
+runs about 0.3 ns ahead of the first at mid-ramp, which points at a
+header node that does not return fully within t_off, and only cells
+within about 1 mV of balance settle the other way. The row stays open.
 
 ## 4 Use
 
@@ -69,10 +106,14 @@ sample:
     make readout
 
 The tests run the Python unit tests, then `signoff run` on every
-configuration in `signoff/`, then print the minutes each bench took and
-the pending list:
+configuration in `signoff/`, then print the core-minutes each bench took
+and the pending list:
 
     make check
+
+On 8 cores the whole check took 70 minutes of wall time and 440
+core-minutes, over the 30 minutes aimed at. The macro bench (200
+core-minutes) and the reenable bench (126) take most of it.
 
 `make netlists` and `make benches` type out the array, the top level
 and the whole-macro decks from their scripts, and `make tables` writes
