@@ -1,0 +1,62 @@
+# =====================================================================
+# test_offset.py   Offset search and islew calibration on a stand-in
+# =====================================================================
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+SPEC = importlib.util.spec_from_file_location("offset", Path(__file__).parents[1] / "benches" / "offset.py")
+offset = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(offset)
+
+
+class StandIn:
+    """Answers like Trials.run: ramp 64 ns / islew^0.9, Q high above a flip shift."""
+
+    def __init__(self, flip_mv, exponent=0.9, rising=True):
+        self.flip_mv = flip_mv
+        self.exponent = exponent
+        self.rising = rising
+        self.count = 0
+
+    def run(self, islew, shift_mv, stop_ns):
+        self.count += 1
+        above = shift_mv > self.flip_mv
+        return 64.0 / islew ** self.exponent, above if self.rising else not above
+
+
+# known answers
+
+@pytest.mark.parametrize("flip", [3.3, -7.9, 0.04])
+def test_search_finds_the_flip(flip):
+    trials = StandIn(flip)
+    found, width, state = offset.search(trials, 1.0, 100.0)
+    assert abs(found - flip) <= width / 2
+    assert width < offset.RESOLUTION_MV
+    assert state == 1
+
+
+def test_search_with_the_other_sense():
+    found, width, state = offset.search(StandIn(-2.0, rising=False), 1.0, 100.0)
+    assert abs(found + 2.0) <= width / 2
+    assert state == 0
+
+
+def test_calibration_reaches_both_ends():
+    for target in (20.0, 200.0):
+        islew, ramp = offset.calibrate(StandIn(0.0), target)
+        assert ramp == pytest.approx(target, rel=offset.RAMP_TOLERANCE)
+
+
+# failures
+
+def test_flip_outside_bracket_fails():
+    with pytest.raises(offset.SearchError):
+        offset.search(StandIn(25.0), 1.0, 100.0)
+
+
+def test_ramp_that_does_not_move_fails():
+    with pytest.raises(offset.SearchError):
+        offset.calibrate(StandIn(0.0, exponent=0.0), 20.0)
