@@ -26,12 +26,12 @@ MAX_STEP = "1n"
 # within a few mV of balance settle by step noise alone, so two
 # power-ups of one sample would differ in a noiseless simulation.
 FINE_RAMPS = {"reenable"}
+GRID_STEP = 0.1e-9
+RAMP_WINDOW = 250e-9
 
 # Every deck uses Gear integration. The trapezoidal rule rings point to
 # point on the supply current, and at 1 ns steps it let two idle cells
 # of column 7 jump state in one step as SAE rose (ss_cold, sample 1).
-GRID_STEP = 0.1e-9
-RAMP_WINDOW = 250e-9
 
 DECKS = {
     "macro": "Whole macro power-up, checkerboard and unique words",
@@ -81,10 +81,10 @@ def deck(name):
 
     if name in FINE_RAMPS:
         lines += ["", "* time-step grid over each ramp, a breakpoint every corner, no load"]
+        count = int(round(RAMP_WINDOW / GRID_STEP))
         corners = []
         for kind, edge in sequence.enable_edges:
             if kind == "rise":
-                count = int(round(RAMP_WINDOW / GRID_STEP))
                 corners += [(edge + index * GRID_STEP, index % 2) for index in range(count + 1)]
         lines.append(stimulus.pwl_source("GRID", "grid", corners, high="1u"))
         lines.append("RGRID grid 0 1k")

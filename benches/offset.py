@@ -6,8 +6,10 @@
 
 The pull-up on Q is found in $SIGNOFF_NETLIST by its nets (drain on Q,
 gate on QB), and its own delvto, which already holds the corner shift,
-is raised by the trial shift. islew is set from one ramp run and one
-correcting run so that the ramp sits at $SIGNOFF_RAMP_NS. The search
+is raised by the trial shift. islew is set from a ramp run at islew 1
+and up to four secant steps on log ramp against log islew, so that the
+ramp sits within 5 % of $SIGNOFF_RAMP_NS. The largest time step is
+1/400 of that ramp. The search
 runs on the settled state after the full ramp: the shift is bracketed
 by +-20 mV, which must give opposite final states, and then halved until
 the bracket is narrower than 0.5 mV. The figure is the bracket's centre.
