@@ -6,9 +6,12 @@ PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/scrampkey.sim.energy/spec/energy/tt_sample_1
 
-.PHONY: all netlists benches tables test signoff check readout clean
+CHECKS  := signoff sim benches/checks/checks.toml
 
-all: netlists benches
+.PHONY: all netlists benches gds tables test signoff check readout clean \
+        board-ramp energy-slow offset-planted coupling-sensitivity
+
+all: netlists benches gds
 
 # ---------------------------------------------------------------------
 # Generated netlists and decks
@@ -19,6 +22,16 @@ netlists:
 
 benches:
 	$(PYTHON) benches/make_benches.py
+
+# ---------------------------------------------------------------------
+# Drawn core, built and never committed
+# ---------------------------------------------------------------------
+
+gds: build/gds/core.gds
+
+build/gds/core.gds: layout/core.py layout/array.py layout/header.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/core.py $@
 
 tables:
 	$(PYTHON) sizing/tables.py build/tables
@@ -41,6 +54,25 @@ check: test signoff
 readout:
 	signoff sim signoff/scrampkey.toml energy --corner tt
 	$(PYTHON) scripts/key.py $(SIM)/energy.data
+
+# ---------------------------------------------------------------------
+# Recorded runs outside CI
+# ---------------------------------------------------------------------
+
+board-ramp:
+	$(CHECKS) board_ramp --corner tt
+
+energy-slow:
+	$(CHECKS) energy_slow --corner tt
+
+offset-planted: gds
+	$(CHECKS) offset_base --corner tt
+	$(CHECKS) offset_planted --corner tt
+
+coupling-sensitivity:
+	$(CHECKS) offset_base --corner tt --schematic
+	$(CHECKS) offset_couple_10 --corner tt --schematic
+	$(CHECKS) offset_couple_100 --corner tt --schematic
 
 clean:
 	rm -rf build

@@ -1,17 +1,18 @@
 *=====================================================================
 * cell_loads.inc   Nominal cell with its row, column and supply loads
 *=====================================================================
-* Shared by the ones testbench and the offset search. The nominal cell
+* Used by the ones testbench. The nominal cell
 * xdut sits on row 15 with 15 more cells on its wordline, 15 more on its
 * bitlines and two ring cells. The row-load cells share one bitline pair,
 * which changes no load that the nominal cell sees. The rest of the array's VDDA load is a
-* MIM capacitor. EN rises at 20 ns through the real control, decoder and
+* MIM capacitor. EN rises at 2 ns through the real control, decoder and
 * wordline driver, so the erase release and the header start in the
-* product's order. Needs .param islew before it.
+* product's order. The erased state is the operating point at time 0.
+* Needs .param islew before it.
 
 * supply and pins
 Vdd vdd 0 {vdd}
-Ven en_drive 0 pwl(0 0 19.9n 0 20.1n {vdd})
+Ven en_drive 0 pwl(0 0 1.9n 0 2.1n {vdd})
 Ren en_drive en 1k
 Rwlclk 0 wlclk 1k
 Rwe 0 we 1k
@@ -22,15 +23,17 @@ Ra3 vdd a3 1k
 Ra4 vdd a4 1k
 
 * control and wordlines
-XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr vdd 0 ctrl
+XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls vdd 0 ctrl
 XDEC a1 a2 a3 a4 wlen erase vdd 0 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9
 + dec10 dec11 dec12 dec13 dec14 dec15 rowdec
-XWL15 dec15 wl vdd 0 wldrv
-XWL0 dec0 wl_other vdd 0 wldrv
+XWL15 dec15 wl wls vdd 0 wldrv
+XWL0 dec0 wl_other wls vdd 0 wldrv
+XWLR en wlr wls vdd 0 wldrv
 
 * array supply
 XBIAS vdd 0 ben nb hdr_bias islew={islew}
-XHDR vdd 0 en nb vdda ben header
+XHLOG en x y vdd 0 eni enb rel pre done ben hdr_logic
+XHDR vdd 0 nb vdda eni enb rel pre done ben x y header
 XCREST vdda 0 sky130_fd_pr__cap_mim_m3_1 w=24 l=24
 
 * nominal cell
@@ -72,8 +75,8 @@ XCOL12 bl blb wl_other vdda 0 bitcell
 XCOL13 bl blb wl_other vdda 0 bitcell
 XCOL14 bl blb wl_other vdda 0 bitcell
 XCOL15 bl blb wl_other vdda 0 bitcell
-XRING1 bl blb 0 vdda 0 dummycell
-XRING2 bl blb 0 vdda 0 dummycell
+XRING1 bl blb wlr vdda 0 dummycell
+XRING2 bl blb wlr vdda 0 dummycell
 CBL bl 0 9.0f
 CBLB blb 0 9.0f
 

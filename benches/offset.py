@@ -4,109 +4,162 @@
 # =====================================================================
 """Find the pull-up threshold shift at which the nominal cell flips.
 
-The pull-up on Q is found in $SIGNOFF_NETLIST by its nets (drain on Q,
-gate on QB), and its own delvto, which already holds the corner shift,
-is raised by the trial shift. islew is set from a ramp run at islew 1
-and up to four secant steps on log ramp against log islew, so that the
-ramp sits within 5 % of $SIGNOFF_RAMP_NS. The largest time step is
-1/400 of that ramp. The search
-runs on the settled state after the full ramp: the shift is bracketed
-by +-20 mV, which must give opposite final states, and then halved until
-the bracket is narrower than 0.5 mV. The figure is the bracket's centre.
+The nominal cell is xc15_14 of the core, with its row and column driven
+by the real periphery; the other cells carry the seeded stand-in spread
+of the ramp bench. Its Q-side pull-up is found in $SIGNOFF_NETLIST by
+its nets, and its own delvto, which already holds the corner shift, is
+raised by the trial shift.
+
+islew comes from a run at islew 1 and secant steps on log ramp against
+log islew until the ramp is within 5 % of the target. A ramp run stops
+once VDDA is within 0.5 % of VDD. The search is a secant on Q - QB at
+the VDDA crossing of half the supply, a continuous figure of the shift,
+aimed at the middle of the figures at the two ends of the bracket. Each
+trial stops once the cell has decided. The search ends when the final
+states at the ends of a bracket 0.5 mV wide differ, and fails if
++-20 mV does not bracket the flip. The figure is
+the offset that the cell itself carries, referred to the Q-side
+pull-up: minus the shift at which it flips.
+
+Options, for runs outside sign-off: --ramp-ns sets the target ramp
+where $SIGNOFF_RAMP_NS is not set, --couple-af adds a capacitor from
+the nominal cell's Q to VDDA, and --other-mv shifts the QB-side
+pull-up as well.
 """
 
+import argparse
 import math
 import os
 import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from scrampkey import netlist, stimulus, waveform  # noqa: E402
+import core_deck  # noqa: E402
+from scrampkey import netlist, waveform  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-CELL = "bitcell"
-INSTANCE = "xdut"
 BRACKET_MV = 20.0
 RESOLUTION_MV = 0.5
 RAMP_TOLERANCE = 0.05
 CALIBRATION_RUNS = 5
+SEARCH_ROUNDS = 12
+FIGURE_LEVEL = 0.5
+DECIDED_LEVEL = 0.8
+SETTLED_LEVEL = 0.995
 TIME_STEP_NS = 0.05
 # The decision near balance is lost in step noise unless the step is a
 # small share of the ramp, so the largest step scales with it.
 STEPS_PER_RAMP = 400
-
-SPICE_INIT = """set ngbehavior=hsa
-set ng_nomodcheck
-set num_threads=1
-"""
 
 
 class SearchError(RuntimeError):
     """The offset search could not produce a figure."""
 
 
-def device_path():
-    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    pullup = netlist.find_device(text, CELL, "q", "qb")
-    return f"@m.{INSTANCE}.{pullup}.msky130_fd_pr__pfet_01v8[delvto]"
-
-
-def deck(islew, shift_mv, stop_ns, max_step_ns, delvto):
-    loads = (ROOT / "benches" / "cell_loads.inc").read_text()
-    return f"""* offset trial: islew {islew:.5f}, shift {shift_mv:+.4f} mV
-.include {os.environ['SIGNOFF_HEADER']}
-.include {os.environ['SIGNOFF_NETLIST']}
-.param islew={islew:.6f}
-{loads}
-.options klu
-.control
-save v(vdda) v(xdut.q) v(xdut.qb)
-let base = {delvto}
-alter {delvto} = base + {shift_mv * 1e-3:.7f}
-tran {min(TIME_STEP_NS, max_step_ns):.4f}n {stop_ns:.1f}n 0 {max_step_ns:.4f}n
-set wr_singlescale
-wrdata trial.data v(vdda) v(xdut.q) v(xdut.qb)
-quit
-.endc
-.end
-"""
-
-
 class Trials:
-    """One ngspice run per trial in $SIGNOFF_DIR, counted."""
+    """One ngspice run per trial in a folder, counted."""
 
-    def __init__(self, folder, supply, delvto, target_ns):
+    def __init__(self, folder, supply, pullups, target_ns, couple_af=0.0, other_mv=0.0):
         self.folder = folder
-        self.max_step_ns = target_ns / STEPS_PER_RAMP
         self.supply = supply
-        self.delvto = delvto
+        data, ring_paths, flat = pullups
+        self.nominal = core_deck.pullup_parameter(data[core_deck.NOMINAL])
+        self.shifts = core_deck.stand_in_shifts(data, ring_paths, skip={core_deck.NOMINAL})
+        self.flat = flat
+        self.max_step_ns = target_ns / STEPS_PER_RAMP
+        self.couple_af = couple_af
+        self.other_mv = other_mv
         self.count = 0
-        (folder / ".spiceinit").write_text(SPICE_INIT)
+        self.release_fraction = None
+        core_deck.write_init(folder)
 
-    def run(self, islew, shift_mv, stop_ns):
+    def net(self, name):
+        cell = core_deck.NOMINAL
+        return f"xcore.{cell}_{name}" if self.flat else f"xcore.{cell}.{name}"
+
+    def deck(self, islew, shift_mv, stop_ns, early):
+        q, qb = self.net("q"), self.net("qb")
+        cl = core_deck.header_net(self.flat, "cl")
+        vectors = f"v(vdda) v({q}) v({qb}) v(nb) v({cl})"
+        lines = [f"* offset trial: islew {islew:.5f}, shift {shift_mv:+.4f} mV",
+                 f".include {os.environ['SIGNOFF_HEADER']}",
+                 f".include {os.environ['SIGNOFF_NETLIST']}",
+                 ".options klu method=gear", ""]
+        lines += core_deck.body(islew)
+        if self.couple_af:
+            lines += ["", "* added coupling from Q to VDDA",
+                      f"Ccouple {q} vdda {self.couple_af:.3f}a"]
+        lines += ["", ".control", f"save {vectors}"]
+        lines += core_deck.alters(self.shifts)
+        if shift_mv:
+            lines += [f"let base = {self.nominal}", f"alter {self.nominal} = base + {shift_mv * 1e-3:.7f}"]
+        if self.other_mv:
+            other = self.other_path()
+            lines += [f"let base = {other}", f"alter {other} = base + {self.other_mv * 1e-3:.7f}"]
+        if early:
+            level = DECIDED_LEVEL * self.supply
+            lines += [f"stop when v({q}) > {level:.4f}", f"stop when v({qb}) > {level:.4f}"]
+        else:
+            lines.append(f"stop when v(vdda) > {SETTLED_LEVEL * self.supply:.4f}")
+        lines += [f"tran {min(TIME_STEP_NS, self.max_step_ns):.4f}n {stop_ns:.1f}n 0 {self.max_step_ns:.4f}n",
+                  "set wr_singlescale", f"wrdata trial.data {vectors}", "quit", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def other_path(self):
+        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        cell = core_deck.NOMINAL
+        if self.flat:
+            device = netlist.find_device(text, "core", f"{cell}_q", (f"{cell}_qb", "vdda"))
+        else:
+            device = cell + "." + netlist.find_device(text, "core_bitcell", "q", ("qb", "vdda"))
+        return core_deck.pullup_parameter(device)
+
+    def simulate(self, islew, shift_mv, stop_ns, early):
         self.count += 1
         path = self.folder / "trial.sp"
-        path.write_text(deck(islew, shift_mv, stop_ns, self.max_step_ns, self.delvto))
+        path.write_text(self.deck(islew, shift_mv, stop_ns, early))
         (self.folder / "trial.data").unlink(missing_ok=True)
         log = self.folder / f"trial{self.count}.log"
         done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=self.folder,
                               stdin=subprocess.DEVNULL, capture_output=True, text=True)
         if done.returncode != 0:
             raise SearchError(f"ngspice failed in trial {self.count}, see {log}")
-        table = waveform.read_table(self.folder / "trial.data", 3)
-        ramp = waveform.ramp(table[:, 0], table[:, 1], stimulus.ENABLE_START, self.supply)
-        split = table[-1, 2] - table[-1, 3]
-        if abs(split) < 0.5 * self.supply:
+        return waveform.read_table(self.folder / "trial.data", 5)
+
+    def ramp(self, islew, stop_ns):
+        """Ramp of a full run at shift 0, and NB at the clamp release over NB at 90 %."""
+        table = self.simulate(islew, 0.0, stop_ns, early=False)
+        time, vdda, nb, cl = table[:, 0], table[:, 1], table[:, 4], table[:, 5]
+        start = core_deck.ENABLE_RISE_NS * 1e-9
+        result = waveform.ramp(time, vdda, start, self.supply)
+        release = waveform.crossing(time, cl, self.supply / 2, rising=False, start=start)
+        late = waveform.crossing(time, vdda, 0.9 * self.supply, start=release)
+        self.release_fraction = float(np.interp(release, time, nb) / np.interp(late, time, nb))
+        print(f"trial {self.count}: islew {islew:.5f}, ramp {result.rise_s * 1e9:.2f} ns,"
+              f" NB at release {self.release_fraction:.4f} of final", file=sys.stderr)
+        return result.rise_s * 1e9
+
+    def run(self, islew, shift_mv, stop_ns):
+        """Q - QB at the VDDA crossing of FIGURE_LEVEL, and whether Q ends high."""
+        table = self.simulate(islew, shift_mv, stop_ns, early=True)
+        time, vdda, q, qb = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+        split = q[-1] - qb[-1]
+        if abs(split) < 0.5 * DECIDED_LEVEL * self.supply:
             raise SearchError(f"trial {self.count} ended undecided (Q - QB = {split:.3f} V)")
-        print(f"trial {self.count}: islew {islew:.5f}, shift {shift_mv:+.4f} mV, ramp {ramp.rise_s * 1e9:.2f} ns,"
-              f" Q - QB {split:+.3f} V", file=sys.stderr)
-        return ramp.rise_s * 1e9, split > 0
+        at = waveform.crossing(time, vdda, FIGURE_LEVEL * self.supply,
+                               start=core_deck.ENABLE_RISE_NS * 1e-9)
+        figure = float(np.interp(at, time, q - qb))
+        print(f"trial {self.count}: shift {shift_mv:+.4f} mV, figure {figure * 1e3:+.3f} mV,"
+              f" Q {'high' if split > 0 else 'low'}", file=sys.stderr)
+        return figure, split > 0
 
 
 def stop_time(ramp_ns):
-    return stimulus.ENABLE_START * 1e9 + 60.0 + 3.0 * ramp_ns
+    return core_deck.ENABLE_RISE_NS + 60.0 + 3.0 * ramp_ns
 
 
 def calibrate(trials, target_ns):
@@ -114,7 +167,7 @@ def calibrate(trials, target_ns):
     points = []
     islew = 1.0
     for _ in range(CALIBRATION_RUNS):
-        ramp_ns, _ = trials.run(islew, 0.0, stop_time(1.5 * max(target_ns, 100.0)))
+        ramp_ns = trials.ramp(islew, stop_time(1.5 * max(target_ns, 100.0)))
         if abs(ramp_ns / target_ns - 1.0) <= RAMP_TOLERANCE:
             return islew, ramp_ns
         points.append((math.log(islew), math.log(ramp_ns)))
@@ -129,39 +182,74 @@ def calibrate(trials, target_ns):
     raise SearchError(f"ramp {ramp_ns:.1f} ns after {CALIBRATION_RUNS} runs, target {target_ns:.0f} ns")
 
 
+def estimate(low, high):
+    """Next shift from the bracket ends (shift, figure, state).
+
+    The figure crosses the flip at a small value of its own rather than
+    at zero, so the secant aims at the middle of the two end figures,
+    kept inside the bracket.
+    """
+    (x0, f0, _), (x1, f1, _) = low, high
+    if f0 < f1:
+        guess = x0 + (0.5 * (f0 + f1) - f0) * (x1 - x0) / (f1 - f0)
+    else:
+        guess = 0.5 * (x0 + x1)
+    margin = 0.1 * (x1 - x0)
+    return min(max(guess, x0 + margin), x1 - margin)
+
+
 def search(trials, islew, stop_ns):
-    low, high = -BRACKET_MV, BRACKET_MV
-    _, low_state = trials.run(islew, low, stop_ns)
-    _, high_state = trials.run(islew, high, stop_ns)
-    if low_state == high_state:
-        raise SearchError(f"+-{BRACKET_MV:.0f} mV does not bracket the flip (both give Q = {int(low_state)})")
-    while high - low > RESOLUTION_MV:
-        middle = 0.5 * (low + high)
-        _, state = trials.run(islew, middle, stop_ns)
-        if state == low_state:
-            low = middle
+    """Shift at the flip, the bracket that holds it, and the state above it."""
+    low = (-BRACKET_MV, *trials.run(islew, -BRACKET_MV, stop_ns))
+    high = (BRACKET_MV, *trials.run(islew, BRACKET_MV, stop_ns))
+    if low[2] == high[2]:
+        raise SearchError(f"+-{BRACKET_MV:.0f} mV does not bracket the flip (both give Q = {int(low[2])})")
+    if low[1] > high[1]:
+        low, high = (low[0], -low[1], low[2]), (high[0], -high[1], high[2])
+        sign = -1.0
+    else:
+        sign = 1.0
+    for _ in range(SEARCH_ROUNDS):
+        if high[0] - low[0] <= RESOLUTION_MV:
+            return 0.5 * (low[0] + high[0]), high[0] - low[0], int(high[2])
+        shift = estimate(low, high)
+        figure, state = trials.run(islew, shift, stop_ns)
+        point = (shift, sign * figure, state)
+        if state == low[2]:
+            low = point
         else:
-            high = middle
-    return 0.5 * (low + high), high - low, int(high_state)
+            high = point
+    raise SearchError(f"no flip within {RESOLUTION_MV} mV after {SEARCH_ROUNDS} rounds")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--ramp-ns", type=float)
+    parser.add_argument("--couple-af", type=float, default=0.0)
+    parser.add_argument("--other-mv", type=float, default=0.0)
+    options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
+    target = os.environ.get("SIGNOFF_RAMP_NS") or options.ramp_ns
+    if target is None:
+        sys.exit("neither SIGNOFF_RAMP_NS nor --ramp-ns is set")
+    target_ns = float(target)
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
-        target_ns = float(os.environ["SIGNOFF_RAMP_NS"])
-    except KeyError:
-        sys.exit("SIGNOFF_RAMP_NS is not set")
-    trials = Trials(folder, supply, device_path(), target_ns)
+        pullups = core_deck.pullups(text)
+    except netlist.NetlistError as error:
+        sys.exit(f"offset: {error}")
+    trials = Trials(folder, supply, pullups, target_ns, options.couple_af, options.other_mv)
     try:
         islew, ramp_ns = calibrate(trials, target_ns)
         offset, width, high_state = search(trials, islew, stop_time(ramp_ns))
-    except (SearchError, waveform.WaveformError) as error:
+    except (SearchError, waveform.WaveformError, netlist.NetlistError) as error:
         sys.exit(f"offset search failed: {error}")
-    print(f"offset_mv = {offset:.4f}")
+    print(f"offset_mv = {-offset:.4f}")
     print(f"bracket_mv = {width:.4f}")
     print(f"islew = {islew:.5f}")
     print(f"ramp_seen_ns = {ramp_ns:.3f}")
+    print(f"nb_release_fraction = {trials.release_fraction:.4f}")
     print(f"state_above = {high_state}")
     print(f"trials = {trials.count}")
 

@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # =====================================================================
-# post.py   Figures of the whole-macro and ramp testbenches
+# post.py   Figures of the whole-macro and cell testbenches
 # =====================================================================
 """Read a bench's wrdata file from $SIGNOFF_DIR and print its figures.
 
 Usage: post.py BENCH, where BENCH is macro, far_rw, energy, reenable,
-standby, ramp, ones or psnm. Any input that cannot be measured exits
+standby, ones or psnm. Any input that cannot be measured exits
 non-zero.
 """
 
@@ -88,7 +88,7 @@ def far_rw(time, data, sequence, supply):
     wordline = data["v(xdut.wl15)"]
     for write in sequence.writes:
         cell = "xc15_14" if write.address == stimulus.FAR_EVEN else "xc15_15"
-        difference = data[f"v(xdut.xarray.{cell}.q)"] - data[f"v(xdut.xarray.{cell}.qb)"]
+        difference = data[f"v(xdut.xcore.{cell}_q)"] - data[f"v(xdut.xcore.{cell}_qb)"]
         target = (write.word >> 7) & 1
         before = np.interp(write.clock, time, difference)
         if (before > 0) == bool(target):
@@ -105,7 +105,7 @@ def far_rw(time, data, sequence, supply):
 
 def energy(time, data, sequence, supply):
     edges = dict(sequence.enable_edges)
-    joules = waveform.energy(time, -data["i(vdd)"], supply, edges["rise"], edges["fall"])
+    joules = waveform.energy(time, -data["i(vdd)"], supply, edges["rise"], edges["fall"] + stimulus.OFF_TIME)
     # idle current once the ramp is done, over the last 100 ns before the first read
     first = sequence.reads[0].clock
     idle = waveform.energy(time, -data["i(vdd)"], 1.0, first - 102e-9, first - 2e-9) / 100e-9
@@ -113,15 +113,22 @@ def energy(time, data, sequence, supply):
     report(energy_pj=joules * 1e12, idle_na=idle * 1e9, ones=readout.ones_fraction(bits))
 
 
+# Nodes printed at each EN rise: a ring cell's storage node and the header's own
+RISE_NODES = {"ring_qb": "v(xdut.xarray.xkl1.qb)", "g": "v(xdut.xhdr.g)", "nb": "v(xdut.nb)",
+              "cl": "v(xdut.xhdr.cl)", "x": "v(xdut.x)"}
+
+
 def reenable(time, data, sequence, supply):
+    """Key of the first power-up, second ramp and nodes at each EN rise; the deck itself
+    prints differ_bits from the storage nodes of every cell."""
     bits = sampled(time, data, sequence.reads, supply)
-    tags = np.array([read.tag for read in sequence.reads])
-    first, complement, second = (bits[tags == tag] for tag in ("first", "complement", "second"))
-    complement_errors = readout.differing_bits(1 - first, complement)
-    second_rise = [time for kind, time in sequence.enable_edges if kind == "rise"][1]
-    ramp = waveform.ramp(time, data["v(xdut.vdda)"], second_rise, supply)
-    report(differ_bits=readout.differing_bits(first, second), complement_errors=complement_errors,
-           ones=readout.ones_fraction(first), ramp_ns=ramp.rise_s * 1e9)
+    rises = [edge for kind, edge in sequence.enable_edges if kind == "rise"]
+    ramp = waveform.ramp(time, data["v(xdut.vdda)"], rises[1], supply)
+    levels = {}
+    for index, edge in enumerate(rises, start=1):
+        for name, node in RISE_NODES.items():
+            levels[f"{name}_mv_{index}"] = float(np.interp(edge, time, data[node])) * 1e3
+    report(ones=readout.ones_fraction(bits), ramp_ns=ramp.rise_s * 1e9, **levels)
 
 
 def standby(time, data, sequence, supply):
@@ -134,21 +141,19 @@ def standby(time, data, sequence, supply):
            errors=readout.bit_errors(bits, [read.expected for read in sequence.reads]), **levels)
 
 
-def ramp(folder, supply):
-    table = waveform.read_table(folder / "ramp.data", 1)
-    result = waveform.ramp(table[:, 0], table[:, 1], stimulus.ENABLE_START, supply)
-    report(ramp_ns=result.rise_s * 1e9, dip_mv=result.dip_v * 1e3,
-           vdda_min_mv=result.lowest_v * 1e3, tready_ns=result.ready_s * 1e9)
+ONES_ENABLE = 2e-9
 
 
 def ones(folder, supply):
     table = waveform.read_table(folder / "ones.data", 3)
-    result = waveform.ramp(table[:, 0], table[:, 1], stimulus.ENABLE_START, supply)
+    time, vdda = table[:, 0], table[:, 1]
+    rise = (waveform.crossing(time, vdda, 0.9 * supply, start=ONES_ENABLE)
+            - waveform.crossing(time, vdda, 0.1 * supply, start=ONES_ENABLE))
     split = table[-1, 2] - table[-1, 3]
     if abs(split) < 0.5 * supply:
         raise waveform.WaveformError(f"the cell has not decided by the end of the run (Q - QB = {split:.3f} V)")
-    report(one=int(split > 0), split_v=split, vdda_min_mv=result.lowest_v * 1e3,
-           ramp_ns=result.rise_s * 1e9)
+    lowest = float(np.min(vdda[time >= ONES_ENABLE]))
+    report(one=int(split > 0), split_v=split, vdda_min_mv=lowest * 1e3, ramp_ns=rise * 1e9)
 
 
 def butterfly(folder, supply):
@@ -158,12 +163,12 @@ def butterfly(folder, supply):
            nm_mv=result.nm * 1e3, nm_complement_mv=result.nm_complement * 1e3)
 
 
-def whole_macro(measure):
+def whole_macro(measure, bench=None):
     """Adapt a figure function of the whole-macro decks to (folder, supply)."""
     def run(folder, supply):
-        bench = measure.__name__
-        time, data = load(bench, folder)
-        measure(time, data, stimulus.SEQUENCES[bench](), supply)
+        name = bench or measure.__name__
+        time, data = load(name, folder)
+        measure(time, data, stimulus.SEQUENCES[name](), supply)
     return run
 
 
@@ -171,9 +176,9 @@ BENCHES = {
     "macro": whole_macro(macro),
     "far_rw": whole_macro(far_rw),
     "energy": whole_macro(energy),
+    "energy_slow": whole_macro(energy, "energy_slow"),
     "reenable": whole_macro(reenable),
     "standby": whole_macro(standby),
-    "ramp": ramp,
     "ones": ones,
     "psnm": butterfly,
 }

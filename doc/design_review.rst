@@ -202,3 +202,103 @@ finding above or of a run, and is covered by the run named.
    * - rowdec outputs are active low and wldrv inverts them
      - One gate per row carries both the decode and the erase override.
      - rowctrl_tb, macro bench
+
+4. Review of the first cut
+==========================
+
+A reviewer with no part in the first cut read it from the requirements,
+the plan, the netlists and the benches. The findings are kept below
+with the state reached on this version.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The dummy ring was never erased, so 68 ring nodes kept charge
+       while EN was low and the second ramp ran ahead of the first.
+     - high
+     - Ring cells are bitcells erased with the array (ring rows on
+       WLR, ring columns on the row wordlines with bitlines at VSS).
+       The reenable deck has no breakpoint grid and no complement
+       read-back. It compares the storage nodes of every cell after
+       each EN rise, with a 0.15 ns largest step.
+     - reenable prints ring_qb, g, nb, cl and x at each EN rise, equal
+       at both rises. differ_bits is 0 and 1 at tt (two samples). The
+       row stays listed in signoff/pending.
+   * - D2
+     - The offset bench could not run on the flat extracted core.
+     - high
+     - Device finder by nets in either channel order, cross-coupled
+       pairs for the ring, and a deck on the core with the real
+       periphery (benches/core_deck.py).
+     - tests/test_netlist.py (the source-on-Q case X2 is found). The
+       offset row on the extracted core and the planted +5 mV run are
+       not run yet.
+   * - D3
+     - CI cost 440 core-minutes.
+     - high
+     - Whole-macro benches wait 12 cycles, the ramp bench stops 150 ns
+       after DONE, the ones bench starts EN at 2 ns and stops at 92 %,
+       offset trials stop once the cell decides.
+     - Not met. The whole run has not been made on this version (see
+       signoff/pending, ci_budget).
+   * - D4
+     - islew reached the 200 ns end through the reference resistor, so
+       NB had not settled at the clamp release.
+     - medium
+     - islew scales the mirror diode W/L, first its width, then its
+       length.
+     - ramp prints nb_release_fraction (0.986 at tt, 0.998 at ss_cold,
+       0.969 at sf_hot, schematic); the offset search prints it at each
+       end (0.893 at the 20 ns end, tt, extracted).
+   * - D5
+     - The ones bench used the trapezoidal rule with 0.5 ns steps.
+     - medium
+     - Gear and a 0.1 ns largest step.
+     - ones at tt: 0.375 (64 samples, schematic), ramp 58 to 71 ns.
+   * - D6
+     - The energy window ended at the EN fall.
+     - low
+     - Energy counts to the end of t_off.
+     - energy at tt: 276 and 293 pJ with a 4 ns step, void for sample
+       2 (failures 5.4); not rerun at 1 ns yet.
+
+5. Corner crossings
+===================
+
+Each block's shortest bench was run once at the crossings of the plan
+with benches/blocks/crossings.toml (schematic). Every run passed its
+budget except the one listed. The table gives the closest figure of
+each bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Result at seven crossings
+     - Closest to budget
+   * - header_tb
+     - all pass
+     - ramp 46.5 to 85.0 ns, bias 5.27 uA against 6 uA
+   * - column_tb
+     - all pass, no read error
+     - access estimate 4.56 ns at sf 1.6 V -20 C
+   * - rowctrl_tb
+     - all pass
+     - wordline path 0.90 ns against 1.5 ns
+   * - psnm
+     - all pass
+     - mean - 3 sigma 406 mV at sf 1.6 V 85 C
+   * - column_offset_tb
+     - miss at sf 1.6 V -20 C
+     - no decision within 1.5 ns at a split of exactly 0 V; sigma 9.6
+       to 10.8 mV elsewhere
+
+The board-ramp run (make board-ramp, VDD over 1 ms with EN low, tt,
+schematic) keeps VDDA under 28.4 mV against 50 mV.

@@ -236,3 +236,83 @@ Cause
 Fix
    Those PMOS are 0.18 um long. With the testbench cells on their own
    supply, the standby bench reads 2.43 nA at tt.
+
+5. Drawn core and second pass
+=============================
+
+5.1 Erase release kicked VDDA below VSS
+---------------------------------------
+
+Symptom
+   With the ramp bench driving rows and columns through the real
+   periphery, VDDA fell to -20.3 mV at tt 0.5 ns after the EN rise
+   (ramp bench, schematic).
+Cause
+   All 16 wordlines fell in about 0.1 ns at the erase release. The
+   access devices injected their channel charge into the floating
+   storage nodes (-0.28 V), which couple to VDDA faster than the 50 ohm
+   clamp can answer.
+Fix
+   The wordline drivers return to a shared source WLS in ctrl. A
+   minimum device lets the 16 wordlines fall over about 2 ns, and a
+   wide device takes over about 4 ns after the EN rise, before BLCLR
+   falls. The dip is 1.8 mV at tt, 2.4 mV at sf_hot and 2.5 mV at
+   ss_cold (schematic), within the 5 mV limit and over the 1 mV budget.
+
+5.2 Edge cells unbalanced by the ring
+-------------------------------------
+
+Symptom
+   The first drawn array gave the 60 data cells next to the ring 12 to
+   24 aF more coupling from QB than from Q to VDDA (extraction of the
+   array alone).
+Cause
+   The ring cells had their inverter gates tied to VDDA, so the gate
+   across each shared edge was VDDA instead of a neighbour's storage
+   node.
+Fix
+   The ring cells are drawn and wired as bitcells and erased with the
+   array: ring rows through their own wordline WLR, ring columns
+   through the row wordlines onto bitlines at VSS. The worst imbalance
+   of any cell is 0.13 aF on a moving net (coupling bench, extracted
+   core).
+
+5.3 bypass changed the write droop
+----------------------------------
+
+Symptom
+   The macro bench with ``.options bypass=1`` ran 30 % faster but gave
+   a VDDA droop of 110 to 112 mV against 13.8 to 14.7 mV without it
+   (tt, two samples, schematic).
+Cause
+   Device bypass skips evaluations that the supply transient needs.
+Fix
+   No deck uses bypass.
+
+5.4 A cell left at its metastable point
+---------------------------------------
+
+Symptom
+   The energy bench with a 4 ns largest step drew 15.8 uA after the
+   ramp in sample 2 and VDDA settled at 1.792 V. A readout at 1 MHz
+   with a 50 ns step gave 44 nJ and a ones fraction of 0.94.
+Cause
+   With long steps Gear integration left a cell near balance at its
+   metastable point, where it conducts from VDDA to VSS.
+Fix
+   Every deck keeps the 1 ns largest step. The lowest-clock readout is
+   run at 10 MHz with that step.
+
+5.5 Bitline precharge kicks the drawn VDDA
+------------------------------------------
+
+Symptom
+   The ramp bench on the extracted core gave a dip of 14.9 mV at tt,
+   from a 14.5 mV rise of VDDA 6.5 ns after the EN rise.
+Cause
+   The 32 bitlines precharge from VSS to VDD at once, and the drawn
+   VDDA rows cross them with 57 fF of coupling in all.
+Fix
+   Open. A slower PRE_N fall, which spreads the bitline rise over a few
+   ns, is under test. Routing VDDA along the bitlines instead of across
+   them is the layout alternative.

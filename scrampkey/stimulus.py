@@ -19,6 +19,12 @@ SAMPLE = 19e-9
 ENABLE_START = 20e-9
 WAIT_CYCLES = 32
 OFF_TIME = 200e-9
+
+# Testbenches other than the paced readout wait 12 cycles (240 ns) for
+# the array supply rather than the sequencer's 32. The ramp bench proves
+# t_ready at every corner (155 ns at ss_cold), and the idle wait costs
+# simulation time in every run.
+READY_CYCLES = 12
 ROWS = 16
 ADDRESSES = 32
 BITS = 8
@@ -61,12 +67,14 @@ class Sequence:
     writes: list = field(default_factory=list)
     enable_edges: list = field(default_factory=list)
     time: float = 0.0
+    cycle: float = CYCLE
+    clock_high: float = CLOCK_HIGH
 
-    def enable_on(self, at=None, wait_cycles=WAIT_CYCLES):
+    def enable_on(self, at=None, wait_cycles=READY_CYCLES):
         at = self.time if at is None else at
         self.enable.append((at, 1))
         self.enable_edges.append(("rise", at))
-        self.time = at + wait_cycles * CYCLE
+        self.time = at + wait_cycles * self.cycle
 
     def enable_off(self, off_time=OFF_TIME):
         self.enable.append((self.time, 0))
@@ -74,21 +82,21 @@ class Sequence:
         self.time += off_time
 
     def idle(self, cycles=1):
-        self.time += cycles * CYCLE
+        self.time += cycles * self.cycle
 
     def write(self, address, word, tag=""):
         self._check(address, word)
         clock = self.time + CLOCK_RISE
         self.cycles.append((self.time, address, 1, word))
         self.writes.append(Write(clock, address, word, tag))
-        self.time += CYCLE
+        self.time += self.cycle
 
     def read(self, address, expected=None, tag=""):
         self._check(address, expected)
         clock = self.time + CLOCK_RISE
         self.cycles.append((self.time, address, 0, None))
-        self.reads.append(Read(self.time + SAMPLE, clock, address, expected, tag))
-        self.time += CYCLE
+        self.reads.append(Read(self.time + self.cycle - (CYCLE - SAMPLE), clock, address, expected, tag))
+        self.time += self.cycle
 
     @staticmethod
     def _check(address, word):
@@ -110,7 +118,7 @@ class Sequence:
             for name, level in levels.items():
                 pins[name].append((start, level))
             pins["WLCLK"].append((start + CLOCK_RISE, 1))
-            pins["WLCLK"].append((start + CLOCK_RISE + CLOCK_HIGH, 0))
+            pins["WLCLK"].append((start + CLOCK_RISE + self.clock_high, 0))
         return {name: _edges(points) for name, points in pins.items()}
 
 
@@ -177,30 +185,29 @@ def far_sequence():
     return sequence
 
 
-def energy_sequence(reads_every=8):
-    """One readout paced as the sequencer paces it: 32 waiting clocks, a read every 8 clocks."""
-    sequence = Sequence()
-    sequence.enable_on(ENABLE_START)
+def energy_sequence(reads_every=8, cycle=CYCLE):
+    """One readout paced as the sequencer paces it: 32 waiting clocks, a read every 8 clocks,
+    then EN low for t_off, so that the erase is counted. WLCLK is high for half of a
+    clock longer than the 20 ns one."""
+    sequence = Sequence(cycle=cycle, clock_high=max(CLOCK_HIGH, cycle / 2))
+    sequence.enable_on(ENABLE_START, wait_cycles=WAIT_CYCLES)
     for address in range(ADDRESSES):
         sequence.read(address, None, "key")
         sequence.idle(reads_every - 1)
-    sequence.enable_off(off_time=CYCLE)
+    sequence.enable_off()
     return sequence
 
 
 def reenable_sequence():
-    """Power-up key, the complement written back, EN low for t_off, a second power-up key."""
+    """Power-up key, the complement written back, EN low for t_off, and a second power-up,
+    whose cell states the deck compares with the first."""
     sequence = Sequence()
     sequence.enable_on(ENABLE_START)
     for address in range(ADDRESSES):
         sequence.read(address, None, "first")
         sequence.write(address, None, "complement")
-    for address in range(ADDRESSES):
-        sequence.read(address, None, "complement")
     sequence.enable_off()
     sequence.enable_on()
-    for address in range(ADDRESSES):
-        sequence.read(address, None, "second")
     return sequence
 
 
@@ -214,21 +221,29 @@ def standby_sequence():
     return sequence
 
 
+# Lowest sequencer clock stated for the macro, 10 MHz
+SLOW_CYCLE = 100e-9
+
+
 SEQUENCES = {
     "macro": macro_sequence,
     "far_rw": far_sequence,
     "energy": energy_sequence,
+    "energy_slow": lambda: energy_sequence(cycle=SLOW_CYCLE),
     "reenable": reenable_sequence,
     "standby": standby_sequence,
 }
 
-# Nodes each testbench writes beside Q0 to Q7
+# Nodes each testbench writes beside Q0 to Q7. far_rw runs on the
+# extracted core, whose storage nodes are named xc15_14_q and so on.
 PROBES = {
     "macro": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)"],
     "far_rw": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)", "v(xdut.wl15)",
-               "v(xdut.xarray.xc15_14.q)", "v(xdut.xarray.xc15_14.qb)",
-               "v(xdut.xarray.xc15_15.q)", "v(xdut.xarray.xc15_15.qb)"],
+               "v(xdut.xcore.xc15_14_q)", "v(xdut.xcore.xc15_14_qb)",
+               "v(xdut.xcore.xc15_15_q)", "v(xdut.xcore.xc15_15_qb)"],
     "energy": ["v(xdut.vdda)", "i(vdd)"],
-    "reenable": ["v(xdut.vdda)"],
+    "energy_slow": ["v(xdut.vdda)", "i(vdd)"],
+    "reenable": ["v(xdut.vdda)", "v(xdut.xarray.xkl1.qb)", "v(xdut.xhdr.g)", "v(xdut.nb)",
+                 "v(xdut.xhdr.cl)", "v(xdut.x)"],
     "standby": ["v(xdut.vdda)", "i(vdd)"],
 }

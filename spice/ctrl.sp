@@ -10,7 +10,7 @@
 * a 2 nA macro standby. PMOS that conduct in that state stay at 0.15 um.
 
 .subckt ctrl WLCLK WE A0 EN PRE_N WLEN SAE WEN SEL0 SEL0_N SEL1 SEL1_N
-+ ERASE BLCLR VDD VSS
++ ERASE BLCLR WLS VDD VSS
 
 *---------------------------------------------------------------------
 * Input buffers
@@ -218,9 +218,9 @@ XNER ERASE en_b VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
 *---------------------------------------------------------------------
 * BLCLR = not EN or not delayed EN
 *---------------------------------------------------------------------
-* BLCLR rises with the EN fall and falls about 2 ns after the EN rise,
-* well after the last wordline has closed, because precharge must not
-* reach a cell through a wordline that is still high.
+* BLCLR rises with the EN fall and falls about 5 ns after the EN rise,
+* after the slow erase release of the wordlines, because precharge must
+* not reach a cell through a wordline that is still high.
 XPED1 en_delay1 en_b      VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XNED1 en_delay1 en_b      VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
@@ -242,18 +242,50 @@ XPED5 en_delay5 en_delay4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
 XNED5 en_delay5 en_delay4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* four more stages, about 2 ns, for the wide WLS device
+XPED6 en_delay6 en_delay5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNED6 en_delay6 en_delay5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPED7 en_delay7 en_delay6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNED7 en_delay7 en_delay6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPED8 en_delay8 en_delay7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNED8 en_delay8 en_delay7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPED9 en_delay9 en_delay8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNED9 en_delay9 en_delay8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * squarer, minimum size
-XPEDS en_late en_delay5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
+XPEDL en_later en_delay9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNEDS en_late en_delay5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XNEDL en_later en_delay9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* two more stages, so that BLCLR falls after the wide WLS device is on
+XPED10 en_delay10 en_delay9 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNED10 en_delay10 en_delay9 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPED11 en_delay11 en_delay10 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XNED11 en_delay11 en_delay10 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPEDB en_last en_delay11 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNEDB en_last en_delay11 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * gate and inverter near minimum, BLCLR has no tight edge
 XPBC1 blclr_nand  en_b       VDD         VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPBC2 blclr_nand  en_late    VDD         VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
+XPBC2 blclr_nand  en_last    VDD         VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNBC1 blclr_nand  en_late    blclr_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
+XNBC1 blclr_nand  en_last    blclr_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.105 pd=2.26 ps=1.09
 XNBC2 blclr_stack en_b       VSS         VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.105 as=0.244 pd=1.09 ps=2.26
@@ -276,6 +308,21 @@ XNBC5 blclr_off BLCLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 *---------------------------------------------------------------------
+* Wordline source WLS
+*---------------------------------------------------------------------
+* At the erase release all 16 wordlines fall together. Through the
+* minimum device alone they take about 2 ns, so the charge that the
+* access gates inject into the floating storage nodes reaches VDDA
+* slowly enough for the clamp to hold it. A fast fall kicked VDDA
+* 20 mV below VSS at tt. The wide device takes over with en_later,
+* about 4 ns after the EN rise, once the wordlines are low, and carries
+* the single wordline of a cycle.
+XWLW WLS VDD     VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XWLF WLS en_later VSS VSS sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 nf=2
++ ad=0.870 as=1.740 pd=7.16 ps=14.32
+
+*---------------------------------------------------------------------
 * Wire estimates
 *---------------------------------------------------------------------
 * 0.15 fF/um, across the column periphery and out to rowdec
@@ -288,6 +335,7 @@ CWSEL1  SEL1   VSS 11f
 CWSEL1N SEL1_N VSS 11f
 CWBLCLR BLCLR  VSS 11f
 CWERASE ERASE  VSS 5f
+CWWLS   WLS    VSS 5f
 CWWLEN  WLEN   VSS 5f
 
 .ends ctrl

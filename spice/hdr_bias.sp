@@ -2,8 +2,11 @@
 * hdr_bias.sp   Array header starve current reference
 *=====================================================================
 * The branch current is set by the poly resistor alone, so there is a
-* single operating point and no start-up circuit. islew shortens the
-* resistor, and the ramp time scales roughly as 1/islew.
+* single operating point and no start-up circuit. islew scales the
+* mirror diode's W/L by 1/islew, so the starve current and the ramp rate
+* scale with it while the reference branch stays as it is. The diode
+* narrows to the minimum width first and then lengthens, which keeps its
+* gate area, and so the settling of NB, no larger than at islew 1.
 
 .subckt hdr_bias VDD VSS EN NB islew=1
 
@@ -18,11 +21,13 @@ XCUT TOP ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * reference, about 1.4 uA at 1.8 V, 27 C
-XRREF TOP NB VSS sky130_fd_pr__res_high_po w=0.35 l={760/islew}
+XRREF TOP NB VSS sky130_fd_pr__res_high_po w=0.35 l=760
 
-* mirror diode, half the starve device in the header
-XDIO NB NB VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=2.0 nf=2
-+ ad=0.145 as=0.290 pd=1.58 ps=3.16
+* mirror diode, half the starve device in the header at islew 1
+.param diode_w = {max(1.0/islew, 0.42)}
+.param diode_l = {2.0*islew*diode_w}
+XDIO NB NB VSS VSS sky130_fd_pr__nfet_01v8 w={diode_w} l={diode_l} nf=1
++ ad={0.29*diode_w} as={0.29*diode_w} pd={2*diode_w+0.58} ps={2*diode_w+0.58}
 
 * NB falls through a resistor once cut, so the starve current fades
 * over a few ns instead of kicking the header gate through its overlap

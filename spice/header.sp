@@ -1,24 +1,13 @@
 *=====================================================================
-* header.sp   Slew-controlled PMOS header for the array supply
+* header.sp   Slew-controlled PMOS header, devices on G and VDDA
 *=====================================================================
 * Long-channel devices are avoided on any node that can float: the kit
 * model lets such a node run to several volts. Current limits are poly
 * resistors, placed on the side of the node that must not be kicked.
+* The gates that drive ENI, ENB, REL, PRE, DONE and BEN are in
+* hdr_logic, so this part is drawn with the array.
 
-.subckt header VDD VSS EN NB VDDA BEN
-
-*---------------------------------------------------------------------
-* enable buffer
-*---------------------------------------------------------------------
-* ENI pull-up at L 0.18, because at 0.15 it leaks 0.3 nA/um in standby
-XEN1P ENB EN  VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XEN1N ENB EN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XEN2P ENI ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XEN2N ENI ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
+.subckt header VDD VSS NB VDDA ENI ENB REL PRE DONE BEN X Y
 
 *---------------------------------------------------------------------
 * switch and Miller capacitor
@@ -94,27 +83,6 @@ XRDET X  XA  VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XDTS XA  PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* minimum logic from here on
-XXIP XN  X   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XXIN XN  X   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* REL = EN and X
-XRLP1 RA  ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRLP2 REL XN  RA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XRLN1 REL ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRLN2 REL XN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-XPRP PRE REL VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XPRN PRE REL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-
 *---------------------------------------------------------------------
 * ramp done
 *---------------------------------------------------------------------
@@ -126,31 +94,6 @@ XRDN Y   YR  VSS sky130_fd_pr__res_high_po w=0.35 l=300
 XDRN YR  BEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDRR Y   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-XYIP YN  Y   VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XYIN YN  Y   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* DONE = EN and Y
-XDNP1 DA   ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDNP2 DONE YN  DA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XDNN1 DONE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XDNN2 DONE YN  VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* BEN = EN and not Y
-XBNP1 BA  ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBNP2 BEN Y   BA  VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1
-+ ad=0.244 as=0.244 pd=2.26 ps=2.26
-XBNN1 BEN ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
-+ ad=0.122 as=0.122 pd=1.42 ps=1.42
-XBNN2 BEN Y   VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends header

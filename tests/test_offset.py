@@ -3,6 +3,7 @@
 # =====================================================================
 
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -13,18 +14,26 @@ SPEC.loader.exec_module(offset)
 
 
 class StandIn:
-    """Answers like Trials.run: ramp 64 ns / islew^0.9, Q high above a flip shift."""
+    """Answers like Trials: ramp 64 ns / islew^0.9, and a figure that crosses zero at the flip."""
 
-    def __init__(self, flip_mv, exponent=0.9, rising=True):
+    def __init__(self, flip_mv, exponent=0.9, rising=True, saturation_mv=None):
         self.flip_mv = flip_mv
         self.exponent = exponent
         self.rising = rising
+        self.saturation_mv = saturation_mv
         self.count = 0
+
+    def ramp(self, islew, stop_ns):
+        self.count += 1
+        return 64.0 / islew ** self.exponent
 
     def run(self, islew, shift_mv, stop_ns):
         self.count += 1
-        above = shift_mv > self.flip_mv
-        return 64.0 / islew ** self.exponent, above if self.rising else not above
+        distance = shift_mv - self.flip_mv
+        if self.saturation_mv:
+            distance = self.saturation_mv * math.tanh(distance / self.saturation_mv)
+        figure = (distance if self.rising else -distance) * 1e-3
+        return figure, (distance > 0) == self.rising
 
 
 # known answers
@@ -34,7 +43,7 @@ def test_search_finds_the_flip(flip):
     trials = StandIn(flip)
     found, width, state = offset.search(trials, 1.0, 100.0)
     assert abs(found - flip) <= width / 2
-    assert width < offset.RESOLUTION_MV
+    assert width <= offset.RESOLUTION_MV
     assert state == 1
 
 
@@ -42,6 +51,29 @@ def test_search_with_the_other_sense():
     found, width, state = offset.search(StandIn(-2.0, rising=False), 1.0, 100.0)
     assert abs(found + 2.0) <= width / 2
     assert state == 0
+
+
+@pytest.mark.parametrize("flip", [1.7, -12.2])
+def test_search_with_a_saturated_figure(flip):
+    trials = StandIn(flip, saturation_mv=2.0)
+    found, width, state = offset.search(trials, 1.0, 100.0)
+    assert abs(found - flip) <= width / 2
+    assert width <= offset.RESOLUTION_MV
+
+
+def test_figure_offset_from_the_flip_is_found():
+    # the figure crosses the flip at +2.5 mV of its own, as on the core
+    trials = StandIn(4.4)
+    trials.run = lambda islew, shift, stop, base=trials.run: (base(islew, shift, stop)[0] + 2.5e-3,
+                                                              shift > 4.4)
+    found, width, state = offset.search(trials, 1.0, 100.0)
+    assert abs(found - 4.4) <= width / 2
+
+
+def test_linear_figure_needs_at_most_ten_trials():
+    trials = StandIn(4.4)
+    offset.search(trials, 1.0, 100.0)
+    assert trials.count <= 10
 
 
 def test_calibration_reaches_both_ends():

@@ -1,6 +1,6 @@
 header_tb  Array header ramp, settling, bias cut and standby
 *=====================================================================
-* header_tb.sp   Testbench for hdr_bias and header
+* header_tb.sp   Testbench for hdr_bias, hdr_logic and header
 *=====================================================================
 
 .param tenr = 5n
@@ -25,7 +25,8 @@ IWR vdda 0 pwl(0 0 2.2u 0 2.2002u 30u 2.201u 30u 2.2012u 0)
 * Device under test
 *---------------------------------------------------------------------
 XBIAS vddb 0 ben nb hdr_bias islew={islew}
-XHDR  vdd  0 en nb vdda ben header
+XHLOG en x y vdd 0 eni enb rel pre done ben hdr_logic
+XHDR  vdd 0 nb vdda eni enb rel pre done ben x y header
 
 *---------------------------------------------------------------------
 * Array load

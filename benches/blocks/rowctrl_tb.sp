@@ -32,26 +32,26 @@ RA4     a4_src a4 1k
 *---------------------------------------------------------------------
 * Device under test
 *---------------------------------------------------------------------
-XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr vdd 0 ctrl
+XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls vdd 0 ctrl
 XDEC a1 a2 a3 a4 wlen erase vdd 0
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7
 + dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 rowdec
-XDRV0  dec0  wl0  vdd 0 wldrv
-XDRV1  dec1  wl1  vdd 0 wldrv
-XDRV2  dec2  wl2  vdd 0 wldrv
-XDRV3  dec3  wl3  vdd 0 wldrv
-XDRV4  dec4  wl4  vdd 0 wldrv
-XDRV5  dec5  wl5  vdd 0 wldrv
-XDRV6  dec6  wl6  vdd 0 wldrv
-XDRV7  dec7  wl7  vdd 0 wldrv
-XDRV8  dec8  wl8  vdd 0 wldrv
-XDRV9  dec9  wl9  vdd 0 wldrv
-XDRV10 dec10 wl10 vdd 0 wldrv
-XDRV11 dec11 wl11 vdd 0 wldrv
-XDRV12 dec12 wl12 vdd 0 wldrv
-XDRV13 dec13 wl13 vdd 0 wldrv
-XDRV14 dec14 wl14 vdd 0 wldrv
-XDRV15 dec15 wl15 vdd 0 wldrv
+XDRV0  dec0 wl0 wls vdd 0 wldrv
+XDRV1  dec1 wl1 wls vdd 0 wldrv
+XDRV2  dec2 wl2 wls vdd 0 wldrv
+XDRV3  dec3 wl3 wls vdd 0 wldrv
+XDRV4  dec4 wl4 wls vdd 0 wldrv
+XDRV5  dec5 wl5 wls vdd 0 wldrv
+XDRV6  dec6 wl6 wls vdd 0 wldrv
+XDRV7  dec7 wl7 wls vdd 0 wldrv
+XDRV8  dec8 wl8 wls vdd 0 wldrv
+XDRV9  dec9 wl9 wls vdd 0 wldrv
+XDRV10 dec10 wl10 wls vdd 0 wldrv
+XDRV11 dec11 wl11 wls vdd 0 wldrv
+XDRV12 dec12 wl12 wls vdd 0 wldrv
+XDRV13 dec13 wl13 wls vdd 0 wldrv
+XDRV14 dec14 wl14 wls vdd 0 wldrv
+XDRV15 dec15 wl15 wls vdd 0 wldrv
 
 *---------------------------------------------------------------------
 * Loads

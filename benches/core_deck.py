@@ -1,0 +1,139 @@
+# =====================================================================
+# core_deck.py   Core with its real periphery, for command benches
+# =====================================================================
+"""Deck text of the core driven as the product drives it during a power-up.
+
+The control, decoder, 16 wordline drivers and 16 precharge cells hold
+rows and columns as the macro does: erased while EN is low, then
+wordlines low and bitlines precharged through the ramp. Column pair 14
+and 15 has its mux, sense amplifier and write driver. Each listed cell's
+Q-side pull-up gets a fixed threshold shift on top of its own delvto,
+which already holds the corner shift and any mismatch.
+"""
+
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from scrampkey import netlist  # noqa: E402
+
+ROWS = 16
+COLUMNS = 16
+NOMINAL = "xc15_14"
+
+# A nominal run draws no mismatch, so every cell would sit at its
+# metastable point well into the ramp and then flip at once. The other
+# cells get a fixed threshold shift instead, drawn once from a seeded
+# normal distribution of this sigma.
+STAND_IN_SIGMA_MV = 40.0
+STAND_IN_SEED = 20261224
+ENABLE_RISE_NS = 20.0
+
+SPICE_INIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+
+def ring():
+    return ([f"xr{side}{column}" for side in ("t", "b") for column in range(COLUMNS)]
+            + [f"xk{side}{row}" for side in ("l", "r") for row in range(ROWS + 2)])
+
+
+def cells():
+    return [f"xc{row}_{column}" for row in range(ROWS) for column in range(COLUMNS)]
+
+
+def pullups(text):
+    """Q-side pull-up path of every data cell, one pull-up path of every ring cell, and
+    whether the netlist is flat (extracted)."""
+    data = netlist.pullup_paths(text, cells())
+    flat = not data[NOMINAL].startswith(NOMINAL + ".")
+    if flat:
+        nodes = [f"{cell}_{node}" for cell in cells() for node in ("q", "qb")]
+        ring_paths = netlist.cross_coupled_pullups(text, nodes)
+    else:
+        ring_paths = list(netlist.pullup_paths(text, ring()).values())
+    if len(ring_paths) != len(ring()):
+        raise netlist.NetlistError(f"{len(ring_paths)} ring cells found, {len(ring())} expected")
+    return data, ring_paths, flat
+
+
+def stand_in_shifts(data, ring_paths, skip=()):
+    """Seeded threshold shift in mV for each pull-up path, zero for the cells in `skip`."""
+    generator = np.random.default_rng(STAND_IN_SEED)
+    drawn = generator.normal(0.0, STAND_IN_SIGMA_MV, ROWS * COLUMNS)
+    ring_drawn = generator.normal(0.0, STAND_IN_SIGMA_MV, len(ring_paths))
+    shifts = {data[cell]: (0.0 if cell in skip else float(shift)) for cell, shift in zip(cells(), drawn)}
+    shifts.update({path: float(shift) for path, shift in zip(ring_paths, ring_drawn)})
+    return shifts
+
+
+def pullup_parameter(path):
+    return f"@m.xcore.{path}.msky130_fd_pr__pfet_01v8[delvto]"
+
+
+def header_net(flat, net):
+    """Name of a header node inside the core instance, flat or as in the schematic."""
+    return f"xcore.xhdr_{net}" if flat else f"xcore.xhdr.{net}"
+
+
+def body(islew=1.0):
+    """Sources, periphery and the core instance, shared by the ramp and offset decks."""
+    decoded = " ".join(f"dec{row}" for row in range(ROWS))
+    lines = [
+        "* supply and enable",
+        "Vdd vdd 0 {vdd}",
+        f"Ven en_drive 0 pwl(0 0 {ENABLE_RISE_NS - 0.1:.1f}n 0 {ENABLE_RISE_NS + 0.1:.1f}n {{vdd}})",
+        "Ren en_drive en 1k",
+        "Rwlclk 0 wlclk 1k",
+        "Rwe 0 we 1k",
+        "Rd7 0 d7 1k",
+    ]
+    for bit in range(5):
+        lines.append(f"Ra{bit} 0 a{bit} 1k")
+    lines += [
+        "",
+        "* control and rows",
+        "XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls vdd 0 ctrl",
+        f"XDEC a1 a2 a3 a4 wlen erase vdd 0 {decoded} rowdec",
+    ]
+    lines += [f"XWL{row} dec{row} wl{row} wls vdd 0 wldrv" for row in range(ROWS)]
+    lines.append("XWLR en wlr wls vdd 0 wldrv")
+    lines += ["", "* columns"]
+    lines += [f"XPRE{column} bl{column} blb{column} pre_n blclr vdd 0 precharge" for column in range(COLUMNS)]
+    lines += [
+        "XMUX7 bl14 blb14 bl15 blb15 sel0 sel0_n sel1 sel1_n pre_n dl7 dlb7 vdd 0 colmux",
+        "XSA7 dl7 dlb7 sae q7 vdd 0 sense_amp",
+        "XWD7 d7 wen dl7 dlb7 vdd 0 write_drv",
+        "",
+        "* array supply",
+        f"XBIAS vdd 0 ben nb hdr_bias islew={islew:.6f}",
+        "XHLOG en x y vdd 0 eni enb rel pre done ben hdr_logic",
+        "",
+        "* core",
+        "XCORE " + " ".join(f"bl{column}" for column in range(COLUMNS)),
+        "+ " + " ".join(f"blb{column}" for column in range(COLUMNS)),
+        "+ " + " ".join(f"wl{row}" for row in range(ROWS)) + " wlr",
+        "+ vdd 0 vdda nb eni enb rel pre done ben x y core",
+    ]
+    return lines
+
+
+def alters(shifts):
+    """Control lines that add each shift in mV to its pull-up's own delvto."""
+    lines = []
+    for path, shift_mv in shifts.items():
+        if shift_mv == 0.0:
+            continue
+        parameter = pullup_parameter(path)
+        lines.append(f"let base = {parameter}")
+        lines.append(f"alter {parameter} = base + {shift_mv * 1e-3:.7f}")
+    return lines
+
+
+def write_init(folder):
+    (Path(folder) / ".spiceinit").write_text(SPICE_INIT)

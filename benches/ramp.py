@@ -1,0 +1,123 @@
+#!/usr/bin/env python3
+# =====================================================================
+# ramp.py   Array supply ramp from the EN rise, core as load
+# =====================================================================
+"""Run one power-up of the core and print the ramp figures.
+
+A command bench, because the pull-ups that get the stand-in threshold
+spread are found by their nets in $SIGNOFF_NETLIST, which is flat and
+renumbered once the core is extracted. Prints the 10-90 % ramp, the dip
+below the running peak, the lowest VDDA, t_ready, NB at the clamp
+release as a fraction of its value at the 90 % point, and the time of
+DONE. The run ends 150 ns after DONE.
+"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import core_deck  # noqa: E402
+from scrampkey import netlist, waveform  # noqa: E402
+
+STOP_NS = 700.0
+MAX_STEP_NS = 0.5
+# The run ends this long after DONE rises, once G has been pulled to VSS
+# and any step that the bias cut gives VDDA has passed.
+AFTER_DONE_NS = 150.0
+
+
+class RampError(RuntimeError):
+    """The ramp run could not produce its figures."""
+
+
+def deck(header, netlist_path, shifts, flat, supply):
+    cl = core_deck.header_net(flat, "cl")
+    lines = [
+        "* ramp trial, core as load",
+        f".include {header}",
+        f".include {netlist_path}",
+        "* Gear integration, because the trapezoidal rule rings point to point",
+        "* on the supply currents and reads as a false dip.",
+        ".options klu method=gear",
+        "",
+    ]
+    lines += core_deck.body()
+    vectors = f"v(vdda) v(nb) v({cl}) v(done)"
+    lines += ["", ".control", f"save {vectors}"]
+    lines += core_deck.alters(shifts)
+    lines += [
+        f"stop when v(done) > {0.5 * supply:.3f}",
+        f"tran 0.1n {STOP_NS:.0f}n 0 {MAX_STEP_NS}n",
+        "if time[length(time) - 1] < " + f"{STOP_NS * 1e-9:.3e}",
+        "  delete all",
+        f"  let finish = time[length(time) - 1] + {AFTER_DONE_NS * 1e-9:.3e}",
+        "  stop when time > $&finish",
+        "  resume",
+        "end",
+        "set wr_singlescale",
+        f"wrdata ramp.data {vectors}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def clamp_release_fraction(time, nb, cl, vdda, supply, start):
+    """NB when CL falls through VDD/2 after `start`, over NB at the VDDA 90 % point."""
+    release = waveform.crossing(time, cl, supply / 2, rising=False, start=start)
+    late = waveform.crossing(time, vdda, 0.9 * supply, start=release)
+    final = float(np.interp(late, time, nb))
+    if final <= 0.0:
+        raise waveform.WaveformError(f"NB is {final:.3g} V at the 90 % point, no bias")
+    return float(np.interp(release, time, nb)) / final, release
+
+
+def figures(table, supply):
+    time, vdda, nb, cl, done = (table[:, index] for index in range(5))
+    start = core_deck.ENABLE_RISE_NS * 1e-9
+    result = waveform.ramp(time, vdda, start, supply)
+    fraction, release = clamp_release_fraction(time, nb, cl, vdda, supply, start)
+    return {
+        "ramp_ns": result.rise_s * 1e9,
+        "dip_mv": result.dip_v * 1e3,
+        "vdda_min_mv": result.lowest_v * 1e3,
+        "tready_ns": result.ready_s * 1e9,
+        "nb_release_fraction": fraction,
+        "release_ns": (release - start) * 1e9,
+        "done_ns": (waveform.crossing(time, done, supply / 2, start=start) - start) * 1e9,
+    }
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    supply = float(os.environ["SIGNOFF_VDD"])
+    netlist_path = os.environ["SIGNOFF_NETLIST"]
+    text = Path(netlist_path).read_text()
+    try:
+        data, ring_paths, flat = core_deck.pullups(text)
+    except netlist.NetlistError as error:
+        sys.exit(f"ramp: {error}")
+    shifts = core_deck.stand_in_shifts(data, ring_paths)
+    core_deck.write_init(folder)
+    (folder / "ramp.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist_path, shifts, flat, supply))
+    done = subprocess.run(["ngspice", "-b", "ramp.sp", "-o", "ramp.log"], cwd=folder,
+                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if done.returncode != 0:
+        sys.exit(f"ramp: ngspice failed, see {folder / 'ramp.log'}")
+    try:
+        values = figures(waveform.read_table(folder / "ramp.data", 4), supply)
+    except waveform.WaveformError as error:
+        sys.exit(f"ramp: {error}")
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
