@@ -300,16 +300,21 @@ def array(library, name="array", rows=ROWS, columns=COLUMNS):
 # Top cell with labels
 # ---------------------------------------------------------------------
 
-def labelled(library, child, pins, name):
-    """Wraps a cell in a top cell that labels each port on its metal."""
-    cell = library.new_cell(name)
-    cell.add(gdstk.Reference(child))
+def add_pins(cell, pins):
+    """Puts each port's pin shape and label on its metal in `cell`."""
     for port, (layer, datatype, shape) in pins.items():
         pin = shape.copy()
         pin.layer, pin.datatype = layer, PIN
         cell.add(pin)
         (x0, y0), (x1, y1) = shape.bounding_box()
         cell.add(gdstk.Label(port, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=LABEL))
+
+
+def labelled(library, child, pins, name):
+    """Wraps a cell in a top cell that labels each port on its metal."""
+    cell = library.new_cell(name)
+    cell.add(gdstk.Reference(child))
+    add_pins(cell, pins)
     return cell
 
 

@@ -24,8 +24,6 @@ MET1 = (68, 20)
 VIA = (68, 44)
 MET2 = (69, 20)
 MET3 = (70, 20)
-LABEL = 5
-PIN = 16
 
 HEADER_GAP = 1.0      # array's east VSS strap to the header's VDDA strap
 VSS_RUN = (-3.0, -2.0)   # met2 VSS run under the header's south rail
@@ -90,12 +88,7 @@ def core(library):
             pins[port] = (layer, datatype, moved(shape, *origin))
 
     cell.flatten()
-    for port, (layer, datatype, shape) in pins.items():
-        pin = shape.copy()
-        pin.layer, pin.datatype = layer, PIN
-        cell.add(pin)
-        (x0, y0), (x1, y1) = shape.bounding_box()
-        cell.add(gdstk.Label(port, ((x0 + x1) / 2, (y0 + y1) / 2), layer=layer, texttype=LABEL))
+    array_module.add_pins(cell, pins)
     return cell
 
 
