@@ -63,16 +63,16 @@ class SearchError(RuntimeError):
 class Trials:
     """One ngspice run per trial in a folder, counted."""
 
-    def __init__(self, folder, supply, pullups, target_ns, couple_af=0.0, other_mv=0.0):
+    def __init__(self, folder, supply, pullups, target_ns, couple_af=0.0, other=None):
         self.folder = folder
         self.supply = supply
         data, ring_paths, flat = pullups
-        self.nominal = core_deck.pullup_parameter(data[core_deck.NOMINAL])
+        self.nominal = data[core_deck.NOMINAL]
+        self.other = other or {}
         self.shifts = core_deck.stand_in_shifts(data, ring_paths, skip={core_deck.NOMINAL})
         self.flat = flat
         self.max_step_ns = target_ns / STEPS_PER_RAMP
         self.couple_af = couple_af
-        self.other_mv = other_mv
         self.count = 0
         self.release_fraction = None
         core_deck.write_init(folder)
@@ -94,12 +94,7 @@ class Trials:
             lines += ["", "* added coupling from Q to VDDA",
                       f"Ccouple {q} vdda {self.couple_af:.3f}a"]
         lines += ["", ".control", f"save {vectors}"]
-        lines += core_deck.alters(self.shifts)
-        if shift_mv:
-            lines += [f"let base = {self.nominal}", f"alter {self.nominal} = base + {shift_mv * 1e-3:.7f}"]
-        if self.other_mv:
-            other = self.other_path()
-            lines += [f"let base = {other}", f"alter {other} = base + {self.other_mv * 1e-3:.7f}"]
+        lines += core_deck.alters({**self.shifts, self.nominal: shift_mv, **self.other})
         if early:
             level = DECIDED_LEVEL * self.supply
             lines += [f"stop when v({q}) > {level:.4f}", f"stop when v({qb}) > {level:.4f}"]
@@ -108,15 +103,6 @@ class Trials:
         lines += [f"tran {min(TIME_STEP_NS, self.max_step_ns):.4f}n {stop_ns:.1f}n 0 {self.max_step_ns:.4f}n",
                   "set wr_singlescale", f"wrdata trial.data {vectors}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
-
-    def other_path(self):
-        text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-        cell = core_deck.NOMINAL
-        if self.flat:
-            device = netlist.find_device(text, "core", f"{cell}_q", (f"{cell}_qb", "vdda"))
-        else:
-            device = cell + "." + netlist.find_device(text, "core_bitcell", "q", ("qb", "vdda"))
-        return core_deck.pullup_parameter(device)
 
     def simulate(self, islew, shift_mv, stop_ns, early):
         self.count += 1
@@ -156,6 +142,14 @@ class Trials:
         print(f"trial {self.count}: shift {shift_mv:+.4f} mV, figure {figure * 1e3:+.3f} mV,"
               f" Q {'high' if split > 0 else 'low'}", file=sys.stderr)
         return figure, split > 0
+
+
+def other_pullup(text, flat):
+    """Instance path of the nominal cell's QB-side pull-up."""
+    cell = core_deck.NOMINAL
+    if flat:
+        return netlist.find_device(text, "core", f"{cell}_q", (f"{cell}_qb", "vdda"))
+    return cell + "." + netlist.find_device(text, "core_bitcell", "q", ("qb", "vdda"))
 
 
 def stop_time(ramp_ns):
@@ -237,9 +231,10 @@ def main(argv=None):
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     try:
         pullups = core_deck.pullups(text)
+        other = {other_pullup(text, pullups[2]): options.other_mv} if options.other_mv else None
     except netlist.NetlistError as error:
         sys.exit(f"offset: {error}")
-    trials = Trials(folder, supply, pullups, target_ns, options.couple_af, options.other_mv)
+    trials = Trials(folder, supply, pullups, target_ns, options.couple_af, other)
     try:
         islew, ramp_ns = calibrate(trials, target_ns)
         offset, width, high_state = search(trials, islew, stop_time(ramp_ns))
