@@ -9,7 +9,7 @@ SIM     := build/signoff/scrampkey.sim.energy/spec/energy/tt_sample_1
 CHECKS  := signoff sim benches/checks/checks.toml
 
 .PHONY: all netlists benches gds tables test signoff check readout clean \
-        board-ramp energy-slow offset-planted coupling-sensitivity
+        board-ramp energy-slow offset-planted offset-complement coupling-sensitivity
 
 all: netlists benches gds
 
@@ -68,6 +68,10 @@ energy-slow:
 offset-planted: gds
 	$(CHECKS) offset_base --corner tt
 	$(CHECKS) offset_planted --corner tt
+
+offset-complement: gds
+	$(CHECKS) offset_base --corner tt
+	$(CHECKS) offset_complement --corner tt
 
 coupling-sensitivity:
 	$(CHECKS) offset_base --corner tt --schematic

@@ -23,7 +23,7 @@ Ra3 vdd a3 1k
 Ra4 vdd a4 1k
 
 * control and wordlines
-XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls vdd 0 ctrl
+XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls done rpre_n rclr vdd 0 ctrl
 XDEC a1 a2 a3 a4 wlen erase vdd 0 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 dec9
 + dec10 dec11 dec12 dec13 dec14 dec15 rowdec
 XWL15 dec15 wl wls vdd 0 wldrv

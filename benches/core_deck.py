@@ -30,7 +30,7 @@ NOMINAL = "xc15_14"
 # normal distribution of this sigma.
 STAND_IN_SIGMA_MV = 40.0
 STAND_IN_SEED = 20261224
-ENABLE_RISE_NS = 20.0
+ENABLE_RISE_NS = 2.0
 
 SPICE_INIT = """set ngbehavior=hsa
 set ng_nomodcheck
@@ -98,13 +98,14 @@ def body(islew=1.0):
     lines += [
         "",
         "* control and rows",
-        "XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls vdd 0 ctrl",
+        "XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls done rpre_n rclr vdd 0 ctrl",
         f"XDEC a1 a2 a3 a4 wlen erase vdd 0 {decoded} rowdec",
     ]
     lines += [f"XWL{row} dec{row} wl{row} wls vdd 0 wldrv" for row in range(ROWS)]
     lines.append("XWLR en wlr wls vdd 0 wldrv")
     lines += ["", "* columns"]
     lines += [f"XPRE{column} bl{column} blb{column} pre_n blclr vdd 0 precharge" for column in range(COLUMNS)]
+    lines += [f"XPREK{side} rbl{side} rblb{side} rpre_n rclr vdd 0 precharge" for side in range(2)]
     lines += [
         "XMUX7 bl14 blb14 bl15 blb15 sel0 sel0_n sel1 sel1_n pre_n dl7 dlb7 vdd 0 colmux",
         "XSA7 dl7 dlb7 sae q7 vdd 0 sense_amp",
@@ -117,7 +118,7 @@ def body(islew=1.0):
         "* core",
         "XCORE " + " ".join(f"bl{column}" for column in range(COLUMNS)),
         "+ " + " ".join(f"blb{column}" for column in range(COLUMNS)),
-        "+ " + " ".join(f"wl{row}" for row in range(ROWS)) + " wlr",
+        "+ " + " ".join(f"wl{row}" for row in range(ROWS)) + " wlr rbl0 rblb0 rbl1 rblb1",
         "+ vdd 0 vdda nb eni enb rel pre done ben x y core",
     ]
     return lines

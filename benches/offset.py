@@ -10,12 +10,14 @@ of the ramp bench. Its Q-side pull-up is found in $SIGNOFF_NETLIST by
 its nets, and its own delvto, which already holds the corner shift, is
 raised by the trial shift.
 
-islew comes from a run at islew 1 and secant steps on log ramp against
-log islew until the ramp is within 5 % of the target. A ramp run stops
-once VDDA is within 0.5 % of VDD. The search is a secant on Q - QB at
-the VDDA crossing of half the supply, a continuous figure of the shift,
+islew comes from a run at islew 1 and then from the ramp taken as a
+fixed delay plus a slope set by the mirror, a + b / islew, through the
+last two runs, until the ramp is within 5 % of the target. A ramp run
+stops at the VDDA 90 % point. The search is a secant on Q - QB at the
+VDDA crossing of half the supply, a continuous figure of the shift,
 aimed at the middle of the figures at the two ends of the bracket. Each
-trial stops once the cell has decided. The search ends when the final
+trial stops once the cell has decided, with Q and QB apart by 60 % of
+VDDA. The search ends when the final
 states at the ends of a bracket 0.5 mV wide differ, and fails if
 +-20 mV does not bracket the flip. The figure is
 the offset that the cell itself carries, referred to the Q-side
@@ -24,11 +26,13 @@ pull-up: minus the shift at which it flips.
 Options, for runs outside sign-off: --ramp-ns sets the target ramp
 where $SIGNOFF_RAMP_NS is not set, --couple-af adds a capacitor from
 the nominal cell's Q to VDDA, and --other-mv shifts the QB-side
-pull-up as well.
+pull-up as well. --negate-spread gives every other cell the opposite
+stand-in shift, so that the neighbours of the nominal cell decide the
+other way. --bracket-mv widens the first bracket for a run whose flip
+lies past 20 mV.
 """
 
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -48,8 +52,8 @@ RAMP_TOLERANCE = 0.05
 CALIBRATION_RUNS = 5
 SEARCH_ROUNDS = 12
 FIGURE_LEVEL = 0.5
-DECIDED_LEVEL = 0.8
-SETTLED_LEVEL = 0.995
+DECIDED_SPLIT = 0.6
+RAMP_END_LEVEL = 0.905
 TIME_STEP_NS = 0.05
 # The decision near balance is lost in step noise unless the step is a
 # small share of the ramp, so the largest step scales with it.
@@ -63,13 +67,14 @@ class SearchError(RuntimeError):
 class Trials:
     """One ngspice run per trial in a folder, counted."""
 
-    def __init__(self, folder, supply, pullups, target_ns, couple_af=0.0, other=None):
+    def __init__(self, folder, supply, pullups, target_ns, couple_af=0.0, other=None, spread_sign=1.0):
         self.folder = folder
         self.supply = supply
         data, ring_paths, flat = pullups
         self.nominal = data[core_deck.NOMINAL]
         self.other = other or {}
-        self.shifts = core_deck.stand_in_shifts(data, ring_paths, skip={core_deck.NOMINAL})
+        self.shifts = {path: spread_sign * shift for path, shift in
+                       core_deck.stand_in_shifts(data, ring_paths, skip={core_deck.NOMINAL}).items()}
         self.flat = flat
         self.max_step_ns = target_ns / STEPS_PER_RAMP
         self.couple_af = couple_af
@@ -85,21 +90,26 @@ class Trials:
         q, qb = self.net("q"), self.net("qb")
         cl = core_deck.header_net(self.flat, "cl")
         vectors = f"v(vdda) v({q}) v({qb}) v(nb) v({cl})"
+        saved = vectors + (" v(decided)" if early else "")
         lines = [f"* offset trial: islew {islew:.5f}, shift {shift_mv:+.4f} mV",
                  f".include {os.environ['SIGNOFF_HEADER']}",
                  f".include {os.environ['SIGNOFF_NETLIST']}",
                  ".options klu method=gear", ""]
         lines += core_deck.body(islew)
+        if early:
+            # decided once Q and QB are well apart, past the VDDA of the figure
+            floor = (FIGURE_LEVEL + 0.05) * self.supply
+            lines += ["", f"Bdecided decided 0 V=min(abs(v({q})-v({qb}))-{DECIDED_SPLIT}*v(vdda),"
+                          f" v(vdda)-{floor:.4f})"]
         if self.couple_af:
             lines += ["", "* added coupling from Q to VDDA",
                       f"Ccouple {q} vdda {self.couple_af:.3f}a"]
-        lines += ["", ".control", f"save {vectors}"]
+        lines += ["", ".control", f"save {saved}"]
         lines += core_deck.alters({**self.shifts, self.nominal: shift_mv, **self.other})
         if early:
-            level = DECIDED_LEVEL * self.supply
-            lines += [f"stop when v({q}) > {level:.4f}", f"stop when v({qb}) > {level:.4f}"]
+            lines.append("stop when v(decided) > 0")
         else:
-            lines.append(f"stop when v(vdda) > {SETTLED_LEVEL * self.supply:.4f}")
+            lines.append(f"stop when v(vdda) > {RAMP_END_LEVEL * self.supply:.4f}")
         lines += [f"tran {min(TIME_STEP_NS, self.max_step_ns):.4f}n {stop_ns:.1f}n 0 {self.max_step_ns:.4f}n",
                   "set wr_singlescale", f"wrdata trial.data {vectors}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
@@ -117,25 +127,28 @@ class Trials:
         return waveform.read_table(self.folder / "trial.data", 5)
 
     def ramp(self, islew, stop_ns):
-        """Ramp of a full run at shift 0, and NB at the clamp release over NB at 90 %."""
+        """10-90 % ramp of a run at shift 0 to the 90 % point, and NB at the clamp release
+        over NB at 90 %."""
         table = self.simulate(islew, 0.0, stop_ns, early=False)
         time, vdda, nb, cl = table[:, 0], table[:, 1], table[:, 4], table[:, 5]
         start = core_deck.ENABLE_RISE_NS * 1e-9
-        result = waveform.ramp(time, vdda, start, self.supply)
+        rise = (waveform.crossing(time, vdda, 0.9 * self.supply, start=start)
+                - waveform.crossing(time, vdda, 0.1 * self.supply, start=start))
         release = waveform.crossing(time, cl, self.supply / 2, rising=False, start=start)
         late = waveform.crossing(time, vdda, 0.9 * self.supply, start=release)
         self.release_fraction = float(np.interp(release, time, nb) / np.interp(late, time, nb))
-        print(f"trial {self.count}: islew {islew:.5f}, ramp {result.rise_s * 1e9:.2f} ns,"
+        print(f"trial {self.count}: islew {islew:.5f}, ramp {rise * 1e9:.2f} ns,"
               f" NB at release {self.release_fraction:.4f} of final", file=sys.stderr)
-        return result.rise_s * 1e9
+        return rise * 1e9
 
     def run(self, islew, shift_mv, stop_ns):
         """Q - QB at the VDDA crossing of FIGURE_LEVEL, and whether Q ends high."""
         table = self.simulate(islew, shift_mv, stop_ns, early=True)
         time, vdda, q, qb = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
         split = q[-1] - qb[-1]
-        if abs(split) < 0.5 * DECIDED_LEVEL * self.supply:
-            raise SearchError(f"trial {self.count} ended undecided (Q - QB = {split:.3f} V)")
+        if abs(split) < 0.5 * DECIDED_SPLIT * vdda[-1] or vdda[-1] < FIGURE_LEVEL * self.supply:
+            raise SearchError(f"trial {self.count} ended undecided"
+                              f" (Q - QB = {split:.3f} V at VDDA {vdda[-1]:.3f} V)")
         at = waveform.crossing(time, vdda, FIGURE_LEVEL * self.supply,
                                start=core_deck.ENABLE_RISE_NS * 1e-9)
         figure = float(np.interp(at, time, q - qb))
@@ -156,23 +169,35 @@ def stop_time(ramp_ns):
     return core_deck.ENABLE_RISE_NS + 60.0 + 3.0 * ramp_ns
 
 
+def next_islew(points, target_ns):
+    """islew for the target from the runs so far, (islew, ramp_ns) in run order.
+
+    One run: the ramp taken as inverse to islew. Two or more: the last
+    two fitted to a + b / islew, or the inverse law again where the fit
+    has no positive slope or no solution.
+    """
+    islew, ramp_ns = points[-1]
+    guess = islew * ramp_ns / target_ns
+    if len(points) > 1:
+        (x0, y0), (x1, y1) = points[-2:]
+        if x0 != x1:
+            b = (y0 - y1) / (1.0 / x0 - 1.0 / x1)
+            a = y1 - b / x1
+            if b > 0 and target_ns > a:
+                guess = b / (target_ns - a)
+    return guess
+
+
 def calibrate(trials, target_ns):
-    """islew for the target ramp: a run at islew 1, then secant steps on log ramp against log islew."""
+    """islew for the target ramp, within RAMP_TOLERANCE."""
     points = []
     islew = 1.0
     for _ in range(CALIBRATION_RUNS):
         ramp_ns = trials.ramp(islew, stop_time(1.5 * max(target_ns, 100.0)))
         if abs(ramp_ns / target_ns - 1.0) <= RAMP_TOLERANCE:
             return islew, ramp_ns
-        points.append((math.log(islew), math.log(ramp_ns)))
-        if len(points) == 1:
-            slope = -1.0
-        else:
-            (x0, y0), (x1, y1) = points[-2:]
-            slope = (y1 - y0) / (x1 - x0) if x1 != x0 else -1.0
-            if not -3.0 < slope < -0.2:
-                slope = -1.0
-        islew = math.exp(points[-1][0] + (math.log(target_ns) - points[-1][1]) / slope)
+        points.append((islew, ramp_ns))
+        islew = next_islew(points, target_ns)
     raise SearchError(f"ramp {ramp_ns:.1f} ns after {CALIBRATION_RUNS} runs, target {target_ns:.0f} ns")
 
 
@@ -192,12 +217,12 @@ def estimate(low, high):
     return min(max(guess, x0 + margin), x1 - margin)
 
 
-def search(trials, islew, stop_ns):
+def search(trials, islew, stop_ns, bracket_mv=BRACKET_MV):
     """Shift at the flip, the bracket that holds it, and the state above it."""
-    low = (-BRACKET_MV, *trials.run(islew, -BRACKET_MV, stop_ns))
-    high = (BRACKET_MV, *trials.run(islew, BRACKET_MV, stop_ns))
+    low = (-bracket_mv, *trials.run(islew, -bracket_mv, stop_ns))
+    high = (bracket_mv, *trials.run(islew, bracket_mv, stop_ns))
     if low[2] == high[2]:
-        raise SearchError(f"+-{BRACKET_MV:.0f} mV does not bracket the flip (both give Q = {int(low[2])})")
+        raise SearchError(f"+-{bracket_mv:.0f} mV does not bracket the flip (both give Q = {int(low[2])})")
     if low[1] > high[1]:
         low, high = (low[0], -low[1], low[2]), (high[0], -high[1], high[2])
         sign = -1.0
@@ -221,6 +246,8 @@ def main(argv=None):
     parser.add_argument("--ramp-ns", type=float)
     parser.add_argument("--couple-af", type=float, default=0.0)
     parser.add_argument("--other-mv", type=float, default=0.0)
+    parser.add_argument("--negate-spread", action="store_true")
+    parser.add_argument("--bracket-mv", type=float, default=BRACKET_MV)
     options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -234,10 +261,11 @@ def main(argv=None):
         other = {other_pullup(text, pullups[2]): options.other_mv} if options.other_mv else None
     except netlist.NetlistError as error:
         sys.exit(f"offset: {error}")
-    trials = Trials(folder, supply, pullups, target_ns, options.couple_af, other)
+    trials = Trials(folder, supply, pullups, target_ns, options.couple_af, other,
+                    -1.0 if options.negate_spread else 1.0)
     try:
         islew, ramp_ns = calibrate(trials, target_ns)
-        offset, width, high_state = search(trials, islew, stop_time(ramp_ns))
+        offset, width, high_state = search(trials, islew, stop_time(ramp_ns), options.bracket_mv)
     except (SearchError, waveform.WaveformError, netlist.NetlistError) as error:
         sys.exit(f"offset search failed: {error}")
     print(f"offset_mv = {-offset:.4f}")

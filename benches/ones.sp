@@ -7,13 +7,15 @@
 * that no cell near balance is decided by the step sequence
 .options klu method=gear
 
-* The run stops once VDDA passes 92 % of VDD, after the cell has decided
-* and the 10 to 90 % ramp is complete.
-Bsettled settled 0 V=v(vdda)-0.92*{vdd}
+* The run stops once the cell has decided, with Q and QB apart by 60 % of
+* VDDA and VDDA past a third of VDD. A latch that far apart at that
+* supply only follows VDDA up, and the rest of the ramp costs a quarter
+* of the run.
+Bdecided decided 0 V=min(abs(v(xdut.q)-v(xdut.qb))-0.6*v(vdda), v(vdda)-{vdd}/3)
 
 .control
-save v(vdda) v(xdut.q) v(xdut.qb) v(settled)
-stop when v(settled) > 0
+save v(vdda) v(xdut.q) v(xdut.qb) v(decided)
+stop when v(decided) > 0
 tran 0.1n 400n 0 0.1n
 set wr_singlescale
 wrdata ones.data v(vdda) v(xdut.q) v(xdut.qb)

@@ -145,15 +145,18 @@ ONES_ENABLE = 2e-9
 
 
 def ones(folder, supply):
+    """State of the cell where the deck stopped it, once decided."""
     table = waveform.read_table(folder / "ones.data", 3)
     time, vdda = table[:, 0], table[:, 1]
-    rise = (waveform.crossing(time, vdda, 0.9 * supply, start=ONES_ENABLE)
-            - waveform.crossing(time, vdda, 0.1 * supply, start=ONES_ENABLE))
+    start = waveform.crossing(time, vdda, 0.1 * supply, start=ONES_ENABLE)
+    end = vdda[-1]
     split = table[-1, 2] - table[-1, 3]
-    if abs(split) < 0.5 * supply:
-        raise waveform.WaveformError(f"the cell has not decided by the end of the run (Q - QB = {split:.3f} V)")
+    if end < supply / 3 or abs(split) < 0.5 * end:
+        raise waveform.WaveformError(f"the cell has not decided by the end of the run"
+                                     f" (Q - QB = {split:.3f} V at VDDA {end:.3f} V)")
     lowest = float(np.min(vdda[time >= ONES_ENABLE]))
-    report(one=int(split > 0), split_v=split, vdda_min_mv=lowest * 1e3, ramp_ns=rise * 1e9)
+    report(one=int(split > 0), split_v=split, vdda_decided_v=end, vdda_min_mv=lowest * 1e3,
+           decided_ns=(time[-1] - start) * 1e9)
 
 
 def butterfly(folder, supply):

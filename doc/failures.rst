@@ -201,14 +201,15 @@ Cause
    repeat. With 1 ns steps the cells within a few mV of balance settle
    by step noise, and the second ramp sees a different step history.
 Fix
-   Partial. The reenable deck adds breakpoints every 0.1 ns for 250 ns
-   after each EN rise, so the ramp is resolved as finely as in the
-   offset search. That brings the count to 1 to 4 bits at tt and 5 to
-   8 at ss_cold. The
-   second ramp still runs about 0.3 ns (6.5 mV at mid-ramp) ahead of the
-   first, so a header node does not return fully within t_off, and the
-   cells within about 1 mV of balance settle the other way. The row
-   stays open in signoff/pending until that node is found.
+   Partial. A 0.1 ns breakpoint grid for 250 ns after each EN rise
+   brought the count to 1 to 4 bits at tt and 5 to 8 at ss_cold, with
+   the second ramp about 0.3 ns ahead of the first. The cause of that
+   lead was the ring, which held its charge with EN low (design review
+   D1). With the ring erased, the grid and the complement read-back
+   are gone, the deck takes a 0.15 ns largest step and compares the storage nodes of
+   every cell, and 0 and 1 bits differ at tt (two samples, schematic).
+   The ring, G, NB, CL and X are equal at both EN rises, so the bit
+   left is a cell within step noise of balance.
 
 4.7 Testbench cells counted in the macro supply
 -----------------------------------------------
@@ -277,17 +278,19 @@ Fix
    of any cell is 0.13 aF on a moving net (coupling bench, extracted
    core).
 
-5.3 bypass changed the write droop
-----------------------------------
+5.3 Write droop blamed on bypass
+--------------------------------
 
 Symptom
    The macro bench with ``.options bypass=1`` ran 30 % faster but gave
    a VDDA droop of 110 to 112 mV against 13.8 to 14.7 mV without it
    (tt, two samples, schematic).
 Cause
-   Device bypass skips evaluations that the supply transient needs.
+   The two runs were not made on the same netlist. The 110 mV came back
+   without bypass once the ring columns were on the row wordlines, and
+   was caused by them (5.6). bypass was not compared again.
 Fix
-   No deck uses bypass.
+   No deck uses bypass, so the comparison stays open.
 
 5.4 A cell left at its metastable point
 ---------------------------------------
@@ -310,9 +313,49 @@ Symptom
    The ramp bench on the extracted core gave a dip of 14.9 mV at tt,
    from a 14.5 mV rise of VDDA 6.5 ns after the EN rise.
 Cause
-   The 32 bitlines precharge from VSS to VDD at once, and the drawn
-   VDDA rows cross them with 57 fF of coupling in all.
+   The 32 bitlines precharge from VSS to VDD in about 1 ns while the
+   clamp still holds VDDA, and the drawn VDDA rows crossed them with
+   57 fF of coupling in all.
 Fix
-   Open. A slower PRE_N fall, which spreads the bitline rise over a few
-   ns, is under test. Routing VDDA along the bitlines instead of across
-   them is the layout alternative.
+   Four attempts, each on the ramp bench at tt, extracted core:
+
+   1. A weaker PRE_N pull-down everywhere (w 0.42, l 0.5 and 1.0) gave
+      10.6 and 8.8 mV and slowed every precharge. Not adopted.
+   2. VDDA runs on met3 along the columns over the pull-ups, joined
+      only on the outer edges of the ring rows. The coupling fell to
+      38 fF and the dip to 11.4 mV. Adopted.
+   3. Bitlines held at VSS until DONE, then precharged with the header
+      switch fully on, gave 22.1 mV. The switch does not hold VDDA as
+      well as the clamp does. Not adopted.
+   4. The first precharge after the EN rise runs through a long
+      pull-down of PRE_N alone (w 0.42, l 4), and DONE adds the wide
+      stack. The bitlines rise 10 to 12 ns after the EN rise, still
+      under the clamp, and the dip is 3.2 mV at tt, set by the erase
+      release. Adopted. At the five corners the dip is 2.6 to 3.3 mV,
+      within the 5 mV limit and over the 1 mV budget.
+
+   Reads must wait for DONE, which comes at 110 to 253 ns (sf_hot to
+   ss_hot, extracted core). The whole-macro benches wait 320 ns.
+
+5.6 Ring columns drew current at every access
+---------------------------------------------
+
+Symptom
+   With the new precharge of 5.5 the macro bench read without error
+   but VDDA fell 104 to 109 mV in every read and write cycle (tt, two
+   samples, schematic), against the 20 mV budget.
+Cause
+   The ring columns share the row wordlines, and their bitlines were
+   tied to VSS so that EN low erased them. Each access opened the two
+   ring cells of the row onto VSS, and their pull-ups drew about
+   0.4 mA from VDDA for the whole wordline pulse. Joining the four
+   ring bitlines on one precharged net left 27 mV, because a ring cell
+   then shorted its own nodes through its two access devices.
+Fix
+   Each ring column has its own bitline pair (RBL0, RBLB0, RBL1,
+   RBLB1 on the drawn core), with a precharge cell of its own. ctrl
+   holds them at VSS with RCLR until DONE and then precharges them with
+   RPRE_N like a data column, so an access leaves them floating. The
+   droop of a read is 1.1 mV at tt (ramp deck with one read added,
+   schematic), and the ramp dip on the extracted core is 3.4 mV at tt.
+

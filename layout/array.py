@@ -161,7 +161,11 @@ def _frame(cell):
     half.box(MET2, -0.13, -0.16, 0.13, h + 0.16)
     half.box(MET2, pdiff_x - 0.185, h - 0.185, pdiff_x + 0.185, h + 0.185)
     half.cut(VIA2, pdiff_x, h, VIA2_CUT)
-    half.box(MET3, 0, h - 0.2, w, h + 0.2)
+
+    # VDDA runs on met3 along the column, over the pull-ups and clear of
+    # the bitlines. Rows of met3 across the cell put about 1.8 fF from each
+    # bitline to VDDA, and the bitline precharge at power-up kicked VDDA.
+    half.box(MET3, pdiff_x - 0.2, -0.2, pdiff_x + 0.2, h + 0.2)
     return half
 
 
@@ -244,7 +248,6 @@ def array(library, name="array", rows=ROWS, columns=COLUMNS):
     for y0, y1 in (south, north):
         _box(cell, MET1, -0.2, y0, strap_x1, y1)
     ties = [edge * WIDTH for edge in range(across + 1)]
-    ties += list(bitlines(0)) + list(bitlines(across - 1))
     for x in ties:
         _box(cell, MET2, x - 0.13, south[0], x + 0.13, 0)
         _box(cell, MET2, x - 0.13, top, x + 0.13, north[1])
@@ -279,6 +282,13 @@ def array(library, name="array", rows=ROWS, columns=COLUMNS):
             shape = gdstk.rectangle((snap(x - 0.13), snap(bottom)), (snap(x + 0.13), snap(bottom + 0.3)))
             pins[f"{prefix}{column}"] = (*MET2, shape)
 
+    # ring-column bitlines run out to the south edge too, with pins of their own
+    for side, column in enumerate((0, across - 1)):
+        for prefix, x in zip(("RBL", "RBLB"), bitlines(column)):
+            _box(cell, MET2, x - 0.13, bottom, x + 0.13, 0)
+            shape = gdstk.rectangle((snap(x - 0.13), snap(bottom)), (snap(x + 0.13), snap(bottom + 0.3)))
+            pins[f"{prefix}{side}"] = (*MET2, shape)
+
     # wordlines run out to the west edge
     for row in range(rows):
         y = (row + 1.5) * HEIGHT
@@ -286,9 +296,10 @@ def array(library, name="array", rows=ROWS, columns=COLUMNS):
         shape = gdstk.rectangle((snap(west), snap(y - 0.13)), (snap(west + 0.3), snap(y + 0.13)))
         pins[f"WL{row}"] = (*MET1, shape)
 
-    # VDDA rows of met3 to the strap on the east edge
-    for edge in range(up + 1):
-        _box(cell, MET3, right - 0.1, edge * HEIGHT - 0.2, east, edge * HEIGHT + 0.2)
+    # VDDA columns of met3 joined on the outer edges of the ring rows and
+    # run to the strap on the east edge
+    for edge in (0, up):
+        _box(cell, MET3, 0, edge * HEIGHT - 0.2, east, edge * HEIGHT + 0.2)
     vdda = _box(cell, MET3, east, -0.2, east + VDDA_WIDTH, top + 0.2)
 
     pins["VDDA"] = (*MET3, vdda.copy())

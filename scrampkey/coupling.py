@@ -8,7 +8,7 @@ on its side what QB sees on the other. The extractor's names of ring
 cells are not tied to their place (ring cells on the same nets match
 either way round), so the nets are compared in groups rather than one
 by one: Q's own bitline against QB's, the wordlines together, the other
-bitlines together, every other cell's storage nodes together, VDDA,
+bitlines and the ring column bitlines together, every other cell's storage nodes together, VDDA,
 VSS, and any other net with itself. The imbalance of a group is Q's
 capacitance to it minus QB's.
 """
@@ -84,7 +84,7 @@ def group(net, column):
     """Group of `net` as seen from Q of a cell in `column`, and as seen from QB."""
     if net in (f"bl{column}", f"blb{column}"):
         return "own bitline", "own bitline"
-    if re.fullmatch(r"blb?\d+", net):
+    if re.fullmatch(r"r?blb?\d+", net):
         return "other bitlines", "other bitlines"
     if re.fullmatch(r"wl(\d+|r)", net):
         return "wordlines", "wordlines"

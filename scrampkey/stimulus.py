@@ -20,11 +20,12 @@ ENABLE_START = 20e-9
 WAIT_CYCLES = 32
 OFF_TIME = 200e-9
 
-# Testbenches other than the paced readout wait 12 cycles (240 ns) for
-# the array supply rather than the sequencer's 32. The ramp bench proves
-# t_ready at every corner (155 ns at ss_cold), and the idle wait costs
-# simulation time in every run.
-READY_CYCLES = 12
+# Testbenches other than the paced readout wait 16 cycles (320 ns) for
+# the array supply rather than the sequencer's 32, because the idle wait
+# costs simulation time in every run. The bitline precharge runs at full
+# strength from DONE, which the ramp bench puts at 253 ns at worst
+# (ss_hot, extracted core), after t_ready at every corner.
+READY_CYCLES = 16
 ROWS = 16
 ADDRESSES = 32
 BITS = 8

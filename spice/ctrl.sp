@@ -10,7 +10,7 @@
 * a 2 nA macro standby. PMOS that conduct in that state stay at 0.15 um.
 
 .subckt ctrl WLCLK WE A0 EN PRE_N WLEN SAE WEN SEL0 SEL0_N SEL1 SEL1_N
-+ ERASE BLCLR WLS VDD VSS
++ ERASE BLCLR WLS DONE RPRE_N RCLR VDD VSS
 
 *---------------------------------------------------------------------
 * Input buffers
@@ -116,8 +116,19 @@ XNPR4 precharge_mid precharge_nand VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 
 + ad=0.290 as=0.290 pd=2.58 ps=2.58
 XPPR5 PRE_N         precharge_mid  VDD VDD sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 nf=4
 + ad=1.160 as=1.740 pd=9.16 ps=13.74
-XNPR5 PRE_N         precharge_mid  VSS VSS sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 nf=4
-+ ad=0.580 as=0.870 pd=5.16 ps=7.74
+
+* The first precharge after the EN rise runs through the long pull-down
+* alone, so the 32 bitlines rise over a few ns while the clamp still
+* holds VDDA. Pulled up in 1 ns, they kicked VDDA by 11 to 15 mV through
+* about 40 fF of bitline to VDDA wiring in the drawn core. DONE adds the
+* wide stack, twice the width of the single device it replaces, once
+* the supply is up.
+XNPR5 PRE_N         precharge_mid  pre_fast  VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 nf=4
++ ad=1.160 as=1.160 pd=10.32 ps=10.32
+XNPR6 pre_fast      DONE           VSS       VSS sky130_fd_pr__nfet_01v8 w=8.0 l=0.15 nf=4
++ ad=1.160 as=1.740 pd=10.32 ps=13.74
+XNPRS PRE_N         precharge_mid  VSS       VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 nf=1
++ ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 *---------------------------------------------------------------------
 * WLEN = WLCLK and EN and PRE_N
@@ -308,6 +319,33 @@ XNBC5 blclr_off BLCLR VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 *---------------------------------------------------------------------
+* Ring column bitlines
+*---------------------------------------------------------------------
+* The ring columns share the row wordlines. Their bitlines stay at VSS
+* until DONE, so those cells power up as they were erased and add no
+* late decisions to the ramp, then they are precharged with the data
+* columns, so an access leaves them floating and draws no current from
+* VDDA through a ring cell. RPRE_N = not (DONE and not PRE_N), and
+* RCLR = not (DONE and not BLCLR). Each drives two precharge cells.
+XPRP1 RPRE_N precharge_mid VDD        VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPRP2 RPRE_N DONE          VDD        VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNRP1 RPRE_N precharge_mid rpre_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.105 pd=2.26 ps=1.09
+XNRP2 rpre_stack DONE      VSS        VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.105 as=0.244 pd=1.09 ps=2.26
+
+XPRC1 RCLR   blclr_off     VDD        VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XPRC2 RCLR   DONE          VDD        VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNRC1 RCLR   blclr_off     rclr_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.105 pd=2.26 ps=1.09
+XNRC2 rclr_stack DONE      VSS        VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.105 as=0.244 pd=1.09 ps=2.26
+
+*---------------------------------------------------------------------
 * Wordline source WLS
 *---------------------------------------------------------------------
 * At the erase release all 16 wordlines fall together. Through the
@@ -337,5 +375,8 @@ CWBLCLR BLCLR  VSS 11f
 CWERASE ERASE  VSS 5f
 CWWLS   WLS    VSS 5f
 CWWLEN  WLEN   VSS 5f
+CWDONE  DONE   VSS 5f
+CWRPRE  RPRE_N VSS 5f
+CWRCLR  RCLR   VSS 5f
 
 .ends ctrl

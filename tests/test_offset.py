@@ -82,6 +82,33 @@ def test_calibration_reaches_both_ends():
         assert ramp == pytest.approx(target, rel=offset.RAMP_TOLERANCE)
 
 
+def test_next_islew_fits_delay_and_slope():
+    # ramp = 10 ns + 50 ns / islew: 60 ns at 1, 35 ns at 2, 20 ns at 5
+    assert offset.next_islew([(1.0, 60.0), (2.0, 35.0)], 20.0) == pytest.approx(5.0)
+    assert offset.next_islew([(2.0, 35.0), (1.0, 60.0)], 20.0) == pytest.approx(5.0)
+    assert offset.next_islew([(1.0, 60.0), (2.0, 35.0)], 200.0) == pytest.approx(50.0 / 190.0)
+
+
+def test_next_islew_from_one_run_is_inverse():
+    assert offset.next_islew([(1.0, 60.0)], 20.0) == pytest.approx(3.0)
+
+
+def test_next_islew_without_a_positive_slope_falls_back():
+    assert offset.next_islew([(1.0, 60.0), (2.0, 70.0)], 35.0) == pytest.approx(4.0)
+
+
+def test_calibration_with_a_delay_needs_three_runs():
+    class Delayed(StandIn):
+        def ramp(self, islew, stop_ns):
+            self.count += 1
+            return 10.0 + 50.0 / islew
+
+    trials = Delayed(0.0)
+    islew, ramp = offset.calibrate(trials, 20.0)
+    assert islew == pytest.approx(5.0)
+    assert trials.count == 3
+
+
 # failures
 
 def test_flip_outside_bracket_fails():

@@ -68,3 +68,52 @@ def test_missing_sae_fails():
 def test_missing_data_file_fails(tmp_path):
     with pytest.raises(waveform.WaveformError):
         post.load("macro", tmp_path)
+
+
+# ---------------------------------------------------------------------
+# ones
+# ---------------------------------------------------------------------
+
+def ones_run(folder, q_high, split_fraction=0.8, end_fraction=0.6):
+    """VDDA rising 18 mV/ns from 10 ns; the cell splits in its last 5 ns."""
+    time = np.linspace(0, 10e-9 + end_fraction * SUPPLY / 18e6, 2001)
+    vdda = np.clip((time - 10e-9) * 18e6, 0, None)
+    high = vdda / 2 + np.where(time > time[-1] - 5e-9, split_fraction * vdda / 2, 0)
+    low = vdda - high
+    q, qb = (high, low) if q_high else (low, high)
+    np.savetxt(folder / "ones.data", np.column_stack([time, vdda, q, qb]))
+
+
+def test_ones_state_and_decision_known(tmp_path, capsys):
+    ones_run(tmp_path, q_high=True)
+    post.ones(tmp_path, SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["one"] == "1"
+    assert float(figures["vdda_decided_v"]) == pytest.approx(0.6 * SUPPLY, rel=1e-3)
+    assert float(figures["split_v"]) == pytest.approx(0.8 * 0.6 * SUPPLY, rel=1e-3)
+    # 10 % of VDD is crossed at 20 ns and the run ends at 70 ns
+    assert float(figures["decided_ns"]) == pytest.approx(50, abs=0.1)
+
+
+def test_ones_low_state(tmp_path, capsys):
+    ones_run(tmp_path, q_high=False)
+    post.ones(tmp_path, SUPPLY)
+    assert "one = 0" in capsys.readouterr().out
+
+
+def test_ones_undecided_fails(tmp_path):
+    ones_run(tmp_path, q_high=True, split_fraction=0.2)
+    with pytest.raises(waveform.WaveformError):
+        post.ones(tmp_path, SUPPLY)
+
+
+def test_ones_stopped_early_fails(tmp_path):
+    ones_run(tmp_path, q_high=True, end_fraction=0.2)
+    with pytest.raises(waveform.WaveformError):
+        post.ones(tmp_path, SUPPLY)
+
+
+def test_ones_garbled_data_fails(tmp_path):
+    (tmp_path / "ones.data").write_text("0 0.1 0.2\n1e-9 nan x\n")
+    with pytest.raises(waveform.WaveformError):
+        post.ones(tmp_path, SUPPLY)

@@ -18,6 +18,8 @@ VA0     a0_src 0 pwl(0n 0 115n 0 115.2n {vdd} 135n {vdd} 135.2n 0 155n 0 155.2n 
 VA1     a1_src 0 pwl(0n 0 95n 0 95.2n {vdd} 115n {vdd} 115.2n 0 135n 0 135.2n {vdd} 155n {vdd} 155.2n 0 175n 0 175.2n {vdd} 195n {vdd} 195.2n 0 215n 0 215.2n {vdd} 235n {vdd} 235.2n 0 255n 0 255.2n {vdd} 275n {vdd} 275.2n 0 295n 0 295.2n {vdd} 315n {vdd} 315.2n 0 335n 0 335.2n {vdd} 355n {vdd} 355.2n 0 375n 0 375.2n {vdd} 395n {vdd} 395.2n 0)
 VA2     a2_src 0 pwl(0n 0 95n 0 95.2n {vdd} 135n {vdd} 135.2n 0 175n 0 175.2n {vdd} 215n {vdd} 215.2n 0 255n 0 255.2n {vdd} 295n {vdd} 295.2n 0 335n 0 335.2n {vdd} 375n {vdd} 375.2n 0)
 VA3     a3_src 0 pwl(0n 0 175n 0 175.2n {vdd} 255n {vdd} 255.2n 0 335n 0 335.2n {vdd})
+* DONE, the header's ramp-done, follows EN after the ramp, before the first cycle
+VDONE   done_src 0 pwl(0n 0 90n 0 90.2n {vdd} 425n {vdd} 425.2n 0)
 VA4     a4_src 0 pwl(0n 0 115n 0 115.2n {vdd} 135n {vdd} 135.2n 0 155n 0 155.2n {vdd} 195n {vdd} 195.2n 0 215n 0 215.2n {vdd} 235n {vdd} 235.2n 0 255n 0 255.2n {vdd} 275n {vdd} 275.2n 0 295n 0 295.2n {vdd} 315n {vdd} 315.2n 0 355n 0 355.2n {vdd} 375n {vdd} 375.2n 0 395n 0 395.2n {vdd})
 
 REN     en_src en 1k
@@ -28,11 +30,12 @@ RA1     a1_src a1 1k
 RA2     a2_src a2 1k
 RA3     a3_src a3 1k
 RA4     a4_src a4 1k
+RDONE   done_src done 1k
 
 *---------------------------------------------------------------------
 * Device under test
 *---------------------------------------------------------------------
-XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls vdd 0 ctrl
+XCTRL wlclk we a0 en pre_n wlen sae wen sel0 sel0_n sel1 sel1_n erase blclr wls done rpre_n rclr vdd 0 ctrl
 XDEC a1 a2 a3 a4 wlen erase vdd 0
 + dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7
 + dec8 dec9 dec10 dec11 dec12 dec13 dec14 dec15 rowdec
