@@ -26,7 +26,10 @@ import core_deck  # noqa: E402
 from scrampkey import netlist, waveform  # noqa: E402
 
 STOP_NS = 700.0
-MAX_STEP_NS = 0.5
+# A 0.5 ns step let near-balanced cells resolve together at ss_cold and
+# read as a 21.9 mV dip, 2.7 mV at 0.25 ns (extracted core). 0.25 ns is a
+# 400th of the slowest ramp.
+MAX_STEP_NS = 0.25
 # The run ends this long after DONE rises, once G has been pulled to VSS
 # and any step that the bias cut gives VDDA has passed.
 AFTER_DONE_NS = 150.0

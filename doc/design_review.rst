@@ -224,50 +224,58 @@ with the state reached on this version.
        while EN was low and the second ramp ran ahead of the first.
      - high
      - Ring cells are bitcells erased with the array (ring rows on
-       WLR, ring columns on the row wordlines with bitlines at VSS).
+       WLR, ring columns on the row wordlines with bitlines of their
+       own, at VSS until DONE).
        The reenable deck has no breakpoint grid and no complement
        read-back. It compares the storage nodes of every cell after
        each EN rise, with a 0.15 ns largest step.
      - reenable prints ring_qb, g, nb, cl and x at each EN rise, equal
-       at both rises. differ_bits is 0 and 1 at tt (two samples). The
-       row stays listed in signoff/pending.
+       at both rises, and differ_bits, at tt and ss_cold in the
+       sign-off run.
    * - D2
      - The offset bench could not run on the flat extracted core.
      - high
      - Device finder by nets in either channel order, cross-coupled
        pairs for the ring, and a deck on the core with the real
        periphery (benches/core_deck.py).
-     - tests/test_netlist.py (the source-on-Q case X2 is found). The
-       offset row on the extracted core and the planted +5 mV run are
-       not run yet.
+     - tests/test_netlist.py (the source-on-Q case X2 is found).
+       offset_base at tt, 20 ns end, extracted: -6.41 mV, outside the
+       3 mV limit, from the neighbours' states (finding E4). The
+       planted +5 mV moves it by -4.69 mV (make offset-planted, 0.31 mV
+       brackets). The row stays listed in signoff/pending.
    * - D3
      - CI cost 440 core-minutes.
      - high
-     - Whole-macro benches wait 12 cycles, the ramp bench stops 150 ns
-       after DONE, the ones bench starts EN at 2 ns and stops at 92 %,
-       offset trials stop once the cell decides.
-     - Not met. The whole run has not been made on this version (see
-       signoff/pending, ci_budget).
+     - Whole-macro benches wait 16 cycles (DONE at 253 ns at worst),
+       the ramp bench stops 150 ns after DONE, the ones bench starts EN
+       at 2 ns and stops once the cell has decided (733 time points
+       against 1073 at tt), the offset search calibrates islew in three
+       runs stopped at the 90 % point, starts EN at 2 ns and stops each
+       trial once Q and QB are 60 % of VDDA apart.
+     - Not met: the whole run is over the 330 core-minute budget (see
+       signoff/pending, ci_budget, for the figures of the last run).
    * - D4
      - islew reached the 200 ns end through the reference resistor, so
        NB had not settled at the clamp release.
      - medium
      - islew scales the mirror diode W/L, first its width, then its
        length.
-     - ramp prints nb_release_fraction (0.986 at tt, 0.998 at ss_cold,
-       0.969 at sf_hot, schematic); the offset search prints it at each
-       end (0.893 at the 20 ns end, tt, extracted).
+     - ramp prints nb_release_fraction (0.985 at tt on the schematic,
+       0.983 to 0.995 over the corners on the extracted core); the
+       offset search prints it at each end (0.886 at the 20 ns end, tt,
+       extracted).
    * - D5
      - The ones bench used the trapezoidal rule with 0.5 ns steps.
      - medium
-     - Gear and a 0.1 ns largest step.
-     - ones at tt: 0.375 (64 samples, schematic), ramp 58 to 71 ns.
+     - Gear and a 0.1 ns largest step, a 400th of the fastest ramp.
+     - ones at every corner in the sign-off run (64 samples each,
+       schematic).
    * - D6
      - The energy window ended at the EN fall.
      - low
      - Energy counts to the end of t_off.
-     - energy at tt: 276 and 293 pJ with a 4 ns step, void for sample
-       2 (failures 5.4); not rerun at 1 ns yet.
+     - energy at tt in the sign-off run (two samples, schematic, 1 ns
+       largest step).
 
 5. Corner crossings
 ===================
@@ -300,5 +308,71 @@ each bench.
      - no decision within 1.5 ns at a split of exactly 0 V; sigma 9.6
        to 10.8 mV elsewhere
 
+The crossing runs were made before ctrl gained the DONE input and the
+ring bitline outputs RPRE_N and RCLR (findings E1 and E2), and were not
+repeated since.
+
 The board-ramp run (make board-ramp, VDD over 1 ms with EN low, tt,
 schematic) keeps VDDA under 28.4 mV against 50 mV.
+
+6. Review of the drawn core
+===========================
+
+The extracted benches and the first whole-macro runs on the new
+periphery showed the findings below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - E1
+     - The 32 bitlines precharged in 1 ns at power-up and kicked the
+       drawn VDDA by 14.9 mV through 57 fF of wiring.
+     - high
+     - VDDA on met3 columns over the pull-ups (38 fF left), and the
+       first precharge after the EN rise through a long PRE_N
+       pull-down until DONE (doc/failures.rst 5.5).
+     - ramp on the extracted core at all five corners, in the sign-off
+       run; 3.4 mV at tt.
+   * - E2
+     - The ring columns shared the row wordlines with bitlines at VSS
+       and drew about 0.4 mA from VDDA in every access (droop 104 to
+       109 mV).
+     - high
+     - A bitline pair for each ring column, held at VSS by RCLR until
+       DONE and precharged by RPRE_N after it (failures 5.6).
+     - macro prints vdda_droop_mv at every corner; 1.1 mV for one read
+       at tt on the ramp deck.
+   * - E3
+     - Before DONE the precharge is weak and the ring bitlines are at
+       VSS, so an access then would read slowly and draw current.
+     - medium
+     - Reads start after DONE: the sequencer waits 32 clocks (640 ns at
+       50 MHz), and the whole-macro benches wait 320 ns.
+     - ramp prints done_ns at every corner (253 ns at worst, ss_hot,
+       extracted).
+   * - E4
+     - Q couples 69.6 aF to the Q of the cell below and QB 69.6 aF to
+       the QB of the cell above, across the shared row edges. A cell's
+       start-up then follows its neighbours' decisions.
+     - medium
+     - None yet. coupling.py compares storage nodes as one group, which
+       hides it. The offset row measures the nominal cell in one seeded
+       neighbourhood.
+     - make offset-complement: -6.41 mV with the seeded spread and
+       +4.22 mV with the spread negated (tt, 20 ns end, extracted), so
+       about 5.3 mV follows the neighbours and the mean, -1.10 mV,
+       estimates the systematic part.
+   * - E5
+     - The planted +5 mV on the QB-side pull-up moved the offset by
+       -4.69 mV, against -5 mV within 0.3 mV.
+     - low
+     - None. Each search ends with a 0.31 mV bracket, so the difference
+       of two searches is known to about 0.6 mV.
+     - make offset-planted (tt, 20 ns end, extracted).
+

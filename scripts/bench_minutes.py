@@ -11,6 +11,9 @@ written to the last log line, so it counts one core for each run.
 import sys
 from pathlib import Path
 
+# the plan's budget for the whole run once the core is drawn
+BUDGET_MIN = 330
+
 
 def run_seconds(folder):
     times = [path.stat().st_mtime for path in folder.iterdir() if path.is_file()]
@@ -22,6 +25,7 @@ def main(argv):
     configs = sorted(path for path in root.glob("*/spec") if ".sim." not in path.parent.name)
     if not configs:
         sys.exit(f"no sign-off runs under {root}")
+    grand = 0.0
     for spec in configs:
         print(f"== bench minutes, {spec.parent.name}")
         total = 0.0
@@ -31,6 +35,8 @@ def main(argv):
             total += seconds
             print(f"{bench.name:12s} {len(runs):4d} runs {seconds / 60:8.1f} core-min")
         print(f"{'total':12s} {'':9s} {total / 60:8.1f} core-min")
+        grand += total
+    print(f"== all configurations {grand / 60:8.1f} core-min, against a budget of {BUDGET_MIN} core-min")
 
 
 if __name__ == "__main__":

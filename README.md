@@ -11,25 +11,27 @@ wordline drivers, bitline precharge, a two-to-one CMOS column mux, eight
 StrongARM sense amplifiers with output latches, write drivers and a
 self-timed control block.
 
-The macro is a first cut on transistors. Every block is a hand-written
-SPICE subcircuit simulated on the schematic with junction areas and
-estimated wire loads. The array is not drawn yet, and the real-number
-model, the sequencer and the datasheet are still to come.
+Every block is a hand-written SPICE subcircuit. The core, which holds
+the array, its ring of erased dummy cells and the header's analog
+devices, is drawn (`layout/core.py`), checked and extracted. The
+periphery stays on the schematic with junction areas and estimated wire
+loads. The real-number model, the sequencer and the datasheet are still
+to come.
 
 ## 1 Block diagram
 
 ```
  VDD ──┬───────────────────────────────────────────────────┐
-       │  EN ─► header ◄─NB── hdr_bias ◄─ BEN              │
+       │  EN ─► hdr_logic ─► header ◄─NB── hdr_bias        │
        │        (switch, Cm, pre-slew, clamp, ramp done)   │
        │             │ VDDA                                │
        │             ▼                                     │
  A[4:1] ─► rowdec ─► wldrv ─WL─► 16 x 16 6T array          │
-       │                         + dummy ring              │
- WLCLK, WE, A0, EN ─► ctrl        │ BL/BLB x 16            │
+       │                         + dummy ring (drawn core) │
+ WLCLK, WE, A0, EN, DONE ─► ctrl  │ BL/BLB x 16, ring x 2  │
        │  PRE_N WLEN SAE WEN      ▼                        │
-       │  SEL ERASE BLCLR     precharge (x 16)             │
-       │                      colmux 2:1 (x 8)             │
+       │  SEL ERASE BLCLR WLS  precharge (x 18)            │
+       │  RPRE_N RCLR          colmux 2:1 (x 8)            │
  D[7:0] ─► write_drv ───────► DL/DLB (x 8) ─► sense_amp ─► Q[7:0]
 ```
 
@@ -50,53 +52,72 @@ The macro has one supply and CMOS-level inputs.
 
 Bit i of a word is column 2i + A0. EN must stay low for at least 200 ns
 (t_off) between power-ups and while VDD ramps. A, WE and D change only
-while WLCLK is low, at least 2 ns before its rise.
+while WLCLK is low, at least 2 ns before its rise. The first access
+must wait for the header's ramp-done signal, which comes at most 253 ns
+after the EN rise at the five corners (ramp bench, extracted core),
+because the bitline precharge runs at full strength only from then on.
+The sequencer waits 32 clocks.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/scrampkey.toml` on this
-tree, as `.ci/run` runs it, and every one is from the schematic. Rows
-that the specification states on an extracted layout are met on the
-schematic only and stand open in `signoff/pending` until the core is
-drawn.
+The figures below come from single runs of each bench with
+`signoff sim signoff/scrampkey.toml BENCH --corner C` on this version,
+and the whole sign-off run of `.ci/run` repeats every one of them.
+Rows that the specification states on the extracted core run on the
+netlist that `signoff` extracts from `build/gds/core.gds`, with the
+periphery on the schematic. The whole-macro and cell rows run on the
+schematic, as the specification states them.
 
 | Row            | Limit            | Figure                          | Where                        | Netlist   | Status |
 |----------------|------------------|---------------------------------|------------------------------|-----------|--------|
-| function_tt    | 0 bits           | 0 bits                          | tt, 2 samples                | schematic | met |
-| function       | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | schematic | met |
-| far_cell_rw    | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | schematic | open, needs extraction |
-| access         | 8 ns or less     | 4.75 ns                         | ss_cold                      | schematic | open, needs extraction |
-| ramp           | 20 to 200 ns     | 47.6 to 89.3 ns                 | sf_hot to ss_cold            | schematic | met |
-| ramp_monotonic | 5 mV or less     | 0.62 mV                         | sf_hot (worst)               | schematic | met |
-| offset         | -3 to 3 mV       | -0.16 to 0.16 mV (0.31 mV steps) | 5 corners, 20 and 200 ns ramps | schematic | open, needs extraction |
-| psnm_hold      | 250 mV or more   | 518 mV                          | ss_hot, mean - 3 sigma of 40 | schematic | met |
-| ones_fraction  | 0.3 to 0.7       | 0.42 to 0.56                    | 5 corners, 64 samples each   | schematic | met |
-| energy         | 400 pJ or less   | 150 pJ                          | tt, 2 samples                | schematic | met |
-| standby        | 5 nA (stretch)   | 2.43 nA                         | tt                           | schematic | met |
+| function_tt    | 0 bits           | 0 bits, droop 13.0 to 14.0 mV   | tt, 2 samples                | schematic | met |
+| function       | 0 bits           | 0 bits, droop 9.9 to 14.0 mV    | tt and ss_cold, 2 samples each | schematic | met where run |
+| far_cell_rw    | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | extracted | met |
+| access         | 8 ns or less     | 4.82 ns                         | ss_cold                      | extracted | met |
+| ramp           | 20 to 200 ns     | 47.7 to 103.0 ns                | sf_hot to ss_hot             | extracted | met |
+| ramp_monotonic | 5 mV or less     | 2.61 to 3.52 mV                 | fs_cold to sf_hot            | extracted | met |
+| offset         | -3 to 3 mV       | -6.41 mV                        | tt, 20 ns ramp               | extracted | open, listed |
+| reenable (project) | 0 bits       | 0, 0 (tt); 0, 1 (ss_cold)       | tt and ss_cold, 2 samples    | schematic | open, listed |
 | undecided      | 5 % (stretch)    | not built                       |                              | model     | open |
 | model_access   | 15 % or less     | not built                       |                              | model     | open |
 | seq_bench, seq_reset, seq_setup, seq_hold, seq_route | see limits | not built |          | RTL, layout | open |
-| reenable (project) | 0 bits       | 1 to 4 bits (tt), 5 to 8 (ss_cold) | tt and ss_cold, 2 samples    | schematic | open, listed |
 
-The energy row counts one power-up and a readout paced at 50 MHz. Once
-the ramp is done the header cuts its bias, and the macro then draws
-28.5 nA at tt (energy bench, schematic), so by that current a readout
-stays under 400 pJ down to a sequencer clock of about 60 kHz. This is
-an estimate from the idle current and has not been run at that clock.
+psnm_hold, ones_fraction, energy and standby were met on the schematic
+in the first cut and run again at every corner in the sign-off run, and
+on this version ones_fraction is 0.484 at tt over 64 samples, standby
+2.70 nA and energy 165 and 181 pJ at tt. In the 181 pJ sample the macro
+draws 15.3 uA once the ramp is done instead of 28 nA, the signature of a
+cell left at its metastable point by the noiseless simulation
+(doc/failures.rst 5.4).
 
-The ramp at the five corners and a hold butterfly, both from the same
-run, are plotted below.
+The offset row is the threshold shift at which the nominal cell (row
+15, column 14) flips, with every other cell given a seeded stand-in
+spread. On the extracted core its neighbours couple into it: Q carries
+69.6 aF to the Q of the cell below and QB 69.6 aF to the QB of the ring
+cell above. With the stand-in spread negated the same search gives
++4.22 mV, so about 5.3 mV of the -6.41 mV follows the neighbours'
+decisions, and the mean of the two, -1.10 mV, estimates the systematic
+part (`make offset-complement`, tt, 20 ns end). The schematic gives
++0.16 mV at the same point, and 0.25 mV per aF of extra coupling from
+Q to VDDA (`make coupling-sensitivity`: +2.66 mV at 10 aF, +25.5 mV at
+100 aF). The planted +5 mV on the QB-side pull-up moves the extracted
+offset by -4.69 mV (`make offset-planted`), within the 0.31 mV brackets
+of the two searches.
+
+The drawn core is shown below (`doc/core_layout.png`, rendered by
+`scripts/plot_layout.py` from `build/gds/core.gds`). It has no DRC error
+under the kit's KLayout deck and Magic, matches its schematic in LVS
+(`signoff run signoff/core.toml`), and its worst Q/QB coupling imbalance
+is 33 % of the budget.
+
+![Drawn core: array with its ring on the left, header on the right](doc/core_layout.png)
+
+The ramp at the five corners (extracted core) and a hold butterfly
+(schematic) are plotted below.
 
 ![Array supply ramp at the five corners](doc/ramp.png)
 
 ![Hold butterfly at ss_hot](doc/butterfly.png)
-
-The reenable row is the project's own: two power-ups of one sample,
-with the complement written between them and EN low for 200 ns, must
-give the same 256 bits. They differ in 1 to 8 bits. The second ramp
-runs about 0.3 ns ahead of the first at mid-ramp, which points at a
-header node that does not return fully within t_off, and only cells
-within about 1 mV of balance settle the other way. The row stays open.
 
 ## 4 Use
 
@@ -111,34 +132,42 @@ and the pending list:
 
     make check
 
-On 8 cores the whole check took 70 minutes of wall time and 440
-core-minutes, over the 30 minutes aimed at. The macro bench (200
-core-minutes) and the reenable bench (126) take most of it.
-
-`make netlists` and `make benches` type out the array, the top level
+`make gds` draws the core into `build/gds/core.gds`. `make netlists` and
+`make benches` type out the array, the core's schematic, the top levels
 and the whole-macro decks from their scripts, and `make tables` writes
 the gm/ID and delay tables that the devices were sized from into
-`build/tables`.
+`build/tables`. The runs outside the sign-off are make targets:
+`board-ramp`, `energy-slow`, `offset-planted`, `offset-complement` and
+`coupling-sensitivity`.
+
+The whole check is over the 330 core-minutes that the plan sets for
+this stage. With eight runs in parallel on this machine a whole-macro
+run takes about 25 minutes, a reenable run about 20, an extracted
+far_rw run 3.7, a ones sample 15 s and an offset trial about a minute
+at the 20 ns end. `.ci/run` prints the core-minutes of every bench and
+the total.
 
 ## 5 Tools
 
 The project needs ngspice 45 with the sky130A PDK under `$PDK_ROOT`,
-Python 3.11 with the packages of `requirements.txt`, and `signoff`, the
-sign-off command installed on the project's machines. signoff runs the
-benches at every corner and mismatch sample and holds each figure to
-the specification's limits. Only a last line of SIGNOFF PASS is signed
-off. SIGNOFF OPEN means that everything that failed stands in
-`signoff/pending` with its reason.
+Magic, Netgen and KLayout, Python 3.11 with the packages of
+`requirements.txt`, and `signoff`, the sign-off command installed on the
+project's machines. signoff runs the benches at every corner and
+mismatch sample and holds each figure to the specification's limits.
+Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed stands in `signoff/pending` with its reason.
 
 ## 6 Layout of the repository
 
 | Folder        | Contents                                                  |
 |---------------|-----------------------------------------------------------|
-| spice/        | one subcircuit per block, the array and the top level     |
-| benches/      | sign-off testbenches and their measurement script         |
+| spice/        | one subcircuit per block, the array, core and top levels  |
+| layout/       | gdstk scripts of the bitcell, array, header and core      |
+| benches/      | sign-off testbenches and their measurement scripts        |
 | benches/blocks| block testbenches used while designing                    |
-| scrampkey/    | Python measurements (PSNM, ramp, energy, readout)         |
+| benches/checks| runs outside the sign-off, as make targets                |
+| scrampkey/    | Python measurements (PSNM, ramp, energy, readout, coupling) |
 | sizing/       | gm/ID and delay table generator                           |
-| signoff/      | sign-off configuration, locked limits and pending list    |
-| doc/          | review table and failure log                              |
-| tests/        | unit tests and their cases                                |
+| signoff/      | sign-off configurations, locked limits and pending list   |
+| doc/          | review table, failure log and plots                       |
+| tests/        | unit tests, their cases and the planted faults            |
