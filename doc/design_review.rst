@@ -239,8 +239,8 @@ with the state reached on this version.
        pairs for the ring, and a deck on the core with the real
        periphery (benches/core_deck.py).
      - tests/test_netlist.py (the source-on-Q case X2 is found).
-       offset_base at tt, 20 ns end, extracted: -6.41 mV, outside the
-       3 mV limit, from the neighbours' states (finding E4). The
+       The offset row in the sign-off run: -2.66 to -0.78 mV at seven
+       points, three 20 ns points not set up (finding E6). The
        planted +5 mV moves it by -4.69 mV (make offset-planted, 0.31 mV
        brackets). The row stays listed in signoff/pending.
    * - D3
@@ -365,9 +365,10 @@ periphery showed the findings below.
        hides it. The offset row measures the nominal cell in one seeded
        neighbourhood.
      - make offset-complement: -6.41 mV with the seeded spread and
-       +4.22 mV with the spread negated (tt, 20 ns end, extracted), so
-       about 5.3 mV follows the neighbours and the mean, -1.10 mV,
-       estimates the systematic part.
+       +4.22 mV with the spread negated (tt, 20 ns end, extracted core
+       before the ring bitlines moved), so about 5.3 mV follows the
+       neighbours and the mean, -1.10 mV, estimates the systematic
+       part. The sign-off run gives -1.41 mV at the same point.
    * - E5
      - The planted +5 mV on the QB-side pull-up moved the offset by
        -4.69 mV, against -5 mV within 0.3 mV.
@@ -375,4 +376,13 @@ periphery showed the findings below.
      - None. Each search ends with a 0.31 mV bracket, so the difference
        of two searches is known to about 0.6 mV.
      - make offset-planted (tt, 20 ns end, extracted).
+   * - E6
+     - The 20 ns end of the ramp window cannot be set up at fs_cold,
+       ss_cold and ss_hot: a part of the ramp of about 20 ns does not
+       scale with islew.
+     - medium
+     - None yet (doc/failures.rst 5.8).
+     - offset in the sign-off run: calibration stops at 22.4 ns at
+       fs_cold, and at ss_cold and ss_hot it asks for a mirror diode
+       past the model range.
 

@@ -359,3 +359,32 @@ Fix
    droop of a read is 1.1 mV at tt (ramp deck with one read added,
    schematic), and the ramp dip on the extracted core is 3.4 mV at tt.
 
+
+5.7 Ramp dip from cells resolving together
+------------------------------------------
+
+Symptom
+   After the ring change of 5.6 the ramp bench on the extracted core
+   gave a dip of 21.9 mV at ss_cold, at VDDA = 1.25 V.
+Cause
+   With a 0.5 ns largest step, a ramp/200 at ss_cold, a few cells near
+   balance stayed at their metastable point and then resolved in one
+   step. The same deck with the EN rise moved from 2 to 20 ns gave
+   3.8 mV, so the figure followed the step sequence.
+Fix
+   The ramp bench takes a 0.25 ns largest step, a 400th of the slowest
+   ramp. The dip is then 2.6 to 3.5 mV at the five corners.
+
+5.8 The 20 ns end out of reach at the slow corners
+--------------------------------------------------
+
+Symptom
+   In the sign-off run the offset search could not set up the 20 ns
+   end at fs_cold (22.4 ns after five calibration runs), and at ss_cold
+   and ss_hot its fourth run failed because the mirror diode came out
+   about 100 um long, past the kit's model range.
+Cause
+   The ramp has a part that islew does not scale, about 20 ns at the
+   slow corners, so the a + b / islew fit asks for a very large islew.
+Fix
+   Open. The offset row is listed with the points that ran.

@@ -60,9 +60,8 @@ The sequencer waits 32 clocks.
 
 ## 3 Results
 
-The figures below come from single runs of each bench with
-`signoff sim signoff/scrampkey.toml BENCH --corner C` on this version,
-and the whole sign-off run of `.ci/run` repeats every one of them.
+The figures below come from the sign-off run that `.ci/run` made on a
+clean clone of commit 92e03c9 (SIGNOFF OPEN, 87 minutes on 8 cores).
 Rows that the specification states on the extracted core run on the
 netlist that `signoff` extracts from `build/gds/core.gds`, with the
 periphery on the schematic. The whole-macro and cell rows run on the
@@ -71,33 +70,42 @@ schematic, as the specification states them.
 | Row            | Limit            | Figure                          | Where                        | Netlist   | Status |
 |----------------|------------------|---------------------------------|------------------------------|-----------|--------|
 | function_tt    | 0 bits           | 0 bits, droop 13.0 to 14.0 mV   | tt, 2 samples                | schematic | met |
-| function       | 0 bits           | 0 bits, droop 9.9 to 14.0 mV    | tt and ss_cold, 2 samples each | schematic | met where run |
+| psnm_hold      | 250 mV or more   | 517.9 mV                        | ss_hot, mean - 3 sigma of 40 | schematic | met |
+| ones_fraction  | 0.3 to 0.7       | 0.453 to 0.500                  | 5 corners, 64 samples each   | schematic | met |
+| energy         | 400 pJ or less   | 165 and 181 pJ                  | tt, 2 samples                | schematic | met |
+| standby        | 5 nA (stretch)   | 2.70 nA                         | tt                           | schematic | met |
+| function       | 0 bits           | 0 bits, droop 9.9 to 15.0 mV    | 5 corners, 2 samples each    | schematic | met |
 | far_cell_rw    | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | extracted | met |
 | access         | 8 ns or less     | 4.82 ns                         | ss_cold                      | extracted | met |
 | ramp           | 20 to 200 ns     | 47.7 to 103.0 ns                | sf_hot to ss_hot             | extracted | met |
 | ramp_monotonic | 5 mV or less     | 2.61 to 3.52 mV                 | fs_cold to sf_hot            | extracted | met |
-| offset         | -3 to 3 mV       | -6.41 mV                        | tt, 20 ns ramp               | extracted | open, listed |
+| offset         | -3 to 3 mV       | -2.66 to -0.78 mV at 7 points; 3 points not run | 5 corners, 20 and 200 ns ramps | extracted | open, listed |
 | reenable (project) | 0 bits       | 0, 0 (tt); 0, 1 (ss_cold)       | tt and ss_cold, 2 samples    | schematic | open, listed |
 | undecided      | 5 % (stretch)    | not built                       |                              | model     | open |
 | model_access   | 15 % or less     | not built                       |                              | model     | open |
 | seq_bench, seq_reset, seq_setup, seq_hold, seq_route | see limits | not built |          | RTL, layout | open |
 
-psnm_hold, ones_fraction, energy and standby were met on the schematic
-in the first cut and run again at every corner in the sign-off run, and
-on this version ones_fraction is 0.484 at tt over 64 samples, standby
-2.70 nA and energy 165 and 181 pJ at tt. In the 181 pJ sample the macro
-draws 15.3 uA once the ramp is done instead of 28 nA, the signature of a
-cell left at its metastable point by the noiseless simulation
-(doc/failures.rst 5.4).
+In the 181 pJ energy sample the macro draws 15.3 uA once the ramp is
+done instead of 28 nA, the signature of a cell left at its metastable
+point by the noiseless simulation (doc/failures.rst 5.4). The readout
+at the lowest clock, 10 MHz, gave 166.2 pJ in a run by hand with the
+mismatch of one sample, and 252.1 pJ with another where one cell stayed
+metastable until the first read (tt, schematic). `make energy-slow`
+does not draw mismatch yet, so its own figure is void.
 
 The offset row is the threshold shift at which the nominal cell (row
 15, column 14) flips, with every other cell given a seeded stand-in
-spread. On the extracted core its neighbours couple into it: Q carries
+spread. In the sign-off run it lies between -2.66 and -0.78 mV at the
+seven points that ran. The 20 ns end could not be set up at fs_cold,
+ss_cold and ss_hot, where a part of the ramp that islew does not scale
+is about 20 ns (doc/failures.rst 5.8), so the row stays open. On the
+extracted core the neighbours couple into the nominal cell: Q carries
 69.6 aF to the Q of the cell below and QB 69.6 aF to the QB of the ring
-cell above. With the stand-in spread negated the same search gives
-+4.22 mV, so about 5.3 mV of the -6.41 mV follows the neighbours'
-decisions, and the mean of the two, -1.10 mV, estimates the systematic
-part (`make offset-complement`, tt, 20 ns end). The schematic gives
+cell above. On the core as drawn before the ring bitlines moved, the
+search gave -6.41 mV at tt, 20 ns end, and +4.22 mV with the stand-in
+spread negated (`make offset-complement`), so about 5.3 mV follows the
+neighbours' decisions and the mean, -1.10 mV, estimates the systematic
+part. The schematic gives
 +0.16 mV at the same point, and 0.25 mV per aF of extra coupling from
 Q to VDDA (`make coupling-sensitivity`: +2.66 mV at 10 aF, +25.5 mV at
 100 aF). The planted +5 mV on the QB-side pull-up moves the extracted
@@ -140,12 +148,11 @@ the gm/ID and delay tables that the devices were sized from into
 `board-ramp`, `energy-slow`, `offset-planted`, `offset-complement` and
 `coupling-sensitivity`.
 
-The whole check is over the 330 core-minutes that the plan sets for
-this stage. With eight runs in parallel on this machine a whole-macro
-run takes about 25 minutes, a reenable run about 20, an extracted
-far_rw run 3.7, a ones sample 15 s and an offset trial about a minute
-at the 20 ns end. `.ci/run` prints the core-minutes of every bench and
-the total.
+The whole check took 628 core-minutes in the run named above, against
+the 330 that the plan sets for this stage: macro 285, offset 146,
+reenable 70, ones 56, far_rw 37, energy 19, ramp 9 and the rest under
+5. Part of that run shared the machine with other simulations. The
+cost is listed in `signoff/pending`.
 
 ## 5 Tools
 
