@@ -132,8 +132,7 @@ class Trials:
         table = self.simulate(islew, 0.0, stop_ns, early=False)
         time, vdda, nb, cl = table[:, 0], table[:, 1], table[:, 4], table[:, 5]
         start = core_deck.ENABLE_RISE_NS * 1e-9
-        rise = (waveform.crossing(time, vdda, 0.9 * self.supply, start=start)
-                - waveform.crossing(time, vdda, 0.1 * self.supply, start=start))
+        rise = waveform.rise(time, vdda, self.supply, start)
         release = waveform.crossing(time, cl, self.supply / 2, rising=False, start=start)
         late = waveform.crossing(time, vdda, 0.9 * self.supply, start=release)
         self.release_fraction = float(np.interp(release, time, nb) / np.interp(late, time, nb))

@@ -274,20 +274,16 @@ def array(library, name="array", rows=ROWS, columns=COLUMNS):
     shape = gdstk.rectangle((snap(west), snap(lowest - 0.13)), (snap(west + 0.3), snap(lowest + 0.13)))
     pins["WLR"] = (*MET1, shape)
 
-    # bitlines run out to the south edge
+    # data and ring-column bitlines run out to the south edge
     bottom = south[0] - PIN_REACH + STRAP_WIDTH
-    for column in range(columns):
-        for prefix, x in zip(("BL", "BLB"), bitlines(column + 1)):
-            _box(cell, MET2, x - 0.13, bottom, x + 0.13, 0)
-            shape = gdstk.rectangle((snap(x - 0.13), snap(bottom)), (snap(x + 0.13), snap(bottom + 0.3)))
-            pins[f"{prefix}{column}"] = (*MET2, shape)
-
-    # ring-column bitlines run out to the south edge too, with pins of their own
-    for side, column in enumerate((0, across - 1)):
-        for prefix, x in zip(("RBL", "RBLB"), bitlines(column)):
-            _box(cell, MET2, x - 0.13, bottom, x + 0.13, 0)
-            shape = gdstk.rectangle((snap(x - 0.13), snap(bottom)), (snap(x + 0.13), snap(bottom + 0.3)))
-            pins[f"{prefix}{side}"] = (*MET2, shape)
+    south_pins = [(f"{prefix}{column}", x) for column in range(columns)
+                  for prefix, x in zip(("BL", "BLB"), bitlines(column + 1))]
+    south_pins += [(f"{prefix}{side}", x) for side, column in enumerate((0, across - 1))
+                   for prefix, x in zip(("RBL", "RBLB"), bitlines(column))]
+    for name, x in south_pins:
+        _box(cell, MET2, x - 0.13, bottom, x + 0.13, 0)
+        shape = gdstk.rectangle((snap(x - 0.13), snap(bottom)), (snap(x + 0.13), snap(bottom + 0.3)))
+        pins[name] = (*MET2, shape)
 
     # wordlines run out to the west edge
     for row in range(rows):

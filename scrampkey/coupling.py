@@ -8,8 +8,8 @@ on its side what QB sees on the other. The extractor's names of ring
 cells are not tied to their place (ring cells on the same nets match
 either way round), so the nets are compared in groups rather than one
 by one: Q's own bitline against QB's, the wordlines together, the other
-bitlines and the ring column bitlines together, every other cell's storage nodes together, VDDA,
-VSS, and any other net with itself. The imbalance of a group is Q's
+bitlines and the ring column bitlines together, every other cell's
+storage nodes together, VDDA, VSS, and any other net with itself. The imbalance of a group is Q's
 capacitance to it minus QB's.
 """
 

@@ -54,6 +54,12 @@ def crossing(time, value, level, rising=True, start=None):
     return float(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
 
 
+def rise(time, value, full_scale, start):
+    """10 to 90 % time of full_scale, each crossing taken from `start` on."""
+    return (crossing(time, value, 0.9 * full_scale, start=start)
+            - crossing(time, value, 0.1 * full_scale, start=start))
+
+
 def ramp(time, supply, start, full_scale, settle_fraction=0.01):
     """Ramp figures of a rail from `start` (the enable edge) on.
 
@@ -70,7 +76,7 @@ def ramp(time, supply, start, full_scale, settle_fraction=0.01):
         raise WaveformError("the waveform ends before the enable edge")
     t, v = time[window], supply[window]
 
-    rise = crossing(t, v, 0.9 * full_scale, start=t[0]) - crossing(t, v, 0.1 * full_scale, start=t[0])
+    rise_s = rise(t, v, full_scale, t[0])
     dip = float(np.max(np.maximum.accumulate(v) - v))
     outside = np.flatnonzero(np.abs(v - full_scale) > settle_fraction * full_scale)
     if outside.size == 0:
@@ -79,7 +85,7 @@ def ramp(time, supply, start, full_scale, settle_fraction=0.01):
         raise WaveformError("the rail has not settled by the end of the run")
     else:
         ready = float(t[outside[-1] + 1] - start)
-    return Ramp(rise_s=float(rise), dip_v=dip, lowest_v=float(np.min(v)), ready_s=ready)
+    return Ramp(rise_s=float(rise_s), dip_v=dip, lowest_v=float(np.min(v)), ready_s=ready)
 
 
 def energy(time, current, voltage, start, stop):

@@ -45,7 +45,7 @@ def array_netlist():
         "* Ring rows sit on the real bitlines with their own wordline WLR, high",
         "* only while EN is low. Ring columns sit on the real wordlines with",
         "* bitlines of their own (RBL0, RBLB0 on the left, RBL1, RBLB1 on the",
-        "* right), precharged like a data column and held at VSS with BLCLR.",
+        "* right), held at VSS by RCLR until DONE and precharged by RPRE_N after it.",
         "* The whole ring is erased with the array.",
         "",
         f".subckt array {ports('BL', COLUMNS)} {ports('BLB', COLUMNS)}",

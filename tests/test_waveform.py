@@ -123,3 +123,14 @@ def test_missing_and_garbled_tables_fail(tmp_path):
     path.write_text("0 1 2\n1 2 3\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_table(path, 1)
+
+
+def test_rise_of_a_straight_line():
+    time, value = linear_ramp(rise_ns=60.0)
+    assert waveform.rise(time, value, 1.8, 10 * NS) == pytest.approx(60 * NS, rel=1e-3)
+
+
+def test_rise_that_never_reaches_90_percent_fails():
+    time, value = linear_ramp()
+    with pytest.raises(waveform.WaveformError):
+        waveform.rise(time, 0.5 * value, 1.8, 10 * NS)
