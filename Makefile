@@ -9,7 +9,7 @@ SIM     := build/signoff/scrampkey.sim.energy/spec/energy/tt_sample_1
 CHECKS  := signoff sim benches/checks/checks.toml
 
 .PHONY: all netlists benches gds tables test signoff check readout clean \
-        board-ramp energy-slow offset-planted offset-complement coupling-sensitivity
+        board-ramp energy-slow ramp-200 offset-planted offset-complement coupling-sensitivity
 
 all: netlists benches gds
 
@@ -63,7 +63,10 @@ board-ramp:
 	$(CHECKS) board_ramp --corner tt
 
 energy-slow:
-	$(CHECKS) energy_slow --corner tt
+	$(CHECKS) energy_slow --corner tt --samples 2
+
+ramp-200: gds
+	$(CHECKS) ramp_200 --corner tt
 
 offset-planted: gds
 	$(CHECKS) offset_base --corner tt

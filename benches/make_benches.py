@@ -29,9 +29,28 @@ MAX_STEPS = {}
 # time-step sequence, so the reenable deck holds the largest step to
 # 0.15 ns, a 400th of the ramp at tt. It compares the storage nodes
 # of all 256 cells 235 ns after each EN rise, so the second power-up
-# needs no reads.
+# needs no reads, and the run ends at the second comparison.
 MAX_STEPS["reenable"] = "0.15n"
 STATE_DELAY = 235e-9
+# The written complement is checked this long before EN falls, after the
+# last write cycle's wordline pulse.
+WRITTEN_BEFORE_FALL = 5e-9
+
+# Device bypass skips a device's evaluation while its terminal voltages
+# stay within tolerance, which is most of the idle array and periphery.
+# On the macro deck at tt (sample 1, schematic) it took the run from
+# 1310 s to 1112 s with the same errors, the droop within 0.01 mV, the
+# DL level before the wordline within 0.03 mV and DL - DLB at SAE within
+# 23 mV of 1744 mV.
+# Bypass is kept out of two decks. Standby: its leakage read 3.63 nA
+# against 2.70 nA at tt, because a device that stays within tolerance
+# keeps the current of its last evaluation. Reenable: at its 0.15 ns
+# step the header's slow nodes move too little per step to be evaluated
+# again, and on the ones deck (0.1 ns) bypass put the VDDA 0.9 V point
+# at 82 ns against 68 ns; at the 1 ns step of the other decks the macro
+# ramp stayed within 0.4 ns.
+OPTIONS = ".options klu method=gear bypass=1"
+NO_BYPASS = {"standby", "reenable"}
 
 # Benches on the drawn core; the rest stay on the schematic array
 DRAWN = {"far_rw"}
@@ -59,7 +78,7 @@ def deck(name):
     title = DECKS[name]
     sequence = stimulus.SEQUENCES[name]()
     pins = sequence.waveforms()
-    data_from_outputs = any(write.word is None for write in sequence.writes)
+    data_from_states = any(write.word is None for write in sequence.writes)
     stop = sequence.time + sequence.cycle
     outputs = [f"v(q{bit})" for bit in range(stimulus.BITS)]
     vectors = " ".join(outputs + stimulus.PROBES[name])
@@ -72,7 +91,7 @@ def deck(name):
         BANNER,
         *top_includes(name),
         ".include benches/bench_cells.inc",
-        ".options klu method=gear",
+        OPTIONS.replace(" bypass=1", "") if name in NO_BYPASS else OPTIONS,
         "",
         "* supplies, the macro's own and one for the testbench cells",
         "Vdd vdd 0 {vdd}",
@@ -80,17 +99,12 @@ def deck(name):
         "",
         "* inputs through the source resistance",
     ]
-    driven = ["EN", "WLCLK", "WE"] + [f"A{bit}" for bit in range(5)]
-    if not data_from_outputs:
-        driven += [f"D{bit}" for bit in range(stimulus.BITS)]
+    driven = ["EN", "WLCLK", "WE"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(stimulus.BITS)]
     for pin in driven:
+        if data_from_states and pin == "D0":
+            lines.append("* D stays low until the control block sets the written words")
         lines.append(stimulus.pwl_source(pin, f"{pin.lower()}_drive", pins[pin]))
         lines.append(f"R{pin} {pin.lower()}_drive {pin.lower()} {SOURCE_OHMS}")
-    if data_from_outputs:
-        lines += ["", "* write data is the complement of the last read"]
-        for bit in range(stimulus.BITS):
-            lines.append(f"XDINV{bit} q{bit} d{bit}_drive vbench 0 bench_inverter")
-            lines.append(f"RD{bit} d{bit}_drive d{bit} {SOURCE_OHMS}")
 
     data = " ".join(f"d{bit}" for bit in range(stimulus.BITS))
     qs = " ".join(f"q{bit}" for bit in range(stimulus.BITS))
@@ -103,8 +117,7 @@ def deck(name):
         "* output loads",
     ]
     for bit in range(stimulus.BITS):
-        if not data_from_outputs:
-            lines.append(f"XQLOAD{bit} q{bit} qload{bit} vbench 0 bench_inverter")
+        lines.append(f"XQLOAD{bit} q{bit} qload{bit} vbench 0 bench_inverter")
     tran = f"tran {TIME_STEP} {stop * 1e9:.1f}n 0 {MAX_STEPS.get(name, MAX_STEP)}"
     lines += ["", ".control"]
     if name == "reenable":
@@ -120,29 +133,74 @@ def deck(name):
     return "\n".join(lines) + "\n"
 
 
+CELLS = [f"xc{row}_{column}" for row in range(stimulus.ROWS) for column in range(16)]
+
+
+def cell_index(address, bit):
+    """Index in CELLS of the cell that holds `bit` of `address`: row A4..A1, column 2 bit + A0."""
+    return (address >> 1) * 16 + 2 * bit + (address & 1)
+
+
+def take_states(name):
+    """Control lines that put Q - QB of every cell at the last time point into vector `name`."""
+    lines = ["let last = length(time) - 1", f"let {name} = vector({len(CELLS)})"]
+    for number, cell in enumerate(CELLS):
+        lines.append(f"let {name}[{number}] = v(xdut.xarray.{cell}.q)[last] - v(xdut.xarray.{cell}.qb)[last]")
+    return lines
+
+
+def complement_data(writes):
+    """Control lines that set the PWL of each D source to the complement of state1, one word
+    for each write, changing with A at the start of its cycle."""
+    lines = ["let vsup = v(vdd)[length(time) - 1]"]
+    half = stimulus.EDGE / 2
+    for bit in range(stimulus.BITS):
+        vector = f"pd{bit}"
+        lines += [f"let {vector} = vector({2 + 4 * len(writes)})", f"let {vector}[0] = 0", f"let {vector}[1] = 0"]
+        for number, write in enumerate(writes):
+            start = write.clock - stimulus.CLOCK_RISE
+            at = 2 + 4 * number
+            previous = "0" if number == 0 else f"{vector}[{at - 1}]"
+            lines += [f"let {vector}[{at}] = {(start - half) * 1e9:.3f}e-9",
+                      f"let {vector}[{at + 1}] = {previous}",
+                      f"let {vector}[{at + 2}] = {(start + half) * 1e9:.3f}e-9",
+                      f"let {vector}[{at + 3}] = vsup * (state1[{cell_index(write.address, bit)}] lt 0)"]
+        lines.append(f"alter @vd{bit}[pwl] = {vector}")
+    return lines
+
+
 def state_comparison(sequence, vectors, tran):
     """Control lines that take Q - QB of every cell after each EN rise and count the cells
-    whose sign differs between the two power-ups."""
-    cells = [f"xc{row}_{column}" for row in range(stimulus.ROWS) for column in range(16)]
-    nodes = " ".join(f"v(xdut.xarray.{cell}.q) v(xdut.xarray.{cell}.qb)" for cell in cells)
+    whose sign differs between the two power-ups. Where the writes carry no word, the deck
+    writes the complement of the first states and counts the cells that do not hold it
+    before EN falls."""
+    nodes = " ".join(f"v(xdut.xarray.{cell}.q) v(xdut.xarray.{cell}.qb)" for cell in CELLS)
     rises = [edge for kind, edge in sequence.enable_edges if kind == "rise"]
-    lines = [f"save {vectors}", f"save {nodes}", f"stop when time > {(rises[0] + STATE_DELAY) * 1e9:.1f}n", tran]
-    for index, rise in enumerate(rises, start=1):
-        lines += ["let last = length(time) - 1", f"let state{index} = vector({len(cells)})"]
-        for number, cell in enumerate(cells):
-            lines.append(f"let state{index}[{number}] = v(xdut.xarray.{cell}.q)[last]"
-                         f" - v(xdut.xarray.{cell}.qb)[last]")
-        if index < len(rises):
-            lines += ["delete all", f"stop when time > {(rises[index] + STATE_DELAY) * 1e9:.1f}n", "resume"]
+    falls = [edge for kind, edge in sequence.enable_edges if kind == "fall"]
+    writes = [write for write in sequence.writes if write.word is None]
+    lines = [f"save {vectors} v(vdd)", f"save {nodes}",
+             f"stop when time > {(rises[0] + STATE_DELAY) * 1e9:.1f}n", tran]
+    lines += take_states("state1")
+    if writes:
+        lines += complement_data(writes)
+        lines += ["delete all", f"stop when time > {(falls[0] - WRITTEN_BEFORE_FALL) * 1e9:.1f}n", "resume"]
+        lines += take_states("written")
+        lines += [
+            "let kept = ((written * state1) ge 0) + (abs(written) lt 0.5) gt 0",
+            f"let complement_errors = mean(kept) * {len(CELLS)}",
+            'echo "complement_errors = $&complement_errors"',
+        ]
+    lines += ["delete all", f"stop when time > {(rises[1] + STATE_DELAY) * 1e9:.1f}n", "resume"]
+    lines += take_states("state2")
     lines += [
         "let differ = (state1 * state2) lt 0",
-        f"let differ_bits = mean(differ) * {len(cells)}",
+        f"let differ_bits = mean(differ) * {len(CELLS)}",
         "let undecided = (abs(state1) lt 0.5) + (abs(state2) lt 0.5)",
-        f"let undecided_cells = mean(undecided) * {len(cells)}",
+        f"let undecided_cells = mean(undecided) * {len(CELLS)}",
+        "let key_ones = mean(state1 gt 0)",
         'echo "differ_bits = $&differ_bits"',
         'echo "undecided_cells = $&undecided_cells"',
-        "delete all",
-        "resume",
+        'echo "key_ones = $&key_ones"',
     ]
     return lines
 

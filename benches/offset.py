@@ -10,18 +10,28 @@ of the ramp bench. Its Q-side pull-up is found in $SIGNOFF_NETLIST by
 its nets, and its own delvto, which already holds the corner shift, is
 raised by the trial shift.
 
-islew comes from a run at islew 1 and then from the ramp taken as a
-fixed delay plus a slope set by the mirror, a + b / islew, through the
-last two runs, until the ramp is within 5 % of the target. A ramp run
-stops at the VDDA 90 % point. The search is a secant on Q - QB at the
-VDDA crossing of half the supply, a continuous figure of the shift,
-aimed at the middle of the figures at the two ends of the bracket. Each
-trial stops once the cell has decided, with Q and QB apart by 60 % of
-VDDA. The search ends when the final
-states at the ends of a bracket 0.5 mV wide differ, and fails if
-+-20 mV does not bracket the flip. The figure is
-the offset that the cell itself carries, referred to the Q-side
-pull-up: minus the shift at which it flips.
+islew starts from the fit of the typical corner, and then comes from
+the ramp taken as a fixed delay plus a slope set by the mirror,
+a + b / islew, through the last two runs (the inverse law after one),
+until the ramp is within 5 % of the target. A ramp run stops at the
+VDDA 90 % point. Where the fit puts the fixed part a at or above the
+target, or asks for a mirror diode past the kit's 100 um, the target is
+out of reach and the bench fails.
+The last ramp run is itself the trial at shift 0: its deck is the
+trial deck, run further.
+
+Each trial stops once the cell has decided, with Q and QB apart by 60 %
+of VDDA, and gives the cell's final state and a figure, Q - QB at the
+VDDA crossing of half the supply. The search first runs the ends of the
++-20 mV bracket and fails if they give the same state. The figure's own
+level at the flip differs from point to point (-0.6 to +9 mV in the
+sign-off run of the drawn core), so a secant on it does no better than
+halving; the search therefore goes by the states. From shift 0 it
+probes 2, 4, 8 and 16 mV towards the flip until the state changes, then
+halves the bracket until it is 0.5 mV wide, so that the final states
+at the figure plus and minus 0.25 mV differ. The figure is printed for
+each trial. The result is the offset that the cell itself carries,
+referred to the Q-side pull-up: minus the shift at which it flips.
 
 Options, for runs outside sign-off: --ramp-ns sets the target ramp
 where $SIGNOFF_RAMP_NS is not set, --couple-af adds a capacitor from
@@ -29,10 +39,12 @@ the nominal cell's Q to VDDA, and --other-mv shifts the QB-side
 pull-up as well. --negate-spread gives every other cell the opposite
 stand-in shift, so that the neighbours of the nominal cell decide the
 other way. --bracket-mv widens the first bracket for a run whose flip
-lies past 20 mV.
+lies past 20 mV. --resolution-mv narrows the final bracket for a run
+that compares two offsets more finely than the 0.5 mV of the row.
 """
 
 import argparse
+import math
 import os
 import subprocess
 import sys
@@ -51,6 +63,16 @@ RESOLUTION_MV = 0.5
 RAMP_TOLERANCE = 0.05
 CALIBRATION_RUNS = 5
 SEARCH_ROUNDS = 12
+FIRST_PROBE_MV = 2.0
+# hdr_bias draws the mirror diode 0.42 um wide and 0.84 islew um long past
+# islew 2.4; the kit's transistor models end at 100 um
+DIODE_L_PER_ISLEW = 0.84
+MAX_DIODE_L_UM = 100.0
+MAX_ISLEW = MAX_DIODE_L_UM / DIODE_L_PER_ISLEW
+# a + b / islew through the two tt calibration runs of the drawn core
+# that reached 19.85 ns at islew 6.627 and 201.6 ns at islew 0.3126
+TT_DELAY_NS = 10.9
+TT_SLOPE_NS = 59.6
 FIGURE_LEVEL = 0.5
 DECIDED_SPLIT = 0.6
 RAMP_END_LEVEL = 0.905
@@ -80,6 +102,7 @@ class Trials:
         self.couple_af = couple_af
         self.count = 0
         self.release_fraction = None
+        self.zero_point = None
         core_deck.write_init(folder)
 
     def net(self, name):
@@ -90,17 +113,17 @@ class Trials:
         q, qb = self.net("q"), self.net("qb")
         cl = core_deck.header_net(self.flat, "cl")
         vectors = f"v(vdda) v({q}) v({qb}) v(nb) v({cl})"
-        saved = vectors + (" v(decided)" if early else "")
+        saved = vectors + " v(decided)"
         lines = [f"* offset trial: islew {islew:.5f}, shift {shift_mv:+.4f} mV",
                  f".include {os.environ['SIGNOFF_HEADER']}",
                  f".include {os.environ['SIGNOFF_NETLIST']}",
                  ".options klu method=gear", ""]
         lines += core_deck.body(islew)
-        if early:
-            # decided once Q and QB are well apart, past the VDDA of the figure
-            floor = (FIGURE_LEVEL + 0.05) * self.supply
-            lines += ["", f"Bdecided decided 0 V=min(abs(v({q})-v({qb}))-{DECIDED_SPLIT}*v(vdda),"
-                          f" v(vdda)-{floor:.4f})"]
+        # decided once Q and QB are well apart, past the VDDA of the figure;
+        # in every deck, so that a ramp run is the same circuit as a trial
+        floor = (FIGURE_LEVEL + 0.05) * self.supply
+        lines += ["", f"Bdecided decided 0 V=min(abs(v({q})-v({qb}))-{DECIDED_SPLIT}*v(vdda),"
+                      f" v(vdda)-{floor:.4f})"]
         if self.couple_af:
             lines += ["", "* added coupling from Q to VDDA",
                       f"Ccouple {q} vdda {self.couple_af:.3f}a"]
@@ -128,7 +151,7 @@ class Trials:
 
     def ramp(self, islew, stop_ns):
         """10-90 % ramp of a run at shift 0 to the 90 % point, and NB at the clamp release
-        over NB at 90 %."""
+        over NB at 90 %. The run's own outcome at shift 0 is kept as zero_point."""
         table = self.simulate(islew, 0.0, stop_ns, early=False)
         time, vdda, nb, cl = table[:, 0], table[:, 1], table[:, 4], table[:, 5]
         start = core_deck.ENABLE_RISE_NS * 1e-9
@@ -136,24 +159,32 @@ class Trials:
         release = waveform.crossing(time, cl, self.supply / 2, rising=False, start=start)
         late = waveform.crossing(time, vdda, 0.9 * self.supply, start=release)
         self.release_fraction = float(np.interp(release, time, nb) / np.interp(late, time, nb))
+        self.zero_point = self.outcome(table, required=False)
         print(f"trial {self.count}: islew {islew:.5f}, ramp {rise * 1e9:.2f} ns,"
               f" NB at release {self.release_fraction:.4f} of final", file=sys.stderr)
         return rise * 1e9
 
-    def run(self, islew, shift_mv, stop_ns):
-        """Q - QB at the VDDA crossing of FIGURE_LEVEL, and whether Q ends high."""
-        table = self.simulate(islew, shift_mv, stop_ns, early=True)
+    def outcome(self, table, required=True):
+        """Figure and final state of a run, or None where the cell has not decided
+        and the run is not required to decide."""
         time, vdda, q, qb = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
         split = q[-1] - qb[-1]
         if abs(split) < 0.5 * DECIDED_SPLIT * vdda[-1] or vdda[-1] < FIGURE_LEVEL * self.supply:
+            if not required:
+                return None
             raise SearchError(f"trial {self.count} ended undecided"
                               f" (Q - QB = {split:.3f} V at VDDA {vdda[-1]:.3f} V)")
         at = waveform.crossing(time, vdda, FIGURE_LEVEL * self.supply,
                                start=core_deck.ENABLE_RISE_NS * 1e-9)
-        figure = float(np.interp(at, time, q - qb))
+        return float(np.interp(at, time, q - qb)), split > 0
+
+    def run(self, islew, shift_mv, stop_ns):
+        """Q - QB at the VDDA crossing of FIGURE_LEVEL, and whether Q ends high."""
+        table = self.simulate(islew, shift_mv, stop_ns, early=True)
+        figure, state = self.outcome(table)
         print(f"trial {self.count}: shift {shift_mv:+.4f} mV, figure {figure * 1e3:+.3f} mV,"
-              f" Q {'high' if split > 0 else 'low'}", file=sys.stderr)
-        return figure, split > 0
+              f" Q {'high' if state else 'low'}", file=sys.stderr)
+        return figure, state
 
 
 def other_pullup(text, flat):
@@ -168,6 +199,16 @@ def stop_time(ramp_ns):
     return core_deck.ENABLE_RISE_NS + 60.0 + 3.0 * ramp_ns
 
 
+def fit(points):
+    """Fixed part a and slope b of ramp = a + b / islew through the last two runs,
+    (islew, ramp_ns) in run order, or None where they share an islew."""
+    (x0, y0), (x1, y1) = points[-2:]
+    if x0 == x1:
+        return None
+    b = (y0 - y1) / (1.0 / x0 - 1.0 / x1)
+    return y1 - b / x1, b
+
+
 def next_islew(points, target_ns):
     """islew for the target from the runs so far, (islew, ramp_ns) in run order.
 
@@ -178,66 +219,79 @@ def next_islew(points, target_ns):
     islew, ramp_ns = points[-1]
     guess = islew * ramp_ns / target_ns
     if len(points) > 1:
-        (x0, y0), (x1, y1) = points[-2:]
-        if x0 != x1:
-            b = (y0 - y1) / (1.0 / x0 - 1.0 / x1)
-            a = y1 - b / x1
+        line = fit(points)
+        if line is not None:
+            a, b = line
             if b > 0 and target_ns > a:
                 guess = b / (target_ns - a)
     return guess
 
 
+def first_islew(target_ns):
+    """Starting islew: the ramp of the typical corner taken as a fixed
+    TT_DELAY_NS plus TT_SLOPE_NS / islew, which gives 6.6 at 20 ns and
+    0.31 at 200 ns, the values the tt calibration of the drawn core
+    settled on."""
+    return TT_SLOPE_NS / max(target_ns - TT_DELAY_NS, 0.1 * target_ns)
+
+
 def calibrate(trials, target_ns):
-    """islew for the target ramp, within RAMP_TOLERANCE."""
+    """islew for the target ramp, within RAMP_TOLERANCE, and the ramp seen there."""
     points = []
-    islew = 1.0
+    islew = first_islew(target_ns)
     for _ in range(CALIBRATION_RUNS):
         ramp_ns = trials.ramp(islew, stop_time(1.5 * max(target_ns, 100.0)))
         if abs(ramp_ns / target_ns - 1.0) <= RAMP_TOLERANCE:
             return islew, ramp_ns
         points.append((islew, ramp_ns))
+        line = fit(points) if len(points) > 1 else None
+        if line is not None and line[1] > 0 and line[0] >= target_ns:
+            raise SearchError(f"the ramp does not go below {line[0]:.1f} ns at any islew (fit of the"
+                              f" last two runs, {ramp_ns:.1f} ns at islew {islew:.3f}),"
+                              f" target {target_ns:.0f} ns")
         islew = next_islew(points, target_ns)
+        if islew > MAX_ISLEW:
+            raise SearchError(f"the target {target_ns:.0f} ns asks for islew {islew:.1f}, a mirror diode"
+                              f" {DIODE_L_PER_ISLEW * islew:.0f} um long, past the kit's {MAX_DIODE_L_UM:.0f} um"
+                              f" ({ramp_ns:.1f} ns at islew {points[-1][0]:.3f})")
     raise SearchError(f"ramp {ramp_ns:.1f} ns after {CALIBRATION_RUNS} runs, target {target_ns:.0f} ns")
 
 
-def estimate(low, high):
-    """Next shift from the bracket ends (shift, figure, state).
+def next_shift(below, above, resolution_mv=RESOLUTION_MV):
+    """Next trial shift in the bracket (below, above), which holds the flip.
 
-    The figure crosses the flip at a small value of its own rather than
-    at zero, so the secant aims at the middle of the two end figures,
-    kept inside the bracket.
+    Shift 0 first where it lies inside; then probes that go out from the
+    bracket end nearer 0 by 2 mV, then by its own distance from 0 (2, 4,
+    8, 16 mV), and halving once the bracket is no wider than twice that
+    step.
     """
-    (x0, f0, _), (x1, f1, _) = low, high
-    if f0 < f1:
-        guess = x0 + (0.5 * (f0 + f1) - f0) * (x1 - x0) / (f1 - f0)
-    else:
-        guess = 0.5 * (x0 + x1)
-    margin = 0.1 * (x1 - x0)
-    return min(max(guess, x0 + margin), x1 - margin)
+    if below < 0.0 < above and min(-below, above) > resolution_mv / 2:
+        return 0.0
+    near, far = (below, above) if abs(below) <= abs(above) else (above, below)
+    step = max(FIRST_PROBE_MV, abs(near))
+    if abs(far - near) <= 2.0 * step:
+        return 0.5 * (below + above)
+    return near + math.copysign(step, far - near)
 
 
-def search(trials, islew, stop_ns, bracket_mv=BRACKET_MV):
-    """Shift at the flip, the bracket that holds it, and the state above it."""
-    low = (-bracket_mv, *trials.run(islew, -bracket_mv, stop_ns))
-    high = (bracket_mv, *trials.run(islew, bracket_mv, stop_ns))
-    if low[2] == high[2]:
-        raise SearchError(f"+-{bracket_mv:.0f} mV does not bracket the flip (both give Q = {int(low[2])})")
-    if low[1] > high[1]:
-        low, high = (low[0], -low[1], low[2]), (high[0], -high[1], high[2])
-        sign = -1.0
-    else:
-        sign = 1.0
-    for _ in range(SEARCH_ROUNDS):
-        if high[0] - low[0] <= RESOLUTION_MV:
-            return 0.5 * (low[0] + high[0]), high[0] - low[0], int(high[2])
-        shift = estimate(low, high)
-        figure, state = trials.run(islew, shift, stop_ns)
-        point = (shift, sign * figure, state)
-        if state == low[2]:
-            low = point
-        else:
-            high = point
-    raise SearchError(f"no flip within {RESOLUTION_MV} mV after {SEARCH_ROUNDS} rounds")
+def search(trials, islew, stop_ns, bracket_mv=BRACKET_MV, known=(), resolution_mv=RESOLUTION_MV):
+    """Shift at the flip, the bracket that holds it, and the state above it.
+
+    known holds trials already run at this islew, (shift, figure, state).
+    """
+    points = [(shift, *trials.run(islew, shift, stop_ns)) for shift in (-bracket_mv, bracket_mv)]
+    low_state, high_state = points[0][2], points[1][2]
+    if low_state == high_state:
+        raise SearchError(f"+-{bracket_mv:.0f} mV does not bracket the flip (both give Q = {int(low_state)})")
+    points += [point for point in known if -bracket_mv < point[0] < bracket_mv]
+    for _ in range(SEARCH_ROUNDS + 1):
+        below = max(shift for shift, _, state in points if state == low_state)
+        above = min(shift for shift, _, state in points if state == high_state and shift > below)
+        if above - below <= resolution_mv:
+            return 0.5 * (below + above), above - below, int(high_state)
+        shift = next_shift(below, above, resolution_mv)
+        points.append((shift, *trials.run(islew, shift, stop_ns)))
+    raise SearchError(f"no flip within {resolution_mv} mV after {SEARCH_ROUNDS} rounds")
 
 
 def main(argv=None):
@@ -247,6 +301,7 @@ def main(argv=None):
     parser.add_argument("--other-mv", type=float, default=0.0)
     parser.add_argument("--negate-spread", action="store_true")
     parser.add_argument("--bracket-mv", type=float, default=BRACKET_MV)
+    parser.add_argument("--resolution-mv", type=float, default=RESOLUTION_MV)
     options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -264,7 +319,9 @@ def main(argv=None):
                     -1.0 if options.negate_spread else 1.0)
     try:
         islew, ramp_ns = calibrate(trials, target_ns)
-        offset, width, high_state = search(trials, islew, stop_time(ramp_ns), options.bracket_mv)
+        known = [(0.0, *trials.zero_point)] if trials.zero_point else []
+        offset, width, high_state = search(trials, islew, stop_time(ramp_ns), options.bracket_mv, known,
+                                           options.resolution_mv)
     except (SearchError, waveform.WaveformError, netlist.NetlistError) as error:
         sys.exit(f"offset search failed: {error}")
     print(f"offset_mv = {-offset:.4f}")

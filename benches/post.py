@@ -119,16 +119,15 @@ RISE_NODES = {"ring_qb": "v(xdut.xarray.xkl1.qb)", "g": "v(xdut.xhdr.g)", "nb": 
 
 
 def reenable(time, data, sequence, supply):
-    """Key of the first power-up, second ramp and nodes at each EN rise; the deck itself
-    prints differ_bits from the storage nodes of every cell."""
-    bits = sampled(time, data, sequence.reads, supply)
+    """Second ramp and nodes at each EN rise; the deck itself prints differ_bits,
+    complement_errors and the key's ones fraction from the storage nodes of every cell."""
     rises = [edge for kind, edge in sequence.enable_edges if kind == "rise"]
     ramp = waveform.ramp(time, data["v(xdut.vdda)"], rises[1], supply)
     levels = {}
     for index, edge in enumerate(rises, start=1):
         for name, node in RISE_NODES.items():
             levels[f"{name}_mv_{index}"] = float(np.interp(edge, time, data[node])) * 1e3
-    report(ones=readout.ones_fraction(bits), ramp_ns=ramp.rise_s * 1e9, **levels)
+    report(ramp_ns=ramp.rise_s * 1e9, **levels)
 
 
 def standby(time, data, sequence, supply):

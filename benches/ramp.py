@@ -10,8 +10,13 @@ renumbered once the core is extracted. Prints the 10-90 % ramp, the dip
 below the running peak, the lowest VDDA, t_ready, NB at the clamp
 release as a fraction of its value at the 90 % point, and the time of
 DONE. The run ends 150 ns after DONE.
+
+--islew sets the mirror's islew for a run outside sign-off, such as the
+typical corner at the 200 ns end of the ramp window; the run may then
+last up to 700 ns / islew.
 """
 
+import argparse
 import os
 import subprocess
 import sys
@@ -39,7 +44,7 @@ class RampError(RuntimeError):
     """The ramp run could not produce its figures."""
 
 
-def deck(header, netlist_path, shifts, flat, supply):
+def deck(header, netlist_path, shifts, flat, supply, islew=1.0):
     cl = core_deck.header_net(flat, "cl")
     lines = [
         "* ramp trial, core as load",
@@ -50,14 +55,15 @@ def deck(header, netlist_path, shifts, flat, supply):
         ".options klu method=gear",
         "",
     ]
-    lines += core_deck.body()
+    lines += core_deck.body(islew)
+    stop_ns = STOP_NS / min(islew, 1.0)
     vectors = f"v(vdda) v(nb) v({cl}) v(done)"
     lines += ["", ".control", f"save {vectors}"]
     lines += core_deck.alters(shifts)
     lines += [
         f"stop when v(done) > {0.5 * supply:.3f}",
-        f"tran 0.1n {STOP_NS:.0f}n 0 {MAX_STEP_NS}n",
-        "if time[length(time) - 1] < " + f"{STOP_NS * 1e-9:.3e}",
+        f"tran 0.1n {stop_ns:.0f}n 0 {MAX_STEP_NS}n",
+        "if time[length(time) - 1] < " + f"{stop_ns * 1e-9:.3e}",
         "  delete all",
         f"  let finish = time[length(time) - 1] + {AFTER_DONE_NS * 1e-9:.3e}",
         "  stop when time > $&finish",
@@ -98,7 +104,10 @@ def figures(table, supply):
     }
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--islew", type=float, default=1.0)
+    options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     netlist_path = os.environ["SIGNOFF_NETLIST"]
@@ -109,7 +118,8 @@ def main():
         sys.exit(f"ramp: {error}")
     shifts = core_deck.stand_in_shifts(data, ring_paths)
     core_deck.write_init(folder)
-    (folder / "ramp.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist_path, shifts, flat, supply))
+    (folder / "ramp.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist_path, shifts, flat, supply,
+                                            options.islew))
     done = subprocess.run(["ngspice", "-b", "ramp.sp", "-o", "ramp.log"], cwd=folder,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if done.returncode != 0:

@@ -226,12 +226,17 @@ with the state reached on this version.
      - Ring cells are bitcells erased with the array (ring rows on
        WLR, ring columns on the row wordlines with bitlines of their
        own, at VSS until DONE).
-       The reenable deck has no breakpoint grid and no complement
-       read-back. It compares the storage nodes of every cell after
-       each EN rise, with a 0.15 ns largest step.
+       The reenable deck has no breakpoint grid and no read cycles. It
+       takes the storage nodes of every cell 235 ns after the first EN
+       rise, puts the complement on D from its control block for 32
+       write cycles, and compares the storage nodes after each EN rise,
+       with a 0.15 ns largest step.
      - reenable prints ring_qb, g, nb, cl and x at each EN rise, equal
        at both rises, and differ_bits, at tt and ss_cold in the
-       sign-off run.
+       sign-off run; the reenable_written row (project's own) counts the
+       cells that do not hold the complement before EN falls, and
+       tests/test_reenable_count.py checks the data put on D and both
+       counts against stand-in cells.
    * - D2
      - The offset bench could not run on the flat extracted core.
      - high

@@ -388,3 +388,50 @@ Cause
    slow corners, so the a + b / islew fit asks for a very large islew.
 Fix
    Open. The offset row is listed with the points that ran.
+
+5.9 The offset search halved instead of interpolating
+------------------------------------------------------
+
+Symptom
+   In the sign-off run of 92e03c9 every offset point took 11 or 12
+   transients, and each search step split the bracket in half
+   (shifts 0, 10, 5, 2.5, 1.25 mV, then 1.875 and 1.5625 mV).
+Cause
+   The search aimed a secant at the middle of the figures at the two
+   bracket ends, because the figure (Q - QB at VDDA = VDD/2) does not
+   cross the flip at zero: the cell flipped at figures from -0.6 to
+   +9 mV depending on the point. With a linear figure and an unknown
+   flip level that aim is the midpoint. The calibration also started
+   at islew 1 at both ends, a run far from either target.
+Fix
+   The search goes by the final states: the ends at +-20 mV, then
+   shift 0, which the last calibration run supplies (it is the trial
+   deck at shift 0, run to the 90 % point), then probes at 2, 4, 8 and
+   16 mV towards the flip and halving to a 0.5 mV bracket. Calibration
+   starts from the tt fit of the drawn core and stops when the fit
+   puts the ramp floor above the target or asks for a diode past the
+   kit's 100 um. At tt both ends took 8 transients (was 12), fs_cold
+   at 200 ns 8, ss_hot at 200 ns 7; fs_cold at 20 ns fails after
+   three runs (was five). Repeated points moved by up to 0.4 mV, the
+   resolution of the search against the step sequence and the 5 %
+   ramp tolerance.
+
+5.10 Device bypass that moved the ramp
+--------------------------------------
+
+Symptom
+   With ``.options bypass=1`` the ones deck (0.1 ns largest step) put
+   the VDDA 0.9 V point at 82 ns against 68 ns, and the standby deck
+   read 3.63 nA against 2.70 nA at tt.
+Cause
+   Bypass keeps a device's last evaluation while its terminal voltages
+   move less than the tolerance in a step. At a 0.1 ns step the
+   header's slow nodes move that little every step, so the starve
+   current stayed stale; in standby the leakage currents of the idle
+   devices stayed at their last values.
+Fix
+   Bypass is used only in the decks at a 1 ns largest step (macro,
+   far_rw, energy, energy_slow), where the macro ramp moved by 0.4 ns
+   and its figures stayed within their resolution (make_benches.py).
+   The ones, reenable and standby decks and the command benches keep
+   every device evaluated.

@@ -44,7 +44,7 @@ class Read:
 class Write:
     clock: float
     address: int
-    word: int | None     # None: D comes from the testbench's own inverters on Q
+    word: int | None     # None: D is set by the deck from the cell states (reenable)
     tag: str
 
 
@@ -201,11 +201,12 @@ def energy_sequence(reads_every=8, cycle=CYCLE):
 
 def reenable_sequence():
     """Power-up key, the complement written back, EN low for t_off, and a second power-up,
-    whose cell states the deck compares with the first."""
+    whose cell states the deck compares with the first. The written words are the
+    complement of the storage-node states that the deck takes after the first EN rise,
+    put on D by the deck itself, so no read cycles come between."""
     sequence = Sequence()
     sequence.enable_on(ENABLE_START)
     for address in range(ADDRESSES):
-        sequence.read(address, None, "first")
         sequence.write(address, None, "complement")
     sequence.enable_off()
     sequence.enable_on()

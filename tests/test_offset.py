@@ -76,6 +76,40 @@ def test_linear_figure_needs_at_most_ten_trials():
     assert trials.count <= 10
 
 
+def test_search_uses_the_shift_0_trial_of_the_calibration():
+    trials = StandIn(1.4)
+    known = [(0.0, *StandIn(1.4).run(1.0, 0.0, 100.0))]
+    found, width, state = offset.search(trials, 1.0, 100.0, known=known)
+    assert abs(found - 1.4) <= width / 2
+    # the ends, then 2, 1 and 1.5 mV
+    assert trials.count == 5
+
+
+def test_search_probes_out_from_zero_then_halves():
+    assert offset.next_shift(-20.0, 20.0) == 0.0
+    assert offset.next_shift(0.0, 20.0) == 2.0
+    assert offset.next_shift(2.0, 20.0) == 4.0
+    assert offset.next_shift(4.0, 20.0) == 8.0
+    assert offset.next_shift(-20.0, 0.0) == -2.0
+    assert offset.next_shift(-20.0, -4.0) == -8.0
+    assert offset.next_shift(0.0, 2.0) == 1.0
+    assert offset.next_shift(8.0, 20.0) == 14.0
+
+
+def test_flip_far_from_zero_needs_at_most_eleven_trials():
+    trials = StandIn(-13.3)
+    found, width, state = offset.search(trials, 1.0, 100.0)
+    assert abs(found + 13.3) <= width / 2
+    # two more than halving from the ends, for a flip past the 3 mV limit
+    assert trials.count <= 11
+
+
+def test_known_trial_outside_the_bracket_is_not_used():
+    trials = StandIn(3.3)
+    found, width, state = offset.search(trials, 1.0, 100.0, known=[(25.0, 0.0, False)])
+    assert abs(found - 3.3) <= width / 2
+
+
 def test_calibration_reaches_both_ends():
     for target in (20.0, 200.0):
         islew, ramp = offset.calibrate(StandIn(0.0), target)
@@ -111,9 +145,33 @@ def test_calibration_with_a_delay_needs_three_runs():
 
 # failures
 
+def test_target_under_the_ramp_floor_fails_after_two_runs():
+    class Floor(StandIn):
+        def ramp(self, islew, stop_ns):
+            self.count += 1
+            return 25.0 + 50.0 / islew
+
+    trials = Floor(0.0)
+    with pytest.raises(offset.SearchError, match="does not go below 25.0 ns"):
+        offset.calibrate(trials, 20.0)
+    assert trials.count == 2
+
+
 def test_flip_outside_bracket_fails():
     with pytest.raises(offset.SearchError):
         offset.search(StandIn(25.0), 1.0, 100.0)
+
+
+def test_islew_past_the_diode_range_fails_before_the_run():
+    class Slow(StandIn):
+        def ramp(self, islew, stop_ns):
+            self.count += 1
+            return 19.7 + 60.0 / islew
+
+    trials = Slow(0.0)
+    with pytest.raises(offset.SearchError, match="past the kit's 100 um"):
+        offset.calibrate(trials, 20.0)
+    assert trials.count == 2
 
 
 def test_ramp_that_does_not_move_fails():
