@@ -15,7 +15,7 @@ the ramp taken as a fixed delay plus a slope set by the mirror,
 a + b / islew, through the last two runs (the inverse law after one),
 until the ramp is within 5 % of the target. A ramp run stops at the
 VDDA 90 % point. Where the fit puts the fixed part a at or above the
-target, or asks for a mirror diode past the kit's 100 um, the target is
+target, or asks for a mirror diode longer than the kit's models, the target is
 out of reach and the bench fails.
 The last ramp run is itself the trial at shift 0: its deck is the
 trial deck, run further.
@@ -65,9 +65,10 @@ CALIBRATION_RUNS = 5
 SEARCH_ROUNDS = 12
 FIRST_PROBE_MV = 2.0
 # hdr_bias draws the mirror diode 0.42 um wide and 0.84 islew um long past
-# islew 2.4; the kit's transistor models end at 100 um
+# islew 2.4; the kit's nfet_01v8 model bins end at a length of 20.2 um
+# (lmax in models_fet.spice), where ngspice finds no model
 DIODE_L_PER_ISLEW = 0.84
-MAX_DIODE_L_UM = 100.0
+MAX_DIODE_L_UM = 20.2
 MAX_ISLEW = MAX_DIODE_L_UM / DIODE_L_PER_ISLEW
 # a + b / islew through the two tt calibration runs of the drawn core
 # that reached 19.85 ns at islew 6.627 and 201.6 ns at islew 0.3126
@@ -252,7 +253,7 @@ def calibrate(trials, target_ns):
         islew = next_islew(points, target_ns)
         if islew > MAX_ISLEW:
             raise SearchError(f"the target {target_ns:.0f} ns asks for islew {islew:.1f}, a mirror diode"
-                              f" {DIODE_L_PER_ISLEW * islew:.0f} um long, past the kit's {MAX_DIODE_L_UM:.0f} um"
+                              f" {DIODE_L_PER_ISLEW * islew:.1f} um long, past the kit's {MAX_DIODE_L_UM:.1f} um"
                               f" ({ramp_ns:.1f} ns at islew {points[-1][0]:.3f})")
     raise SearchError(f"ramp {ramp_ns:.1f} ns after {CALIBRATION_RUNS} runs, target {target_ns:.0f} ns")
 

@@ -37,9 +37,12 @@ it. "Not built yet" names the stage that adds the cover.
        EN must stay low for t_off (200 ns) and while VDD ramps.
      - reenable row (project's own): power-up, complement written, EN
        low for 200 ns, power-up again, differing bits = 0 at tt and
-       ss_cold with two samples. Open: 1 to 8 bits differ, traced to a
-       second ramp that runs 0.3 ns ahead of the first. The board-ramp
-       run (VDD over 1 ms, EN low) is not made yet.
+       ss_cold with two samples. Open: 0 and 1 bits differ at tt and
+       0 and 1 at ss_cold in the sign-off run of b2d6953, with every
+       cell holding the written complement before EN falls
+       (reenable_written) and the ring and header nodes equal at both
+       EN rises (finding D1). The board-ramp run (make board-ramp, VDD
+       over 1 ms with EN low) keeps VDDA under 28.4 mV (section 5).
    * - R3
      - An NMOS-only column mux leaves DL/DLB at VDD - Vtn and fails a
        read after opposite data.
@@ -153,8 +156,10 @@ exist.
      - medium
      - The header latches "ramp done", holds its gate at VSS and drops
        BEN, which cuts the bias branch until EN falls.
-     - energy row at the sequencer's pace. A run at the lowest clock is
-       not made yet.
+     - energy row at the sequencer's pace; make energy-slow, the
+       readout at the lowest clock (10 MHz), two mismatch samples at
+       tt: 166.3 pJ each, 25 to 27 nA drawn once the ramp is done
+       (schematic).
    * - S5
      - A short reset followed by START can re-enable the array before
        t_off.
@@ -244,21 +249,33 @@ with the state reached on this version.
        pairs for the ring, and a deck on the core with the real
        periphery (benches/core_deck.py).
      - tests/test_netlist.py (the source-on-Q case X2 is found).
-       The offset row in the sign-off run: -2.66 to -0.78 mV at seven
-       points, three 20 ns points not set up (finding E6). The
-       planted +5 mV moves it by -4.69 mV (make offset-planted, 0.31 mV
-       brackets). The row stays listed in signoff/pending.
+       The offset row in the sign-off run of b2d6953: -2.25 to
+       -1.25 mV at seven points, three 20 ns points not set up
+       (finding E6). The
+       planted +5 mV on the QB-side pull-up moves it from -1.53 to
+       -6.34 mV, by -4.81 mV, within 0.19 mV of -5 mV (make
+       offset-planted, tt, 20 ns end, 0.0625 mV brackets). The row stays
+       listed in signoff/pending.
    * - D3
      - CI cost 440 core-minutes.
      - high
      - Whole-macro benches wait 16 cycles (DONE at 253 ns at worst),
        the ramp bench stops 150 ns after DONE, the ones bench starts EN
        at 2 ns and stops once the cell has decided (733 time points
-       against 1073 at tt), the offset search calibrates islew in three
-       runs stopped at the 90 % point, starts EN at 2 ns and stops each
-       trial once Q and QB are 60 % of VDDA apart.
-     - Not met: the whole run is over the 330 core-minute budget (see
-       signoff/pending, ci_budget, for the figures of the last run).
+       against 1073 at tt). The offset search goes by the final states
+       from the calibration's own shift-0 run (7 to 9 transients a
+       point instead of 12) and stops a point that cannot be set up
+       after two or three runs (doc/failures.rst 5.9). Device bypass in
+       the decks at a 1 ns step (macro 1310 s to 1112 s at tt), not in
+       those at a finer step or in standby (failures 5.10). The
+       reenable deck writes the complement from the storage nodes
+       without read cycles and ends at the second comparison (1415 ns
+       instead of 2160 ns).
+     - .ci/run on a clean clone of b2d6953: 375 core-minutes (was 628),
+       51 minutes on 8 cores. Not met: macro 209 against 150, far_rw
+       28 against 20, ones 28 against 25, energy 14 against 12, ramp 7
+       against 5; offset 48 and reenable 36 are under their lines.
+       Listed as ci_budget in signoff/pending.
    * - D4
      - islew reached the 200 ns end through the reference resistor, so
        NB had not settled at the clamp release.
@@ -286,9 +303,12 @@ with the state reached on this version.
 ===================
 
 Each block's shortest bench was run once at the crossings of the plan
-with benches/blocks/crossings.toml (schematic). Every run passed its
-budget except the one listed. The table gives the closest figure of
-each bench.
+with benches/blocks/crossings.toml (schematic), first before the
+periphery changes of section 6 and again on the version that ctrl's
+DONE input, the ring bitline outputs RPRE_N and RCLR and the drawn G
+wire load (28.8 fF) reached: header_tb, column_tb and rowctrl_tb at the
+nominal point, psnm with 40 samples and column_offset_tb with 20
+samples at each of the seven crossings. The table gives the second run.
 
 .. list-table::
    :header-rows: 1
@@ -298,24 +318,30 @@ each bench.
      - Closest to budget
    * - header_tb
      - all pass
-     - ramp 46.5 to 85.0 ns, bias 5.27 uA against 6 uA
+     - ramp 46.9 ns (ss transistors, low passives) to 81.5 ns (ff
+       transistors, high passives) against 40 to 100 ns; bias 5.47 uA
+       at ss 1.95 V -20 C against 6 uA; dip 0.33 to 0.51 mV against
+       1 mV; droop 6.2 to 7.7 mV; t_ready 88.7 to 139.7 ns. With EN
+       low the header draws 25.7 nA at fs 1.95 V 85 C and 20.9 nA at
+       ff 1.6 V 85 C (standby is budgeted at tt only).
    * - column_tb
-     - all pass, no read error
-     - access estimate 4.56 ns at sf 1.6 V -20 C
+     - all pass, no read or write error
+     - access estimate 3.62 ns at sf 1.6 V -20 C; write margin 576 mV
+       or more
    * - rowctrl_tb
-     - all pass
-     - wordline path 0.90 ns against 1.5 ns
+     - all pass, no control error
+     - wordline path 0.98 ns at sf 1.6 V -20 C against 1.5 ns
    * - psnm
      - all pass
-     - mean - 3 sigma 406 mV at sf 1.6 V 85 C
+     - mean - 3 sigma 407 mV at sf 1.6 V 85 C (40 samples), against
+       300 mV
    * - column_offset_tb
-     - miss at sf 1.6 V -20 C
-     - no decision within 1.5 ns at a split of exactly 0 V; sigma 9.6
-       to 10.8 mV elsewhere
-
-The crossing runs were made before ctrl gained the DONE input and the
-ring bitline outputs RPRE_N and RCLR (findings E1 and E2), and were not
-repeated since.
+     - miss at sf 1.6 V, both temperatures
+     - sigma 9.6 to 10.8 mV against 14 mV; at sf 1.6 V -20 C 7 to 12
+       and at 85 C 1 to 12 of the 14 bisection steps of a sample end
+       undecided 1.6 ns after SAE, the steps that come within a
+       fraction of a mV of the offset (listed as
+       crossing_sense_offset)
 
 The board-ramp run (make board-ramp, VDD over 1 ms with EN low, tt,
 schematic) keeps VDDA under 28.4 mV against 50 mV.
@@ -366,9 +392,12 @@ periphery showed the findings below.
        the QB of the cell above, across the shared row edges. A cell's
        start-up then follows its neighbours' decisions.
      - medium
-     - None yet. coupling.py compares storage nodes as one group, which
-       hides it. The offset row measures the nominal cell in one seeded
-       neighbourhood.
+     - coupling.py now compares each storage node of another cell on
+       its own, so the coupling row of signoff/core.toml shows it
+       (68.15 aF against 2 aF) and stands in signoff/pending. The
+       layout is not changed yet: a shield along the row edges would
+       turn the coupling into one to a static net. The offset row
+       measures the nominal cell in one seeded neighbourhood.
      - make offset-complement: -6.41 mV with the seeded spread and
        +4.22 mV with the spread negated (tt, 20 ns end, extracted core
        before the ring bitlines moved), so about 5.3 mV follows the
@@ -378,9 +407,13 @@ periphery showed the findings below.
      - The planted +5 mV on the QB-side pull-up moved the offset by
        -4.69 mV, against -5 mV within 0.3 mV.
      - low
-     - None. Each search ends with a 0.31 mV bracket, so the difference
-       of two searches is known to about 0.6 mV.
-     - make offset-planted (tt, 20 ns end, extracted).
+     - Each search ended with a 0.31 mV bracket, so the difference of
+       two searches was known to about 0.6 mV. offset.py takes
+       --resolution-mv, and the two runs of make offset-planted search
+       to 0.1 mV.
+     - make offset-planted (tt, 20 ns end, extracted): -1.53 mV, and
+       -6.34 mV with the plant, a shift of -4.81 mV, within 0.19 mV of
+       -5 mV, each to a 0.0625 mV bracket.
    * - E6
      - The 20 ns end of the ramp window cannot be set up at fs_cold,
        ss_cold and ss_hot: a part of the ramp of about 20 ns does not
@@ -389,5 +422,6 @@ periphery showed the findings below.
      - None yet (doc/failures.rst 5.8).
      - offset in the sign-off run: calibration stops at 22.4 ns at
        fs_cold, and at ss_cold and ss_hot it asks for a mirror diode
-       past the model range.
+       past the model range. The search now says so after two or three
+       runs (tests/test_offset.py covers both stops).
 

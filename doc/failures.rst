@@ -206,10 +206,13 @@ Fix
    the second ramp about 0.3 ns ahead of the first. The cause of that
    lead was the ring, which held its charge with EN low (design review
    D1). With the ring erased, the grid and the complement read-back
-   are gone, the deck takes a 0.15 ns largest step and compares the storage nodes of
-   every cell, and 0 and 1 bits differ at tt (two samples, schematic).
-   The ring, G, NB, CL and X are equal at both EN rises, so the bit
-   left is a cell within step noise of balance.
+   are gone, the deck takes a 0.15 ns largest step and compares the
+   storage nodes of every cell, and 0 and 1 bits differ at tt (two
+   samples, schematic). The ring, G, NB, CL and X are equal at both EN
+   rises, so the bit left is a cell within step noise of balance. The
+   deck now writes the complement from the storage nodes without read
+   cycles (0 and 1 bits at tt and at ss_cold in the sign-off run of
+   b2d6953); the row stays listed.
 
 4.7 Testbench cells counted in the macro supply
 -----------------------------------------------
@@ -304,7 +307,10 @@ Cause
    metastable point, where it conducts from VDDA to VSS.
 Fix
    Every deck keeps the 1 ns largest step. The lowest-clock readout is
-   run at 10 MHz with that step.
+   run at 10 MHz with that step. make energy-slow first ran without
+   mismatch, so 180 exactly symmetric cells stayed at their metastable
+   point and drew 0.51 mA; it now draws the mismatch of two samples
+   (166.3 pJ each, tt, schematic).
 
 5.5 Bitline precharge kicks the drawn VDDA
 ------------------------------------------
@@ -386,8 +392,11 @@ Symptom
 Cause
    The ramp has a part that islew does not scale, about 20 ns at the
    slow corners, so the a + b / islew fit asks for a very large islew.
+   The kit's nfet_01v8 models end at a length of 20.2 um, islew 24 for
+   the diode as drawn; the failing run asked for about 100 um.
 Fix
-   Open. The offset row is listed with the points that ran.
+   Open. The offset row is listed with the points that ran, and the
+   search now stops with the reason (5.9).
 
 5.9 The offset search halved instead of interpolating
 ------------------------------------------------------
@@ -410,11 +419,13 @@ Fix
    16 mV towards the flip and halving to a 0.5 mV bracket. Calibration
    starts from the tt fit of the drawn core and stops when the fit
    puts the ramp floor above the target or asks for a diode past the
-   kit's 100 um. At tt both ends took 8 transients (was 12), fs_cold
-   at 200 ns 8, ss_hot at 200 ns 7; fs_cold at 20 ns fails after
-   three runs (was five). Repeated points moved by up to 0.4 mV, the
-   resolution of the search against the step sequence and the 5 %
-   ramp tolerance.
+   kit's models (lmax 20.2 um for nfet_01v8; the sign-off run of
+   b2d6953 still assumed 100 um, so at ss_cold its third run failed
+   in ngspice). In that run the seven points that ran took 7 to 9
+   transients (were 11 and 12), the three that cannot be set up 2 or
+   3, and the bench 48 core-minutes (was 146). Repeated points moved by
+   up to 0.4 mV, the resolution of the search against the step
+   sequence and the 5 % ramp tolerance.
 
 5.10 Device bypass that moved the ramp
 --------------------------------------
@@ -435,3 +446,21 @@ Fix
    and its figures stayed within their resolution (make_benches.py).
    The ones, reenable and standby decks and the command benches keep
    every device evaluated.
+
+5.11 Neighbour coupling hidden by the coupling listing
+------------------------------------------------------
+
+Symptom
+   The coupling row of the core passed at 33 % of its budget while the
+   offset search moved by about 5 mV when the neighbours' stand-in
+   spread was negated (make offset-complement).
+Cause
+   coupling.py summed every other cell's storage nodes into one group.
+   Each cell's Q couples 69.65 aF to the Q of the mirrored cell across
+   its lower row edge and QB as much to the QB across the upper one,
+   so the group balanced while each net was 68.15 aF out. The
+   neighbours decide apart, so the nets do not move together.
+Fix
+   The listing compares each storage node on its own, and the row now
+   fails at 68.15 aF against 2 aF (listed). The layout change, a
+   shield along the row edges, is not made.

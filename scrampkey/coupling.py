@@ -4,13 +4,15 @@
 """Compare each cell's Q couplings with its QB couplings.
 
 The cell is point-symmetric and its neighbours are mirrored, so Q sees
-on its side what QB sees on the other. The extractor's names of ring
-cells are not tied to their place (ring cells on the same nets match
-either way round), so the nets are compared in groups rather than one
-by one: Q's own bitline against QB's, the wordlines together, the other
-bitlines and the ring column bitlines together, every other cell's
-storage nodes together, VDDA, VSS, and any other net with itself. The imbalance of a group is Q's
-capacitance to it minus QB's.
+on its side what QB sees on the other. Nets that move together in the
+ramp are compared in groups: Q's own bitline against QB's, the
+wordlines together, the other bitlines and the ring column bitlines
+together (all held at VSS until DONE). Every other net is compared on
+its own: VDDA, VSS, the header's nets, and each storage node of the
+other cells, whose cells decide apart, so that a cell whose Q couples
+to a neighbour's Q while its QB couples to another neighbour's QB shows
+both couplings. Ring cell nodes keep the extractor's names. The
+imbalance of a net or group is Q's capacitance to it minus QB's.
 """
 
 import re
@@ -88,12 +90,9 @@ def group(net, column):
         return "other bitlines", "other bitlines"
     if re.fullmatch(r"wl(\d+|r)", net):
         return "wordlines", "wordlines"
-    if net in HEADER_PORTS or net.startswith("xhdr"):
-        return net, net
-    # Every other net of the core is a storage node. Ring cells on the
-    # same nets match either way round, so their nodes keep the
-    # extractor's own names.
-    return "storage nodes", "storage nodes"
+    # VDDA, VSS, the header's nets and every storage node of another
+    # cell, each on its own
+    return net, net
 
 
 def budget(name):

@@ -42,24 +42,26 @@ def test_facing_bitlines_are_compared():
     assert item.difference_af == pytest.approx(0.0)
 
 
-def test_neighbour_nodes_are_summed():
-    item = imbalances()["storage nodes"]
-    assert item.q_af == pytest.approx(20.0)
-    assert item.difference_af == pytest.approx(0.0)
+def test_neighbour_nodes_are_compared_one_by_one():
+    items = imbalances()
+    assert items["xc5_4_qb"].q_af == pytest.approx(20.0)
+    assert items["xc5_4_qb"].difference_af == pytest.approx(20.0)
+    assert items["xc5_6_q"].difference_af == pytest.approx(-19.0)
+    assert items["xc5_6_q"].budget_af == coupling.MOVING_BUDGET_AF
 
 
 def test_neighbour_bitlines_are_summed():
     assert imbalances()["other bitlines"].difference_af == pytest.approx(0.0)
 
 
-def test_ring_nodes_count_as_storage_nodes():
-    ringed = CASE.replace("C5 xc5_5_qb xc5_6_q 20a", "C5 xc5_5_qb xkr6_qb 20a")
-    assert imbalances(ringed)["storage nodes"].difference_af == pytest.approx(0.0)
+def test_ring_nodes_keep_their_names():
+    ringed = CASE.replace("C5 xc5_5_qb xc5_6_q 19a", "C5 xc5_5_qb xkr6_qb 19a")
+    assert imbalances(ringed)["xkr6_qb"].difference_af == pytest.approx(-19.0)
 
 
-def test_unnamed_ring_nodes_count_as_storage_nodes():
-    ringed = CASE.replace("C5 xc5_5_qb xc5_6_q 20a", "C5 xc5_5_qb net_12_40 20a")
-    assert imbalances(ringed)["storage nodes"].difference_af == pytest.approx(0.0)
+def test_unnamed_ring_nodes_keep_their_names():
+    ringed = CASE.replace("C5 xc5_5_qb xc5_6_q 19a", "C5 xc5_5_qb net_12_40 19a")
+    assert imbalances(ringed)["net_12_40"].difference_af == pytest.approx(-19.0)
 
 
 def test_header_nets_keep_their_own_group():
@@ -75,13 +77,13 @@ def test_static_net_has_the_static_budget():
 
 def test_q_to_qb_is_not_listed():
     items = imbalances()
-    assert "xc5_5_qb" not in items and "storage nodes" in items
+    assert "xc5_5_qb" not in items and "xc5_4_qb" in items
 
 
 def test_worst_picks_the_largest_share_in_both_orders():
     items = coupling.cell_imbalances(coupling.capacitors(CASE), 5, 5)
     for order in (items, items[::-1]):
-        assert max(order, key=lambda item: item.used).net == "vdda"
+        assert max(order, key=lambda item: item.used).net == "xc5_4_qb"
 
 
 # failures

@@ -169,7 +169,7 @@ def test_islew_past_the_diode_range_fails_before_the_run():
             return 19.7 + 60.0 / islew
 
     trials = Slow(0.0)
-    with pytest.raises(offset.SearchError, match="past the kit's 100 um"):
+    with pytest.raises(offset.SearchError, match="past the kit's 20.2 um"):
         offset.calibrate(trials, 20.0)
     assert trials.count == 2
 

@@ -61,7 +61,8 @@ The sequencer waits 32 clocks.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a
-clean clone of commit 92e03c9 (SIGNOFF OPEN, 87 minutes on 8 cores).
+clean clone of commit b2d6953 (SIGNOFF OPEN, 51 minutes on 8 cores),
+except where a paragraph names another run.
 Rows that the specification states on the extracted core run on the
 netlist that `signoff` extracts from `build/gds/core.gds`, with the
 periphery on the schematic. The whole-macro and cell rows run on the
@@ -69,54 +70,63 @@ schematic, as the specification states them.
 
 | Row            | Limit            | Figure                          | Where                        | Netlist   | Status |
 |----------------|------------------|---------------------------------|------------------------------|-----------|--------|
-| function_tt    | 0 bits           | 0 bits, droop 13.0 to 14.0 mV   | tt, 2 samples                | schematic | met |
+| function_tt    | 0 bits           | 0 bits, droop 12.9 and 18.1 mV  | tt, 2 samples                | schematic | met |
 | psnm_hold      | 250 mV or more   | 517.9 mV                        | ss_hot, mean - 3 sigma of 40 | schematic | met |
-| ones_fraction  | 0.3 to 0.7       | 0.453 to 0.500                  | 5 corners, 64 samples each   | schematic | met |
-| energy         | 400 pJ or less   | 165 and 181 pJ                  | tt, 2 samples                | schematic | met |
+| ones_fraction  | 0.3 to 0.7       | 0.453 to 0.484                  | 5 corners, 64 samples each   | schematic | met |
+| energy         | 400 pJ or less   | 164.8 and 193.3 pJ              | tt, 2 samples                | schematic | met |
 | standby        | 5 nA (stretch)   | 2.70 nA                         | tt                           | schematic | met |
-| function       | 0 bits           | 0 bits, droop 9.9 to 15.0 mV    | 5 corners, 2 samples each    | schematic | met |
+| function       | 0 bits           | 0 bits, droop 10.1 to 18.1 mV   | 5 corners, 2 samples each    | schematic | met |
 | far_cell_rw    | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | extracted | met |
 | access         | 8 ns or less     | 4.82 ns                         | ss_cold                      | extracted | met |
 | ramp           | 20 to 200 ns     | 47.7 to 103.0 ns                | sf_hot to ss_hot             | extracted | met |
 | ramp_monotonic | 5 mV or less     | 2.61 to 3.52 mV                 | fs_cold to sf_hot            | extracted | met |
-| offset         | -3 to 3 mV       | -2.66 to -0.78 mV at 7 points; 3 points not run | 5 corners, 20 and 200 ns ramps | extracted | open, listed |
-| reenable (project) | 0 bits       | 0, 0 (tt); 0, 1 (ss_cold)       | tt and ss_cold, 2 samples    | schematic | open, listed |
+| offset         | -3 to 3 mV       | -2.25 to -1.25 mV at 7 points; 3 points not run | 5 corners, 20 and 200 ns ramps | extracted | open, listed |
+| reenable (project) | 0 bits       | 0, 1 (tt); 0, 1 (ss_cold)       | tt and ss_cold, 2 samples    | schematic | open, listed |
+| reenable_written (project) | 0 cells | 0 in all four runs         | tt and ss_cold, 2 samples    | schematic | met |
 | undecided      | 5 % (stretch)    | not built                       |                              | model     | open |
 | model_access   | 15 % or less     | not built                       |                              | model     | open |
 | seq_bench, seq_reset, seq_setup, seq_hold, seq_route | see limits | not built |          | RTL, layout | open |
 
-In the 181 pJ energy sample the macro draws 15.3 uA once the ramp is
-done instead of 28 nA, the signature of a cell left at its metastable
-point by the noiseless simulation (doc/failures.rst 5.4). The readout
-at the lowest clock, 10 MHz, gave 166.2 pJ in a run by hand with the
-mismatch of one sample, and 252.1 pJ with another where one cell stayed
-metastable until the first read (tt, schematic). `make energy-slow`
-does not draw mismatch yet, so its own figure is void.
+In the 193.3 pJ energy sample the macro draws 28.4 uA once the ramp is
+done instead of 30 nA, the signature of a cell left at its metastable
+point by the noiseless simulation at the 1 ns step (doc/failures.rst
+5.4). The readout at the lowest clock, 10 MHz, takes 166.3 pJ in both
+mismatch samples of `make energy-slow` (tt, schematic, run on b2d6953's
+decks), with 25 to 27 nA drawn once the ramp is done. At the 200 ns end
+of the ramp window (islew 0.3126, tt, extracted core, `make ramp-200`)
+the ramp is 201.5 ns, t_ready 288.7 ns against the 500 ns budget, the
+dip 3.37 mV, and DONE comes 423 ns after the EN rise, inside the
+sequencer's 640 ns wait.
 
 The offset row is the threshold shift at which the nominal cell (row
 15, column 14) flips, with every other cell given a seeded stand-in
-spread. In the sign-off run it lies between -2.66 and -0.78 mV at the
-seven points that ran. The 20 ns end could not be set up at fs_cold,
-ss_cold and ss_hot, where a part of the ramp that islew does not scale
-is about 20 ns (doc/failures.rst 5.8), so the row stays open. On the
-extracted core the neighbours couple into the nominal cell: Q carries
-69.6 aF to the Q of the cell below and QB 69.6 aF to the QB of the ring
-cell above. On the core as drawn before the ring bitlines moved, the
-search gave -6.41 mV at tt, 20 ns end, and +4.22 mV with the stand-in
-spread negated (`make offset-complement`), so about 5.3 mV follows the
-neighbours' decisions and the mean, -1.10 mV, estimates the systematic
-part. The schematic gives
-+0.16 mV at the same point, and 0.25 mV per aF of extra coupling from
-Q to VDDA (`make coupling-sensitivity`: +2.66 mV at 10 aF, +25.5 mV at
-100 aF). The planted +5 mV on the QB-side pull-up moves the extracted
-offset by -4.69 mV (`make offset-planted`), within the 0.31 mV brackets
-of the two searches.
+spread; the search ends on a 0.5 mV bracket. In the sign-off run it lies
+between -2.25 and -1.25 mV at the seven points that ran. The 20 ns end
+could not be set up at fs_cold, ss_cold and ss_hot, where a part of the
+ramp that islew does not scale is about 20 ns (doc/failures.rst 5.8),
+so the row stays open. On the extracted core the neighbours couple into
+the nominal cell: Q carries 69.6 aF to the Q of the cell below and QB
+69.6 aF to the QB of the ring cell above. On the core as drawn before
+the ring bitlines moved, the search gave -6.41 mV at tt, 20 ns end, and
++4.22 mV with the stand-in spread negated (`make offset-complement`), so
+about 5.3 mV follows the neighbours' decisions and the mean, -1.10 mV,
+estimates the systematic part. The schematic gives +0.16 mV at the same
+point, and 0.25 mV per aF of extra coupling from Q to VDDA (`make
+coupling-sensitivity`: +2.66 mV at 10 aF, +25.5 mV at 100 aF). The
+planted +5 mV on the QB-side pull-up moves the extracted offset at tt,
+20 ns end, from -1.53 to -6.34 mV, by -4.81 mV, within 0.19 mV of
+-5 mV (`make offset-planted`, both searches to a 0.0625 mV bracket).
 
 The drawn core is shown below (`doc/core_layout.png`, rendered by
 `scripts/plot_layout.py` from `build/gds/core.gds`). It has no DRC error
-under the kit's KLayout deck and Magic, matches its schematic in LVS
-(`signoff run signoff/core.toml`), and its worst Q/QB coupling imbalance
-is 33 % of the budget.
+under the kit's KLayout deck and Magic and matches its schematic in LVS
+(`signoff run signoff/core.toml`, SIGNOFF OPEN). Its coupling row is
+not met: compared net by net, each cell's Q couples 69.65 aF to the Q
+of the mirrored cell across its row edge, and its QB as much to the QB
+across the other edge, against a budget of 2 aF on nets that move in
+the ramp (68.15 aF net of the 1.5 aF the other way; listed as
+core:spec:coupling). Grouped with the other storage nodes, as the
+listing did before, the worst imbalance was 33 % of its budget.
 
 ![Drawn core: array with its ring on the left, header on the right](doc/core_layout.png)
 
@@ -145,14 +155,15 @@ and the pending list:
 and the whole-macro decks from their scripts, and `make tables` writes
 the gm/ID and delay tables that the devices were sized from into
 `build/tables`. The runs outside the sign-off are make targets:
-`board-ramp`, `energy-slow`, `offset-planted`, `offset-complement` and
-`coupling-sensitivity`.
+`board-ramp`, `energy-slow`, `ramp-200`, `offset-planted`,
+`offset-complement` and `coupling-sensitivity`.
 
-The whole check took 628 core-minutes in the run named above, against
-the 330 that the plan sets for this stage: macro 285, offset 146,
-reenable 70, ones 56, far_rw 37, energy 19, ramp 9 and the rest under
-5. Part of that run shared the machine with other simulations. The
-cost is listed in `signoff/pending`.
+The whole check took 375 core-minutes in the run named above (51
+minutes on 8 cores), against the 330 that the plan sets for this stage:
+macro 209, offset 48, reenable 36, ones 28, far_rw 28, energy 14, ramp 7
+and the rest under 3. The macro bench, 10 runs of 128 read and write
+cycles at about 9.5 s of CPU each, is 59 over its line of 150; the cost
+is listed in `signoff/pending`.
 
 ## 5 Tools
 
