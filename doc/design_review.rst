@@ -38,7 +38,7 @@ it. "Not built yet" names the stage that adds the cover.
      - reenable row (project's own): power-up, complement written, EN
        low for 200 ns, power-up again, differing bits = 0 at tt and
        ss_cold with two samples. Open: 0 and 1 bits differ at tt and
-       0 and 1 at ss_cold in the sign-off run of b2d6953, with every
+       0 and 1 at ss_cold in the sign-off runs of b2d6953 and 80772b2, with every
        cell holding the written complement before EN falls
        (reenable_written) and the ring and header nodes equal at both
        EN rises (finding D1). The board-ramp run (make board-ramp, VDD
@@ -249,7 +249,7 @@ with the state reached on this version.
        pairs for the ring, and a deck on the core with the real
        periphery (benches/core_deck.py).
      - tests/test_netlist.py (the source-on-Q case X2 is found).
-       The offset row in the sign-off run of b2d6953: -2.25 to
+       The offset row in the sign-off runs of b2d6953 and 80772b2: -2.25 to
        -1.25 mV at seven points, three 20 ns points not set up
        (finding E6). The
        planted +5 mV on the QB-side pull-up moves it from -1.53 to
@@ -272,10 +272,11 @@ with the state reached on this version.
        without read cycles and ends at the second comparison (1415 ns
        instead of 2160 ns).
      - .ci/run on a clean clone of b2d6953: 375 core-minutes (was 628),
-       51 minutes on 8 cores. Not met: macro 209 against 150, far_rw
-       28 against 20, ones 28 against 25, energy 14 against 12, ramp 7
-       against 5; offset 48 and reenable 36 are under their lines.
-       Listed as ci_budget in signoff/pending.
+       51 minutes on 8 cores; on 80772b2, the same benches: 448
+       core-minutes, 62 minutes (ones 28 and 51 core-minutes in the
+       two runs). Not met in either: macro 209 and 216 against 150,
+       far_rw 28 and 34 against 20, energy 14 and 18 against 12, ramp
+       7 and 9 against 5. Listed as ci_budget in signoff/pending.
    * - D4
      - islew reached the 200 ns end through the reference resistor, so
        NB had not settled at the clamp release.

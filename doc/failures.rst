@@ -423,7 +423,8 @@ Fix
    b2d6953 still assumed 100 um, so at ss_cold its third run failed
    in ngspice). In that run the seven points that ran took 7 to 9
    transients (were 11 and 12), the three that cannot be set up 2 or
-   3, and the bench 48 core-minutes (was 146). Repeated points moved by
+   3, and the bench 48 core-minutes (was 146; 66 in the run of 80772b2,
+   which shared the machine differently). Repeated points moved by
    up to 0.4 mV, the resolution of the search against the step
    sequence and the 5 % ramp tolerance.
 

@@ -61,8 +61,9 @@ The sequencer waits 32 clocks.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a
-clean clone of commit b2d6953 (SIGNOFF OPEN, 51 minutes on 8 cores),
-except where a paragraph names another run.
+clean clone of commit 80772b2 (SIGNOFF OPEN, 62 minutes on 8 cores),
+except where a paragraph names another run. The run on b2d6953, with
+the same benches, gave the same figures.
 Rows that the specification states on the extracted core run on the
 netlist that `signoff` extracts from `build/gds/core.gds`, with the
 periphery on the schematic. The whole-macro and cell rows run on the
@@ -158,12 +159,15 @@ the gm/ID and delay tables that the devices were sized from into
 `board-ramp`, `energy-slow`, `ramp-200`, `offset-planted`,
 `offset-complement` and `coupling-sensitivity`.
 
-The whole check took 375 core-minutes in the run named above (51
+The whole check took 448 core-minutes in the run named above (62
 minutes on 8 cores), against the 330 that the plan sets for this stage:
-macro 209, offset 48, reenable 36, ones 28, far_rw 28, energy 14, ramp 7
-and the rest under 3. The macro bench, 10 runs of 128 read and write
-cycles at about 9.5 s of CPU each, is 59 over its line of 150; the cost
-is listed in `signoff/pending`.
+macro 216, offset 66, ones 51, reenable 47, far_rw 34, energy 18, ramp 9
+and the rest under 4. The same benches took 375 core-minutes on
+b2d6953 (macro 209, offset 48, reenable 36, ones 28, far_rw 28, energy
+14, ramp 7): a run's time depends on which runs share the machine with
+it. The macro bench, 10 runs of 128 read and write cycles at about
+10 s of CPU each, is the largest part and over its line of 150 in
+both; the cost is listed in `signoff/pending`.
 
 ## 5 Tools
 
