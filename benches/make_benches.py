@@ -49,8 +49,12 @@ WRITTEN_BEFORE_FALL = 5e-9
 # again, and on the ones deck (0.1 ns) bypass put the VDDA 0.9 V point
 # at 82 ns against 68 ns; at the 1 ns step of the other decks the macro
 # ramp stayed within 0.4 ns.
-OPTIONS = ".options klu method=gear bypass=1"
 NO_BYPASS = {"standby", "reenable"}
+
+
+def options(name):
+    """The .options line of a deck: Gear with KLU, and device bypass where it is kept."""
+    return ".options klu method=gear" + ("" if name in NO_BYPASS else " bypass=1")
 
 # Benches on the drawn core; the rest stay on the schematic array
 DRAWN = {"far_rw"}
@@ -91,7 +95,7 @@ def deck(name):
         BANNER,
         *top_includes(name),
         ".include benches/bench_cells.inc",
-        OPTIONS.replace(" bypass=1", "") if name in NO_BYPASS else OPTIONS,
+        options(name),
         "",
         "* supplies, the macro's own and one for the testbench cells",
         "Vdd vdd 0 {vdd}",

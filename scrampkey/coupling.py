@@ -29,7 +29,6 @@ STATIC_BUDGET_AF = 10.0
 STATIC_NETS = {"vss", "vdd", "0"}
 
 UNITS = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
-HEADER_PORTS = {"vdd", "vss", "0", "vdda", "nb", "eni", "enb", "rel", "pre", "done", "ben", "x", "y"}
 
 
 @dataclass(frozen=True)

@@ -131,13 +131,20 @@ def test_next_islew_without_a_positive_slope_falls_back():
     assert offset.next_islew([(1.0, 60.0), (2.0, 70.0)], 35.0) == pytest.approx(4.0)
 
 
-def test_calibration_with_a_delay_needs_three_runs():
-    class Delayed(StandIn):
-        def ramp(self, islew, stop_ns):
-            self.count += 1
-            return 10.0 + 50.0 / islew
+class Delayed(StandIn):
+    """Ramps as a fixed delay plus a slope set by islew: delay_ns + slope_ns / islew."""
 
-    trials = Delayed(0.0)
+    def __init__(self, delay_ns, slope_ns):
+        super().__init__(0.0)
+        self.delay_ns, self.slope_ns = delay_ns, slope_ns
+
+    def ramp(self, islew, stop_ns):
+        self.count += 1
+        return self.delay_ns + self.slope_ns / islew
+
+
+def test_calibration_with_a_delay_needs_three_runs():
+    trials = Delayed(10.0, 50.0)
     islew, ramp = offset.calibrate(trials, 20.0)
     assert islew == pytest.approx(5.0)
     assert trials.count == 3
@@ -146,12 +153,7 @@ def test_calibration_with_a_delay_needs_three_runs():
 # failures
 
 def test_target_under_the_ramp_floor_fails_after_two_runs():
-    class Floor(StandIn):
-        def ramp(self, islew, stop_ns):
-            self.count += 1
-            return 25.0 + 50.0 / islew
-
-    trials = Floor(0.0)
+    trials = Delayed(25.0, 50.0)
     with pytest.raises(offset.SearchError, match="does not go below 25.0 ns"):
         offset.calibrate(trials, 20.0)
     assert trials.count == 2
@@ -163,12 +165,7 @@ def test_flip_outside_bracket_fails():
 
 
 def test_islew_past_the_diode_range_fails_before_the_run():
-    class Slow(StandIn):
-        def ramp(self, islew, stop_ns):
-            self.count += 1
-            return 19.7 + 60.0 / islew
-
-    trials = Slow(0.0)
+    trials = Delayed(19.7, 60.0)
     with pytest.raises(offset.SearchError, match="past the kit's 20.2 um"):
         offset.calibrate(trials, 20.0)
     assert trials.count == 2
