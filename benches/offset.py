@@ -22,8 +22,12 @@ trial deck, run further.
 
 Each trial stops once the cell has decided, with Q and QB apart by 60 %
 of VDDA, and gives the cell's final state and a figure, Q - QB at the
-VDDA crossing of half the supply. The search first runs the ends of the
-+-20 mV bracket and fails if they give the same state. The figure's own
+VDDA crossing of half the supply. The search holds the flip within the
++-20 mV bracket but runs its ends only as far as needed: from shift 0
+(the calibration's last run, or a trial of its own) it runs +2 mV,
+the side where the sign-off runs of the drawn core put every flip,
+then the +20 mV end, then the -20 mV end, and stops at the first whose
+state differs from shift 0's; it fails if none does. The figure's own
 level at the flip differs from point to point (-0.6 to +9 mV in the
 sign-off run of the drawn core), so a secant on it does no better than
 halving; the search therefore goes by the states. From shift 0 it
@@ -64,16 +68,16 @@ RAMP_TOLERANCE = 0.05
 CALIBRATION_RUNS = 5
 SEARCH_ROUNDS = 12
 FIRST_PROBE_MV = 2.0
-# hdr_bias draws the mirror diode 0.42 um wide and 0.84 islew um long past
-# islew 2.4; the kit's nfet_01v8 model bins end at a length of 20.2 um
-# (lmax in models_fet.spice), where ngspice finds no model
+# hdr_bias draws the mirror diode's fingers 0.42 um wide and 0.84 islew um
+# long past islew 2.4; the kit's nfet_01v8 model bins end at a length of
+# 20.2 um (lmax in models_fet.spice), where ngspice finds no model
 DIODE_L_PER_ISLEW = 0.84
 MAX_DIODE_L_UM = 20.2
 MAX_ISLEW = MAX_DIODE_L_UM / DIODE_L_PER_ISLEW
 # a + b / islew through the two tt calibration runs of the drawn core
-# that reached 19.85 ns at islew 6.627 and 201.6 ns at islew 0.3126
-TT_DELAY_NS = 10.9
-TT_SLOPE_NS = 59.6
+# that reached 20.03 ns at islew 5.116 and 203.7 ns at islew 0.3152
+TT_DELAY_NS = 8.0
+TT_SLOPE_NS = 61.7
 FIGURE_LEVEL = 0.5
 DECIDED_SPLIT = 0.6
 RAMP_END_LEVEL = 0.905
@@ -230,8 +234,8 @@ def next_islew(points, target_ns):
 
 def first_islew(target_ns):
     """Starting islew: the ramp of the typical corner taken as a fixed
-    TT_DELAY_NS plus TT_SLOPE_NS / islew, which gives 6.6 at 20 ns and
-    0.31 at 200 ns, the values the tt calibration of the drawn core
+    TT_DELAY_NS plus TT_SLOPE_NS / islew, which gives 5.1 at 20 ns and
+    0.32 at 200 ns, the values the tt calibration of the drawn core
     settled on."""
     return TT_SLOPE_NS / max(target_ns - TT_DELAY_NS, 0.1 * target_ns)
 
@@ -278,13 +282,26 @@ def next_shift(below, above, resolution_mv=RESOLUTION_MV):
 def search(trials, islew, stop_ns, bracket_mv=BRACKET_MV, known=(), resolution_mv=RESOLUTION_MV):
     """Shift at the flip, the bracket that holds it, and the state above it.
 
-    known holds trials already run at this islew, (shift, figure, state).
+    known holds trials already run at this islew, (shift, figure, state);
+    shift 0 is run where it is not among them. The ends of the bracket
+    are run only as far as the flip is not yet held: +FIRST_PROBE_MV
+    first, then +bracket_mv, then -bracket_mv.
     """
-    points = [(shift, *trials.run(islew, shift, stop_ns)) for shift in (-bracket_mv, bracket_mv)]
-    low_state, high_state = points[0][2], points[1][2]
-    if low_state == high_state:
-        raise SearchError(f"+-{bracket_mv:.0f} mV does not bracket the flip (both give Q = {int(low_state)})")
-    points += [point for point in known if -bracket_mv < point[0] < bracket_mv]
+    points = [point for point in known if -bracket_mv < point[0] < bracket_mv]
+    if not any(shift == 0.0 for shift, _, _ in points):
+        points.append((0.0, *trials.run(islew, 0.0, stop_ns)))
+    zero_state = next(state for shift, _, state in points if shift == 0.0)
+    for shift in (FIRST_PROBE_MV, bracket_mv, -bracket_mv):
+        if any(state != zero_state for _, _, state in points):
+            break
+        if not any(point[0] == shift for point in points):
+            points.append((shift, *trials.run(islew, shift, stop_ns)))
+    if all(state == zero_state for _, _, state in points):
+        raise SearchError(f"+-{bracket_mv:.0f} mV does not bracket the flip"
+                          f" (both ends and shift 0 give Q = {int(zero_state)})")
+    flip_above = any(state != zero_state for shift, _, state in points if shift > 0.0)
+    high_state = (not zero_state) if flip_above else zero_state
+    low_state = not high_state
     for _ in range(SEARCH_ROUNDS + 1):
         below = max(shift for shift, _, state in points if state == low_state)
         above = min(shift for shift, _, state in points if state == high_state and shift > below)

@@ -286,7 +286,11 @@ with the state reached on this version.
      - ramp prints nb_release_fraction (0.985 at tt on the schematic,
        0.983 to 0.995 over the corners on the extracted core); the
        offset search prints it at each end (0.886 at the 20 ns end, tt,
-       extracted).
+       extracted, with the first cut's 1.4 uA reference). The reference
+       now carries 5.6 uA into a four-finger diode, so NB settles four
+       times as fast (failures 5.8): 0.973 to 0.997 at the 20 ns end
+       and 0.999 at the 200 ns end over the five corners (signoff sim
+       of the offset bench, extracted core, before the sign-off run).
    * - D5
      - The ones bench used the trapezoidal rule with 0.5 ns steps.
      - medium
@@ -386,8 +390,8 @@ periphery showed the findings below.
      - medium
      - Reads start after DONE: the sequencer waits 32 clocks (640 ns at
        50 MHz), and the whole-macro benches wait 320 ns.
-     - ramp prints done_ns at every corner (253 ns at worst, ss_hot,
-       extracted).
+     - ramp prints done_ns at every corner (259 ns at worst, ss_hot,
+       extracted, with the 5.6 uA bias; 253 ns before).
    * - E4
      - Q couples 69.6 aF to the Q of the cell below and QB 69.6 aF to
        the QB of the cell above, across the shared row edges. A cell's
@@ -395,15 +399,19 @@ periphery showed the findings below.
      - medium
      - coupling.py now compares each storage node of another cell on
        its own, so the coupling row of signoff/core.toml shows it
-       (68.15 aF against 2 aF) and stands in signoff/pending. The
-       layout is not changed yet: a shield along the row edges would
-       turn the coupling into one to a static net. The offset row
-       measures the nominal cell in one seeded neighbourhood.
+       (68.15 aF against 2 aF) and stands in signoff/pending. A li1
+       strip on VDDA along each row edge (layout/array.py) took it to
+       26.93 aF; the rest passes the Q gate poly and the gap beside
+       the bitline contact, which the strip does not cross (failures
+       5.11), so the row stays listed. The offset row measures the
+       nominal cell in one seeded neighbourhood.
      - make offset-complement: -6.41 mV with the seeded spread and
        +4.22 mV with the spread negated (tt, 20 ns end, extracted core
-       before the ring bitlines moved), so about 5.3 mV follows the
-       neighbours and the mean, -1.10 mV, estimates the systematic
-       part. The sign-off run gives -1.41 mV at the same point.
+       before the ring bitlines moved), so about 5.3 mV followed the
+       neighbours. With the strip: -0.72 mV (offset_base, 0.0625 mV
+       bracket) and +1.25 mV negated (0.5 mV bracket), so about 2.0 mV
+       follows the neighbours and the mean, +0.27 mV, estimates the
+       systematic part (make offset-complement on this version).
    * - E5
      - The planted +5 mV on the QB-side pull-up moved the offset by
        -4.69 mV, against -5 mV within 0.3 mV.
@@ -414,15 +422,23 @@ periphery showed the findings below.
        to 0.1 mV.
      - make offset-planted (tt, 20 ns end, extracted): -1.53 mV, and
        -6.34 mV with the plant, a shift of -4.81 mV, within 0.19 mV of
-       -5 mV, each to a 0.0625 mV bracket.
+       -5 mV, each to a 0.0625 mV bracket. Run again on this version
+       (row-edge strip, 5.6 uA bias): -0.72 and -5.66 mV, a shift of
+       -4.94 mV, within 0.06 mV of -5 mV.
    * - E6
      - The 20 ns end of the ramp window cannot be set up at fs_cold,
        ss_cold and ss_hot: a part of the ramp of about 20 ns does not
        scale with islew.
      - medium
-     - None yet (doc/failures.rst 5.8).
-     - offset in the sign-off run: calibration stops at 22.4 ns at
-       fs_cold, and at ss_cold and ss_hot it asks for a mirror diode
-       past the model range. The search now says so after two or three
-       runs (tests/test_offset.py covers both stops).
+     - The part was NB, still settling on the 1.4 uA reference when the
+       clamp let go. The reference carries 5.6 uA into a diode of four
+       fingers, so the starve current at each islew is unchanged and NB
+       settles four times as fast (doc/failures.rst 5.8).
+     - offset at every corner: the 20 ns end is set up at islew 3.2
+       (sf_hot) to 10.5 (ss_cold), inside the diode's range of 24, and
+       all ten points run (signoff sim before the sign-off run, and the
+       sign-off run). Before the fix, calibration stopped at 22.4 ns at
+       fs_cold and asked for a diode past the model range at ss_cold
+       and ss_hot; the search still stops with that reason where it
+       happens (tests/test_offset.py covers both stops).
 

@@ -395,8 +395,26 @@ Cause
    The kit's nfet_01v8 models end at a length of 20.2 um, islew 24 for
    the diode as drawn; the failing run asked for about 100 um.
 Fix
-   Open. The offset row is listed with the points that ran, and the
-   search now stops with the reason (5.9).
+   Runs of the extracted core at tt and ss_cold, outside sign-off,
+   with the mirror at islew 6.55 and 20 and NB, G, CL and REL saved,
+   found the part: NB charges from VSS at each EN rise on the 1.4 uA
+   of the reference branch into about 60 fF, and at islew 20 it was
+   still at 78 % of its final value when the clamp let go (tt), so the
+   starve current, and the ramp, grew through the ramp whatever its
+   final value. At ss_cold islew 6.55 and 20 gave 27.5 and 23.4 ns.
+   The reference branch now carries 5.6 uA (res_high_po 190 um long,
+   was 760 um) into a diode of four fingers, each as the first cut's
+   one, so the starve current at each islew stays as it was and NB
+   settles four times as fast. A first try with one finger four times
+   wider made the default ramp 78 ns at tt and 137 ns at fs_cold,
+   because the wide diode no longer matched the narrow fingers of the
+   starve device; the four-finger diode keeps the first cut's match.
+   With it the offset bench set up the 20 ns end at ss_cold at islew
+   10.49 (20.55 ns) and gave -1.25 mV, and -1.75 mV at the 200 ns end
+   (signoff sim, ss_cold, extracted core). The default ramp is 46.3 to
+   112.7 ns over the corners, the dip 2.77 to 3.70 mV and DONE at
+   259 ns at worst (ss_hot), before the 320 ns wait of the benches
+   (signoff sim of the ramp bench at each corner).
 
 5.9 The offset search halved instead of interpolating
 ------------------------------------------------------
@@ -462,6 +480,40 @@ Cause
    so the group balanced while each net was 68.15 aF out. The
    neighbours decide apart, so the nets do not move together.
 Fix
-   The listing compares each storage node on its own, and the row now
-   fails at 68.15 aF against 2 aF (listed). The layout change, a
-   shield along the row edges, is not made.
+   The listing compares each storage node on its own, and the row
+   failed at 68.15 aF against 2 aF (listed). First attempt at the
+   layout: a li1 strip on VDDA along each row edge, between the Q bar
+   and the mirrored cell's, from 0.17 um past the bitline contact to
+   the VDDA stub (layout/array.py). The worst imbalance fell to
+   26.93 aF (Q to neighbour Q 28.19 aF against 1.26 aF from QB),
+   zero DRC errors and an LVS match (signoff run signoff/core.toml).
+   Magic extractions of a 3 x 4 block of cells outside sign-off put
+   the rest on two paths the strip does not cross: the Q gate poly of
+   the other inverter facing the mirrored cell's across the row edge
+   (14.6 aF of it went with that poly removed) and the 0.17 um gap
+   beside the bitline contact (7.3 aF, with the strip run through
+   it). A met1 strip over the li1 one and a tap stretched under the
+   poly ends changed nothing in those extractions, and neither is
+   drawn. The row stays listed; meeting 2 aF needs a shield through
+   the poly level as well, which the 1.64 um cell height does not
+   leave room for.
+
+5.12 Offset bracket ends run where they decided nothing
+--------------------------------------------------------
+
+Symptom
+   Every offset point ran both ends of the +-20 mV bracket, two of its
+   7 to 9 transients, though the shift-0 run of the calibration and
+   the 2 mV probe already held the flip at every point of the sign-off
+   runs (offsets -2.25 to -1.25 mV).
+Cause
+   The search ran the ends first to learn the state on each side.
+Fix
+   From the shift-0 run the search runs +2 mV, then +20 mV, then
+   -20 mV, and stops at the first whose state differs; it fails as
+   before where none does. The flip stays held within +-20 mV. At tt
+   (signoff sim, extracted core drawn before the row-edge strip of
+   5.11) both ends of the ramp window took 4 transients each (1
+   calibration run and 3 trials) and gave -1.75 mV, inside the -2.25
+   to -1.25 mV of the sign-off runs before. A flip below zero costs
+   one transient more than before (tests/test_offset.py).

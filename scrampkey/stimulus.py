@@ -23,7 +23,7 @@ OFF_TIME = 200e-9
 # Testbenches other than the paced readout wait 16 cycles (320 ns) for
 # the array supply rather than the sequencer's 32, because the idle wait
 # costs simulation time in every run. The bitline precharge runs at full
-# strength from DONE, which the ramp bench puts at 253 ns at worst
+# strength from DONE, which the ramp bench puts at 259 ns at worst
 # (ss_hot, extracted core), after t_ready at every corner.
 READY_CYCLES = 16
 ROWS = 16

@@ -27,8 +27,8 @@ XRES VDDA VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * 5 fF first estimate), from the control group to the switch and Cm
 CWG G VSS 28.8f
 
-* starve mirror, twice the diode in hdr_bias, L 2 to match it
-* and to hold its current as G moves
+* starve mirror, half the diode in hdr_bias at islew 1, L 2 to match
+* it and to hold its current as G moves
 XSTV G NB VSS VSS sky130_fd_pr__nfet_01v8 w=2.0 l=2.0 nf=4
 + ad=0.290 as=0.435 pd=3.16 ps=4.74
 

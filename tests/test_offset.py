@@ -81,8 +81,33 @@ def test_search_uses_the_shift_0_trial_of_the_calibration():
     known = [(0.0, *StandIn(1.4).run(1.0, 0.0, 100.0))]
     found, width, state = offset.search(trials, 1.0, 100.0, known=known)
     assert abs(found - 1.4) <= width / 2
-    # the ends, then 2, 1 and 1.5 mV
+    # 2 mV, which holds the flip, then 1 and 1.5 mV: neither end is run
+    assert trials.count == 3
+
+
+def test_flip_below_the_shift_0_trial_runs_both_ends():
+    trials = StandIn(-1.4)
+    known = [(0.0, *StandIn(-1.4).run(1.0, 0.0, 100.0))]
+    found, width, state = offset.search(trials, 1.0, 100.0, known=known)
+    assert abs(found + 1.4) <= width / 2
+    # 2 mV and both ends, then -2, -1 and -1.5 mV
+    assert trials.count == 6
+
+
+def test_flip_past_the_first_probe_runs_the_upper_end_only():
+    trials = StandIn(2.3)
+    known = [(0.0, *StandIn(2.3).run(1.0, 0.0, 100.0))]
+    found, width, state = offset.search(trials, 1.0, 100.0, known=known)
+    assert abs(found - 2.3) <= width / 2
+    # 2 mV and the +20 mV end, then 4, 3 and 2.5 mV
     assert trials.count == 5
+
+
+@pytest.mark.parametrize("flip", [25.0, -25.0])
+def test_flip_outside_bracket_fails_with_the_shift_0_trial(flip):
+    known = [(0.0, *StandIn(flip).run(1.0, 0.0, 100.0))]
+    with pytest.raises(offset.SearchError):
+        offset.search(StandIn(flip), 1.0, 100.0, known=known)
 
 
 def test_search_probes_out_from_zero_then_halves():
@@ -96,12 +121,14 @@ def test_search_probes_out_from_zero_then_halves():
     assert offset.next_shift(8.0, 20.0) == 14.0
 
 
-def test_flip_far_from_zero_needs_at_most_eleven_trials():
+def test_flip_far_below_zero_needs_at_most_twelve_trials():
     trials = StandIn(-13.3)
     found, width, state = offset.search(trials, 1.0, 100.0)
     assert abs(found + 13.3) <= width / 2
-    # two more than halving from the ends, for a flip past the 3 mV limit
-    assert trials.count <= 11
+    # without a shift-0 trial from the calibration: shift 0, 2 mV and both
+    # ends, four probes out from zero and four halvings, for a flip on the
+    # side the search tries last and past the 3 mV limit
+    assert trials.count <= 12
 
 
 def test_known_trial_outside_the_bracket_is_not_used():
@@ -144,9 +171,13 @@ class Delayed(StandIn):
 
 
 def test_calibration_with_a_delay_needs_three_runs():
-    trials = Delayed(10.0, 50.0)
+    # a delay that the tt start and the inverse law both miss by more
+    # than the 5 % tolerance, so that only the fit of run 3 lands
+    trials = Delayed(14.0, 12.0)
+    assert abs(trials.ramp(offset.first_islew(20.0), 0.0) / 20.0 - 1.0) > offset.RAMP_TOLERANCE
+    trials.count = 0
     islew, ramp = offset.calibrate(trials, 20.0)
-    assert islew == pytest.approx(5.0)
+    assert islew == pytest.approx(2.0)
     assert trials.count == 3
 
 
@@ -159,9 +190,10 @@ def test_target_under_the_ramp_floor_fails_after_two_runs():
     assert trials.count == 2
 
 
-def test_flip_outside_bracket_fails():
+@pytest.mark.parametrize("flip", [25.0, -25.0])
+def test_flip_outside_bracket_fails(flip):
     with pytest.raises(offset.SearchError):
-        offset.search(StandIn(25.0), 1.0, 100.0)
+        offset.search(StandIn(flip), 1.0, 100.0)
 
 
 def test_islew_past_the_diode_range_fails_before_the_run():
