@@ -94,40 +94,44 @@ point by the noiseless simulation at the 1 ns step (doc/failures.rst
 5.4). The readout at the lowest clock, 10 MHz, takes 166.3 pJ in both
 mismatch samples of `make energy-slow` (tt, schematic, run on b2d6953's
 decks), with 25 to 27 nA drawn once the ramp is done. At the 200 ns end
-of the ramp window (islew 0.3126, tt, extracted core, `make ramp-200`)
-the ramp is 201.5 ns, t_ready 288.7 ns against the 500 ns budget, the
-dip 3.37 mV, and DONE comes 423 ns after the EN rise, inside the
+of the ramp window (islew 0.3213, tt, extracted core, `make ramp-200`
+on this version) the ramp is 199.6 ns, t_ready 284.8 ns against the
+500 ns budget, the dip 3.57 mV, and DONE comes at 417.4 ns, inside the
 sequencer's 640 ns wait.
 
 The offset row is the threshold shift at which the nominal cell (row
 15, column 14) flips, with every other cell given a seeded stand-in
-spread; the search ends on a 0.5 mV bracket. In the sign-off run it lies
-between -2.25 and -1.25 mV at the seven points that ran. The 20 ns end
-could not be set up at fs_cold, ss_cold and ss_hot, where a part of the
-ramp that islew does not scale is about 20 ns (doc/failures.rst 5.8),
-so the row stays open. On the extracted core the neighbours couple into
-the nominal cell: Q carries 69.6 aF to the Q of the cell below and QB
-69.6 aF to the QB of the ring cell above. On the core as drawn before
-the ring bitlines moved, the search gave -6.41 mV at tt, 20 ns end, and
-+4.22 mV with the stand-in spread negated (`make offset-complement`), so
-about 5.3 mV follows the neighbours' decisions and the mean, -1.10 mV,
-estimates the systematic part. The schematic gives +0.16 mV at the same
-point, and 0.25 mV per aF of extra coupling from Q to VDDA (`make
-coupling-sensitivity`: +2.66 mV at 10 aF, +25.5 mV at 100 aF). The
-planted +5 mV on the QB-side pull-up moves the extracted offset at tt,
-20 ns end, from -1.53 to -6.34 mV, by -4.81 mV, within 0.19 mV of
--5 mV (`make offset-planted`, both searches to a 0.0625 mV bracket).
+spread; the search ends on a 0.5 mV bracket. The starve reference now
+carries 5.6 uA into a four-finger mirror diode, so NB settles before the
+clamp lets go and the 20 ns end of the ramp window is set up at every
+corner (islew 3.2 at sf_hot to 10.5 at ss_cold, against 24 at the
+kit's longest diode; doc/failures.rst 5.8). On the extracted core the
+neighbours still couple into the nominal cell (see the core below): the
+search gives -0.72 mV at tt, 20 ns end, and +1.25 mV with the stand-in
+spread negated (`make offset-complement` on this version), so about
+2.0 mV follows the neighbours' decisions, against 5.3 mV before the
+row-edge strip, and the mean, +0.27 mV, estimates the systematic part.
+Before the bias change the schematic gave +0.16 mV at the same point,
+and 0.25 mV per aF of extra coupling from Q to VDDA (`make
+coupling-sensitivity`, schematic: +2.66 mV at 10 aF, +25.5 mV at
+100 aF); that run was not repeated on this version. The planted
++5 mV on the QB-side pull-up moves the extracted offset at tt, 20 ns
+end, from -0.72 to -5.66 mV, by -4.94 mV, within 0.06 mV of -5 mV
+(`make offset-planted` on this version, both searches to a 0.0625 mV
+bracket).
 
 The drawn core is shown below (`doc/core_layout.png`, rendered by
 `scripts/plot_layout.py` from `build/gds/core.gds`). It has no DRC error
 under the kit's KLayout deck and Magic and matches its schematic in LVS
 (`signoff run signoff/core.toml`, SIGNOFF OPEN). Its coupling row is
-not met: compared net by net, each cell's Q couples 69.65 aF to the Q
-of the mirrored cell across its row edge, and its QB as much to the QB
-across the other edge, against a budget of 2 aF on nets that move in
-the ramp (68.15 aF net of the 1.5 aF the other way; listed as
-core:spec:coupling). Grouped with the other storage nodes, as the
-listing did before, the worst imbalance was 33 % of its budget.
+not met. Each cell's Q coupled 69.65 aF to the Q of the mirrored cell
+across its row edge, and its QB as much to the QB across the other
+edge, against a budget of 2 aF on nets that move in the ramp. A li1
+strip on VDDA along each row edge, between the two Q bars, took that
+to 28.19 aF (26.93 aF net of the 1.26 aF the other way; listed as
+core:spec:coupling). The rest passes the Q gate poly of the other
+inverter and the gap beside the bitline contact, which the strip does
+not cross (doc/failures.rst 5.11).
 
 ![Drawn core: array with its ring on the left, header on the right](doc/core_layout.png)
 
