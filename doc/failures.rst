@@ -409,9 +409,11 @@ Fix
    wider made the default ramp 78 ns at tt and 137 ns at fs_cold,
    because the wide diode no longer matched the narrow fingers of the
    starve device; the four-finger diode keeps the first cut's match.
-   With it the offset bench set up the 20 ns end at ss_cold at islew
-   10.49 (20.55 ns) and gave -1.25 mV, and -1.75 mV at the 200 ns end
-   (signoff sim, ss_cold, extracted core). The default ramp is 46.3 to
+   With it the offset bench set up the 20 ns end at every corner, at
+   islew 3.2 (sf_hot) to 10.5 (ss_cold), and all ten points lie
+   between -1.75 and +0.25 mV (signoff sim of the offset bench at each
+   corner, extracted core, before the sign-off run), so the offset row
+   left the pending list. The default ramp is 46.3 to
    112.7 ns over the corners, the dip 2.77 to 3.70 mV and DONE at
    259 ns at worst (ss_hot), before the 320 ns wait of the benches
    (signoff sim of the ramp bench at each corner).
