@@ -270,13 +270,19 @@ with the state reached on this version.
        those at a finer step or in standby (failures 5.10). The
        reenable deck writes the complement from the storage nodes
        without read cycles and ends at the second comparison (1415 ns
-       instead of 2160 ns).
+       instead of 2160 ns). The offset search runs the bracket ends
+       only as far as the flip is not yet held (failures 5.12).
+       Measured and not adopted: a larger Newton limit, PWL inputs
+       without breakpoints, lumped load cells (failures 5.14).
      - .ci/run on a clean clone of b2d6953: 375 core-minutes (was 628),
        51 minutes on 8 cores; on 80772b2, the same benches: 448
        core-minutes, 62 minutes (ones 28 and 51 core-minutes in the
        two runs). Not met in either: macro 209 and 216 against 150,
        far_rw 28 and 34 against 20, energy 14 and 18 against 12, ramp
-       7 and 9 against 5. Listed as ci_budget in signoff/pending.
+       7 and 9 against 5. On ce405f9, with all ten offset points
+       running: 435 core-minutes, 60 minutes (macro 218, offset 65,
+       reenable 43, ones 40, far_rw 36, energy 17, ramp 9). Listed as
+       ci_budget in signoff/pending.
    * - D4
      - islew reached the 200 ns end through the reference resistor, so
        NB had not settled at the clamp release.
@@ -426,14 +432,17 @@ periphery showed the findings below.
        (row-edge strip, 5.6 uA bias): -0.72 and -5.66 mV, a shift of
        -4.94 mV, within 0.06 mV of -5 mV.
    * - E6
-     - The 20 ns end of the ramp window cannot be set up at fs_cold,
+     - The 20 ns end of the ramp window could not be set up at fs_cold,
        ss_cold and ss_hot: a part of the ramp of about 20 ns does not
        scale with islew.
      - medium
      - The part was NB, still settling on the 1.4 uA reference when the
        clamp let go. The reference carries 5.6 uA into a diode of four
        fingers, so the starve current at each islew is unchanged and NB
-       settles four times as fast (doc/failures.rst 5.8).
+       settles four times as fast (doc/failures.rst 5.8). The starve
+       and bias current with EN high is then 8.62 uA at tt, over its
+       6 uA budget for the 100 to 260 ns until DONE cuts it (listed as
+       header_bias_budget).
      - offset at every corner: the 20 ns end is set up at islew 3.2
        (sf_hot) to 10.5 (ss_cold), inside the diode's range of 24, and
        all ten points run (signoff sim before the sign-off run, and the

@@ -519,3 +519,55 @@ Fix
    calibration run and 3 trials) and gave -1.75 mV, inside the -2.25
    to -1.25 mV of the sign-off runs before. A flip below zero costs
    one transient more than before (tests/test_offset.py).
+
+5.13 A VDDA droop of 27.3 mV before the first write
+----------------------------------------------------
+
+Symptom
+   In the sign-off run of ce405f9 the macro bench printed a droop of
+   27.3 mV at sf_hot sample 1, against the 20 mV budget; the other
+   nine runs gave 9.8 to 15.0 mV. VDDA stood flat at 1.9231 V, 27 mV
+   under VDD, from about 150 ns after the EN rise until the first write
+   at 340 ns, and at 1.9500 V from then on. No write or read of that
+   run moved VDDA by more than 15 mV. An earlier version printed
+   30.6 mV at sf_hot sample 2 of the same bench.
+Cause
+   The run again to 335 ns with every storage node saved (outside
+   sign-off) left xc6_3 with Q - QB = 2.9 mV and xc5_1 with 63 mV:
+   two cells held at their metastable point by the noiseless simulation
+   at the macro bench's 1 ns largest step (5.4), each conducting from
+   VDDA to VSS through both inverters at 1.95 V and 85 C. The first
+   write disturbs them and they resolve.
+Fix
+   None in the circuit: a real cell leaves that point within
+   nanoseconds on its own noise. The bench keeps the 1 ns step for its
+   cost; the droop figure of a run whose VDDA is already low before
+   the first cycle names this artefact in the README. The energy bench
+   shows the same artefact as 13.9 uA drawn after the ramp in sample 1.
+
+5.14 CI cost levers that were measured and not taken
+----------------------------------------------------
+
+Symptom
+   .ci/run took 435 core-minutes on ce405f9 against the 330 of the
+   plan; the macro bench alone 218 against 150.
+Cause
+   A macro run costs its 128 read and write cycles: on this machine,
+   alone, the first 620 ns (power-up and 14 cycles) took 88 s, 11551
+   Newton iterations at 7.6 ms each over 2626 time points with 495
+   rejected. With eight runs sharing the machine in sign-off each run
+   takes about twice as long as alone.
+Fix
+   Measured on that 620 ns window, tt, sample 1, on 2370584, and not
+   taken:
+   ``itl4=40`` gave the same 11551 iterations, so no time point is
+   rejected for Newton failure and every rejection is a truncation
+   error; B-source inputs, whose PWL sets no breakpoints, cut the time
+   points by 30 % but the iterations by 7 % and the run by 6 %, for
+   input edges no longer stepped through. Lumping the ones bench's 15
+   row and 15 column load cells into one instance with ``m=15`` ran in
+   3.4 s against 5.2 s, but the kit's transistor subcircuits take no
+   multiplier (their ``mult`` scales only the mismatch), so the load
+   was one cell (measured on the wordline charge, 1.17 fC against
+   17.6 fC for fifteen), and it was dropped. The offset search saves
+   its bracket ends (5.12). The row ci_budget stays listed.

@@ -53,7 +53,7 @@ The macro has one supply and CMOS-level inputs.
 Bit i of a word is column 2i + A0. EN must stay low for at least 200 ns
 (t_off) between power-ups and while VDD ramps. A, WE and D change only
 while WLCLK is low, at least 2 ns before its rise. The first access
-must wait for the header's ramp-done signal, which comes at most 253 ns
+must wait for the header's ramp-done signal, which comes at most 259 ns
 after the EN rise at the five corners (ramp bench, extracted core),
 because the bitline precharge runs at full strength only from then on.
 The sequencer waits 32 clocks.
@@ -61,9 +61,8 @@ The sequencer waits 32 clocks.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a
-clean clone of commit 80772b2 (SIGNOFF OPEN, 62 minutes on 8 cores),
-except where a paragraph names another run. The run on b2d6953, with
-the same benches, gave the same figures.
+clean clone of commit ce405f9 (SIGNOFF OPEN, 60 minutes on 8 cores),
+except where a paragraph names another run.
 Rows that the specification states on the extracted core run on the
 netlist that `signoff` extracts from `build/gds/core.gds`, with the
 periphery on the schematic. The whole-macro and cell rows run on the
@@ -71,29 +70,34 @@ schematic, as the specification states them.
 
 | Row            | Limit            | Figure                          | Where                        | Netlist   | Status |
 |----------------|------------------|---------------------------------|------------------------------|-----------|--------|
-| function_tt    | 0 bits           | 0 bits, droop 12.9 and 18.1 mV  | tt, 2 samples                | schematic | met |
+| function_tt    | 0 bits           | 0 bits, droop 14.0 and 12.9 mV  | tt, 2 samples                | schematic | met |
 | psnm_hold      | 250 mV or more   | 517.9 mV                        | ss_hot, mean - 3 sigma of 40 | schematic | met |
 | ones_fraction  | 0.3 to 0.7       | 0.453 to 0.484                  | 5 corners, 64 samples each   | schematic | met |
-| energy         | 400 pJ or less   | 164.8 and 193.3 pJ              | tt, 2 samples                | schematic | met |
+| energy         | 400 pJ or less   | 180.4 and 166.1 pJ              | tt, 2 samples                | schematic | met |
 | standby        | 5 nA (stretch)   | 2.70 nA                         | tt                           | schematic | met |
-| function       | 0 bits           | 0 bits, droop 10.1 to 18.1 mV   | 5 corners, 2 samples each    | schematic | met |
+| function       | 0 bits           | 0 bits, droop 9.8 to 15.0 mV; 27.3 mV at sf_hot sample 1 | 5 corners, 2 samples each | schematic | met |
 | far_cell_rw    | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | extracted | met |
-| access         | 8 ns or less     | 4.82 ns                         | ss_cold                      | extracted | met |
-| ramp           | 20 to 200 ns     | 47.7 to 103.0 ns                | sf_hot to ss_hot             | extracted | met |
-| ramp_monotonic | 5 mV or less     | 2.61 to 3.52 mV                 | fs_cold to sf_hot            | extracted | met |
-| offset         | -3 to 3 mV       | -2.25 to -1.25 mV at 7 points; 3 points not run | 5 corners, 20 and 200 ns ramps | extracted | open, listed |
+| access         | 8 ns or less     | 4.79 ns                         | ss_cold                      | extracted | met |
+| ramp           | 20 to 200 ns     | 46.3 to 112.7 ns                | sf_hot to fs_cold            | extracted | met |
+| ramp_monotonic | 5 mV or less     | 2.77 to 3.70 mV                 | fs_cold to sf_hot            | extracted | met |
+| offset         | -3 to 3 mV       | -1.75 to +0.25 mV               | 5 corners, 20 and 200 ns ramps | extracted | met |
 | reenable (project) | 0 bits       | 0, 1 (tt); 0, 1 (ss_cold)       | tt and ss_cold, 2 samples    | schematic | open, listed |
 | reenable_written (project) | 0 cells | 0 in all four runs         | tt and ss_cold, 2 samples    | schematic | met |
 | undecided      | 5 % (stretch)    | not built                       |                              | model     | open |
 | model_access   | 15 % or less     | not built                       |                              | model     | open |
 | seq_bench, seq_reset, seq_setup, seq_hold, seq_route | see limits | not built |          | RTL, layout | open |
 
-In the 193.3 pJ energy sample the macro draws 28.4 uA once the ramp is
+In the 180.4 pJ energy sample the macro draws 13.9 uA once the ramp is
 done instead of 30 nA, the signature of a cell left at its metastable
 point by the noiseless simulation at the 1 ns step (doc/failures.rst
-5.4). The readout at the lowest clock, 10 MHz, takes 166.3 pJ in both
+5.4). The same artefact holds VDDA 27 mV under VDD at sf_hot sample 1
+of the macro bench from about 150 ns after the EN rise until the first
+write at 340 ns resolves it, which is the 27.3 mV droop in the table;
+every write and read of that run stays within 15 mV (doc/failures.rst
+5.13). The readout at the lowest clock, 10 MHz, takes 166.3 pJ in both
 mismatch samples of `make energy-slow` (tt, schematic, run on b2d6953's
-decks), with 25 to 27 nA drawn once the ramp is done. At the 200 ns end
+decks, before the bias change of failures 5.8), with 25 to 27 nA drawn
+once the ramp is done. At the 200 ns end
 of the ramp window (islew 0.3213, tt, extracted core, `make ramp-200`
 on this version) the ramp is 199.6 ns, t_ready 284.8 ns against the
 500 ns budget, the dip 3.57 mV, and DONE comes at 417.4 ns, inside the
@@ -136,7 +140,8 @@ not cross (doc/failures.rst 5.11).
 ![Drawn core: array with its ring on the left, header on the right](doc/core_layout.png)
 
 The ramp at the five corners (extracted core) and a hold butterfly
-(schematic) are plotted below.
+(schematic) are plotted below by `scripts/plot_curves.py` from the
+sign-off run of ce405f9.
 
 ![Array supply ramp at the five corners](doc/ramp.png)
 
@@ -163,15 +168,15 @@ the gm/ID and delay tables that the devices were sized from into
 `board-ramp`, `energy-slow`, `ramp-200`, `offset-planted`,
 `offset-complement` and `coupling-sensitivity`.
 
-The whole check took 448 core-minutes in the run named above (62
+The whole check took 435 core-minutes in the run named above (60
 minutes on 8 cores), against the 330 that the plan sets for this stage:
-macro 216, offset 66, ones 51, reenable 47, far_rw 34, energy 18, ramp 9
-and the rest under 4. The same benches took 375 core-minutes on
-b2d6953 (macro 209, offset 48, reenable 36, ones 28, far_rw 28, energy
-14, ramp 7): a run's time depends on which runs share the machine with
-it. The macro bench, 10 runs of 128 read and write cycles at about
-10 s of CPU each, is the largest part and over its line of 150 in
-both; the cost is listed in `signoff/pending`.
+macro 218, offset 65, reenable 43, ones 40, far_rw 36, energy 17,
+ramp 9 and the rest under 4. Earlier runs of the same benches took 375
+and 448: a run's time depends on which runs share the machine with it,
+and eight runs at a time each take about twice as long as one alone.
+The macro bench, 10 runs of 128 read and write cycles, is the largest
+part and over its line of 150; the cost is listed in `signoff/pending`
+with the levers tried (doc/failures.rst 5.14).
 
 ## 5 Tools
 
