@@ -38,7 +38,8 @@ it. "Not built yet" names the stage that adds the cover.
      - reenable row (project's own): power-up, complement written, EN
        low for 200 ns, power-up again, differing bits = 0 at tt and
        ss_cold with two samples. Open: 0 and 1 bits differ at tt and
-       0 and 1 at ss_cold in the sign-off runs of b2d6953 and 80772b2, with every
+       0 and 1 at ss_cold in the sign-off runs of b2d6953, 80772b2 and
+       ce405f9, with every
        cell holding the written complement before EN falls
        (reenable_written) and the ring and header nodes equal at both
        EN rises (finding D1). The board-ramp run (make board-ramp, VDD
@@ -254,8 +255,10 @@ with the state reached on this version.
        (finding E6). The
        planted +5 mV on the QB-side pull-up moves it from -1.53 to
        -6.34 mV, by -4.81 mV, within 0.19 mV of -5 mV (make
-       offset-planted, tt, 20 ns end, 0.0625 mV brackets). The row stays
-       listed in signoff/pending.
+       offset-planted, tt, 20 ns end, 0.0625 mV brackets). In the
+       sign-off run of ce405f9, with the 5.6 uA bias (E6), all ten
+       points run and lie between -1.75 and +0.25 mV, so the row is
+       met.
    * - D3
      - CI cost 440 core-minutes.
      - high
@@ -281,8 +284,9 @@ with the state reached on this version.
        far_rw 28 and 34 against 20, energy 14 and 18 against 12, ramp
        7 and 9 against 5. On ce405f9, with all ten offset points
        running: 435 core-minutes, 60 minutes (macro 218, offset 65,
-       reenable 43, ones 40, far_rw 36, energy 17, ramp 9). Listed as
-       ci_budget in signoff/pending.
+       reenable 43, ones 40, far_rw 36, energy 17, ramp 9); on 2a3a568
+       (text only since): 417, 57 minutes. Listed as ci_budget in
+       signoff/pending.
    * - D4
      - islew reached the 200 ns end through the reference resistor, so
        NB had not settled at the clamp release.
