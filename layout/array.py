@@ -182,9 +182,10 @@ def bitcell(library, name="bitcell"):
     # VDDA shield on the row edge, between this Q bar and the Q bar of the
     # cell mirrored below, from 0.17 past the bitline contact to the VDDA
     # stub of the other half. It took the extracted Q to neighbour Q
-    # coupling from 69.65 aF to 28.19 aF; the rest passes the 0.17 gap
-    # beside the bitline contact and is not shielded yet. A met1 strip
-    # over it changed nothing in the extraction and is not drawn.
+    # coupling from 69.65 aF to 28.19 aF; the rest passes the Q gate poly
+    # of the other inverter and the 0.17 gap beside the bitline contact,
+    # which the strip does not cross (doc/failures.rst 5.11). A met1
+    # strip over it changed nothing in the extraction and is not drawn.
     vdda_x = w - (PDIFF_X0 + PDIFF_X1) / 2
     half.box(LI, access_x + HALF + 0.17, -HALF, vdda_x, HALF)
     return cell

@@ -173,9 +173,9 @@ class Delayed(StandIn):
 def test_calibration_with_a_delay_needs_three_runs():
     # a delay that the tt start and the inverse law both miss by more
     # than the 5 % tolerance, so that only the fit of run 3 lands
+    start_ramp = Delayed(14.0, 12.0).ramp(offset.first_islew(20.0), 0.0)
+    assert abs(start_ramp / 20.0 - 1.0) > offset.RAMP_TOLERANCE
     trials = Delayed(14.0, 12.0)
-    assert abs(trials.ramp(offset.first_islew(20.0), 0.0) / 20.0 - 1.0) > offset.RAMP_TOLERANCE
-    trials.count = 0
     islew, ramp = offset.calibrate(trials, 20.0)
     assert islew == pytest.approx(2.0)
     assert trials.count == 3

@@ -173,8 +173,9 @@ minutes on 8 cores), against the 330 that the plan sets for this stage:
 macro 218, offset 65, reenable 43, ones 40, far_rw 36, energy 17,
 ramp 9 and the rest under 4. A second run on 2a3a568, which changed
 only text and plots, took 417 core-minutes in 57 minutes with the same
-figures; earlier runs took 375 and 448: a run's time depends on which runs share the machine with it,
-and eight runs at a time each take about twice as long as one alone.
+figures; earlier runs took 375 and 448: a run's time depends on which
+runs share the machine with it, and eight runs at a time each take
+about twice as long as one alone.
 The macro bench, 10 runs of 128 read and write cycles, is the largest
 part and over its line of 150; the cost is listed in `signoff/pending`
 with the levers tried (doc/failures.rst 5.14).
