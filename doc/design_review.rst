@@ -63,6 +63,8 @@ it. "Not built yet" names the stage that adds the cover.
        500 ns.
      - ramp bench prints ramp_ns, dip_mv, vdda_min_mv and tready_ns at
        every corner. The islew end points are run by the offset search.
+       seq_bench fails a WLCLK rise less than 500 ns after EN; the
+       sequencer's first rise comes 660 ns after it.
    * - R5
      - A plain deck cannot shift a pull-up of the flat extracted core,
        and replacing delvto drops the corner shift and the mismatch.
@@ -142,7 +144,9 @@ exist.
      - A, WE and D change only while WLCLK is low, with 2 ns of setup
        and 8 ns of hold in the testbenches.
      - tests/test_readout.py checks the testbench sequences. The
-       sequencer and the model's violation flag are not built yet.
+       model counts every change of A, WE or D inside 2 ns before a
+       WLCLK rise, while it is high or inside 8 ns after its fall, and
+       seq_bench fails on any such count.
    * - S3
      - A checkerboard writes only 00 or FF, so an address slip that
        aliases rows passes the macro bench.
@@ -167,7 +171,10 @@ exist.
      - medium
      - Reset must enter the t_off wait, and START is taken only when
        the count ends.
-     - Not built yet: sequencer and seq_bench (stage 3).
+     - seq_bench resets the sequencer in the middle of a readout and
+       raises START at once, and fails if EN is low for less than
+       200 ns. The planted fault seq_reset_skips_off, where reset goes
+       straight to the idle state, gives 25 failures.
    * - S6
      - The offset bench solved for Q = QB at one VDDA crossing, not for
        the shift at which the cell settles the other way.

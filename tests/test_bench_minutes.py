@@ -39,6 +39,18 @@ def test_minutes_known(tmp_path, capsys):
     assert f"{32.0:8.1f} core-min" in out.splitlines()[-1]
 
 
+def test_fault_reruns_are_counted(tmp_path, capsys):
+    run_folder(tmp_path, "scrampkey", "ramp", "tt", 0.0, 60.0)
+    run_folder(tmp_path / "scrampkey" / "faults" / "bias_short", "run", "ramp", "tt", 0.0, 120.0)
+    run_folder(tmp_path / "scrampkey" / "faults" / "bias_short", "run", "ramp", "ss_cold", 0.0, 240.0)
+    bench_minutes.main(["bench_minutes.py", str(tmp_path)])
+    out = capsys.readouterr().out
+    lines = {line.split()[0]: line.split() for line in out.splitlines() if not line.startswith("==")}
+    assert lines["fault:bias_short/ramp"][1] == "2"
+    assert float(lines["fault:bias_short/ramp"][3]) == pytest.approx(6.0)
+    assert f"{7.0:8.1f} core-min" in out.splitlines()[-1]
+
+
 def test_sim_folders_are_not_counted(tmp_path, capsys):
     run_folder(tmp_path, "scrampkey", "macro", "tt_sample_1", 0.0, 600.0)
     run_folder(tmp_path, "scrampkey.sim.macro", "macro", "tt_sample_1", 0.0, 6000.0)
