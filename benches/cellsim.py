@@ -58,6 +58,12 @@ HIGHEST_HZ = 1e12
 POINTS_PER_DECADE = 20
 POLE_SHARE = 0.25
 NOISE_MULTIPLE = 3.0
+SYSTEMATIC_BRACKET_MV = 10.0
+SYSTEMATIC_STEP_MV = 0.25
+# At a 200 ns ramp and ramp/400 steps, ss_cold copies ended at random
+# across the whole grid; at 0.1 ns every grid ended in one clean flip.
+SYSTEMATIC_MAX_STEP_S = 0.1e-9
+SYSTEMATIC_MIXED_MV = 10.0
 
 
 class CellSimError(RuntimeError):
@@ -185,6 +191,74 @@ def decide_vdda_v(folder):
     """VDDA in volts at which the nominal cell decides."""
     header, netlist, supply = _environment()
     return _decision(str(folder), str(header), str(netlist), supply)
+
+
+# ---------------------------------------------------------------------
+# Systematic offset from the storage nodes' coupling to VDDA
+# ---------------------------------------------------------------------
+
+def state_flip(shifts, high):
+    """Shift in mV at which the final state changes across an evenly spaced grid.
+
+    Near balance the step sequence decides some copies, so the states may
+    mix over a few copies. The flip is taken where as many copies lie on
+    the wrong side of it as on the right, from the count of each state."""
+    shifts = np.asarray(shifts, dtype=float)
+    high = np.asarray(high, dtype=bool)
+    if shifts.size < 2 or shifts.size != high.size:
+        raise ValueError(f"{shifts.size} shifts and {high.size} states")
+    step = shifts[1] - shifts[0]
+    if step <= 0.0 or not np.allclose(np.diff(shifts), step):
+        raise ValueError("shifts are not an evenly spaced rising grid")
+    if high[0] == high[-1]:
+        raise ValueError(f"both ends of the grid end {'high' if high[0] else 'low'}")
+    rising = bool(high[-1])
+    below = int(np.sum(high != rising))
+    ordered = (np.arange(high.size) >= below) == rising
+    mixed = np.flatnonzero(high != ordered)
+    if mixed.size and (mixed[-1] - mixed[0] + 1) * step > SYSTEMATIC_MIXED_MV:
+        raise ValueError(f"states mix over {(mixed[-1] - mixed[0] + 1) * step:.2f} mV,"
+                         f" more than {SYSTEMATIC_MIXED_MV:g} mV")
+    return float(shifts[below - 1] + 0.5 * step)
+
+
+def systematic_mv(folder, ramp_ns, q_vdda_f, qb_vdda_f):
+    """Start-up offset in mV of XPUL threshold that the nominal cell carries
+    when Q and QB couple q_vdda_f and qb_vdda_f to VDDA, in a linear ramp
+    of ramp_ns from 10 to 90 %.
+
+    One transient holds a row of nominal cells, each with its own XPUL
+    shift on a grid across the bracket; the offset is minus the shift
+    at which the final state changes."""
+    header, netlist, supply = _environment()
+    full = ramp_ns * 1e-9 / 0.8
+    step = min(full / STEPS_PER_RAMP, SYSTEMATIC_MAX_STEP_S)
+    count = int(round(2 * SYSTEMATIC_BRACKET_MV / SYSTEMATIC_STEP_MV)) + 1
+    shifts = [-SYSTEMATIC_BRACKET_MV + copy * SYSTEMATIC_STEP_MV for copy in range(count)]
+    tag = f"systematic_{ramp_ns:g}"
+    lines = _head(f"nominal cells with their coupling to VDDA, {ramp_ns:g} ns ramp", header, netlist)
+    lines += [f"Vdda vdda 0 pwl(0 0 1n 0 {1e-9 + full:.4e} {supply})", f"Vbl bl 0 {supply}", "Vwl wl 0 0",
+              ".options method=gear"]
+    for copy in range(count):
+        lines += [f"xs{copy} bl bl wl vdda 0 bitcell",
+                  f"Cq{copy} xs{copy}.q vdda {q_vdda_f:.6e}", f"Cqb{copy} xs{copy}.qb vdda {qb_vdda_f:.6e}"]
+    lines += ["", ".control"]
+    for copy, shift in enumerate(shifts):
+        lines += _shift(f"xs{copy}", shift * 1e-3, f"base{copy}")
+    lines += [f"tran {step / 4:.4e} {1e-9 + 1.5 * full:.4e} 0 {step:.4e}"]
+    for copy in range(count):
+        lines += [f"let split{copy} = v(xs{copy}.q)[length(time) - 1] - v(xs{copy}.qb)[length(time) - 1]",
+                  f"print split{copy}"]
+    lines += ["quit", ".endc", ".end"]
+    text = _run(folder, tag, lines)
+    split = np.array(_values(text, [f"split{copy}" for copy in range(count)], tag))
+    if np.any(np.abs(split) < 0.5 * supply):
+        raise CellSimError(f"{tag}: {int(np.sum(np.abs(split) < 0.5 * supply))} copies undecided at the end")
+    try:
+        flip = state_flip(shifts, split > 0)
+    except ValueError as error:
+        raise CellSimError(f"{tag}: {error}") from None
+    return -flip
 
 
 # ---------------------------------------------------------------------

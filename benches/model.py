@@ -40,7 +40,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cellsim  # noqa: E402
-from scrampkey import icarus, stimulus, waveform  # noqa: E402
+from scrampkey import coupling, icarus, netlist, stimulus, waveform  # noqa: E402
 
 SENSE_MV = 100.0
 CLOCK_RISE_NS = 5.0
@@ -49,6 +49,8 @@ STOP_NS = 16.0
 FAR_STOP_NS = 440.0
 EDGE_NS = 0.2
 OTHER_CELLS = 17
+NOMINAL = "xc15_14"
+RAMP_ENDS_NS = (20.0, 200.0)
 TESTBENCH = ROOT / "benches" / "model" / "model_tb.sv"
 MODEL = ROOT / "model" / "scrampkey_model.sv"
 FAR_DECK = ROOT / "benches" / "far_rw.sp"
@@ -68,32 +70,20 @@ class ModelError(RuntimeError):
 # Extracted wire loads
 # ---------------------------------------------------------------------
 
-def wire_capacitance(text, net, subcircuit="core"):
-    """Sum of the capacitors on `net` inside `subcircuit`, in farads."""
-    inside = False
-    total = 0.0
-    found = False
-    for line in text.splitlines():
-        tokens = line.split()
-        if not tokens:
-            continue
-        head = tokens[0].lower()
-        if head == ".subckt":
-            inside = len(tokens) > 1 and tokens[1].lower() == subcircuit
-            continue
-        if head == ".ends":
-            inside = False
-            continue
-        if inside and head.startswith("c") and len(tokens) >= 4:
-            if net.lower() in (tokens[1].lower(), tokens[2].lower()):
-                try:
-                    total += float(tokens[3])
-                except ValueError as error:
-                    raise ModelError(f"capacitor value not understood: {line}") from error
-                found = True
-    if not found:
-        raise ModelError(f"no capacitor on {net} in subcircuit {subcircuit}")
-    return total
+def wire_capacitance(capacitors, net):
+    """Sum of the capacitors on `net`, in farads, from coupling.capacitors."""
+    values = [value for nets, value in capacitors.items() if net.lower() in nets]
+    if not values:
+        raise ModelError(f"no capacitor on {net}")
+    return sum(values)
+
+
+def nominal_coupling(capacitors, node):
+    """Capacitance in farads from a storage node of the nominal cell to VDDA."""
+    key = tuple(sorted((f"{NOMINAL}_{node}", "vdda")))
+    if key not in capacitors:
+        raise ModelError(f"no capacitor from {NOMINAL}_{node} to VDDA")
+    return capacitors[key]
 
 
 # ---------------------------------------------------------------------
@@ -293,6 +283,14 @@ def far_access(table, names, supply):
     return max(access)
 
 
+def far_ramp_ns(table, names, supply):
+    """10-90 % ramp of VDDA after the EN rise of the far-cell read."""
+    column = dict(zip(names, table[:, 1:].T))
+    if "v(xdut.vdda)" not in column:
+        raise ModelError("the far-cell read saves no VDDA")
+    return waveform.rise(table[:, 0], column["v(xdut.vdda)"], supply, stimulus.ENABLE_START) * 1e9
+
+
 def ngspice(folder, deck_name, text):
     (folder / deck_name).write_text(text)
     log = deck_name.replace(".sp", ".log")
@@ -328,35 +326,41 @@ def main():
 
     try:
         # block runs
-        text = Path(netlist_path).read_text()
+        capacitors = coupling.capacitors(Path(netlist_path).read_text().lower())
         nets = ["wl15"] + [f"{side}{column}" for _, column, other, _ in PAIRS
                            for column in (column, other) for side in ("bl", "blb")]
-        loads = {net: wire_capacitance(text, net) for net in nets}
+        loads = {net: wire_capacitance(capacitors, net) for net in nets}
         deck, vectors = read_path_deck(header, netlist_path, loads)
         ngspice(folder, "read_path.sp", deck)
-        blocks, pairs = read_path_figures(waveform.read_table(folder / "read_path.data", len(vectors)),
+        blocks, paths = read_path_figures(waveform.read_table(folder / "read_path.data", len(vectors)),
                                           vectors, supply)
         sigma_mv = cellsim.offset_sigma_mv(folder)
         noise_mv = cellsim.noise_mv(folder)
+        couplings = nominal_coupling(capacitors, "q"), nominal_coupling(capacitors, "qb")
+        systematic = [cellsim.systematic_mv(folder, ramp, *couplings) for ramp in RAMP_ENDS_NS]
 
         # extracted far-cell read
         deck = far_deck(header, netlist_path)
         ngspice(folder, "far_read.sp", deck)
         names = wrdata_names(deck)
-        extracted = far_access(waveform.read_table(folder / "far_rw.data", len(names)), names, supply)
+        table = waveform.read_table(folder / "far_rw.data", len(names))
+        extracted = far_access(table, names, supply)
+        ramp_ns = far_ramp_ns(table, names, supply)
 
         # model, once for each polarity's path, the worse one kept
         results = []
-        for pair in pairs:
+        for path in paths:
             parameters = {
                 "SEED": seed, "VDD_V": supply, "SIGMA_MV": sigma_mv, "NOISE_MV": noise_mv,
+                "SYSTEMATIC_20_MV": systematic[0], "SYSTEMATIC_200_MV": systematic[1], "RAMP_NS": ramp_ns,
                 "T_WL_NS": blocks["t_wl_ns"], "T_SAE_NS": blocks["t_sae_ns"],
-                "C_BL_FF": pair["c_bl_ff"], "I_READ_UA": pair["i_read_ua"], "V_SENSE_MV": SENSE_MV,
-                "T_SENSE_NS": pair["t_sense_ns"], "T_LATCH_NS": pair["t_latch_ns"],
+                "C_BL_FF": path["c_bl_ff"], "I_READ_UA": path["i_read_ua"], "V_SENSE_MV": SENSE_MV,
+                "T_SENSE_NS": path["t_sense_ns"], "T_LATCH_NS": path["t_latch_ns"],
             }
             results.append(run_model(folder, {key: f"{value:.6g}" if isinstance(value, float) else value
                                                for key, value in parameters.items()}))
-    except (ModelError, waveform.WaveformError, icarus.IcarusError, cellsim.CellSimError) as error:
+    except (ModelError, netlist.NetlistError, waveform.WaveformError, icarus.IcarusError,
+            cellsim.CellSimError) as error:
         sys.exit(f"model: {error}")
 
     for result in results:
@@ -367,11 +371,16 @@ def main():
 
     print(f"t_wl_ns = {blocks['t_wl_ns']:.4f}")
     print(f"t_sae_ns = {blocks['t_sae_ns']:.4f}")
-    for (sense, _, _, stored), pair in zip(PAIRS, pairs):
-        for name, value in pair.items():
+    for (_, _, _, stored), path in zip(PAIRS, paths):
+        for name, value in path.items():
             print(f"{name}_{stored} = {value:.4f}")
     print(f"offset_sigma_mv = {sigma_mv:.3f}")
     print(f"noise_mv = {noise_mv:.4f}")
+    print(f"q_vdda_af = {couplings[0] * 1e18:.3f}")
+    print(f"qb_vdda_af = {couplings[1] * 1e18:.3f}")
+    print(f"systematic_20_mv = {systematic[0]:.3f}")
+    print(f"systematic_200_mv = {systematic[1]:.3f}")
+    print(f"ramp_extracted_ns = {ramp_ns:.3f}")
     print(f"model_ones = {results[0]['ones']}")
     print(f"access_ns = {model_access:.4f}")
     print(f"access_extracted_ns = {extracted:.4f}")

@@ -93,7 +93,11 @@ it. "Not built yet" names the stage that adds the cover.
        symmetric point needs care.
      - medium
      - Budget 10 %, stretch row printed unmet with its estimate.
-     - Not built yet: the undecided bench and its noise tests (stage 3).
+     - tests/test_noise.py: an RC whose integrated noise is kT/C, a
+       stage of gain -20 whose referred noise is its source resistor's,
+       and failures for an operating point that is not symmetric to
+       1 uV, in both orders, and for missing or garbled tables. The
+       undecided bench prints the estimate at every corner.
    * - R9
      - The standby bench started the sense latches at their symmetric
        point, drawing crowbar current.
@@ -462,3 +466,59 @@ periphery showed the findings below.
        and ss_hot; the search still stops with that reason where it
        happens (tests/test_offset.py covers both stops).
 
+
+7. Second review of the drawn core
+==================================
+
+A reviewer with no part in the drawn core read it with its extracted
+netlist and the waveforms of a full sign-off run, and ran the offset
+search with forced neighbours. The fixes are not made yet. The rows
+stay open in ``signoff/pending`` where they touch a row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - Mirrored rows put each Q beside the Q of the cell below
+       (28.19 aF), so a cell's start-up follows its neighbours: with the
+       four nearest facing pull-ups shifted by +60 mV the nominal cell's
+       offset at tt is +6.75 mV at the 20 ns end and +5.75 mV at the
+       200 ns end, and -3.75 mV with -60 mV.
+     - high
+     - Not made yet. Rows placed by translation in y, so that each
+       storage node faces the next row's taps and supply contacts.
+     - core:spec:coupling in the pending list. The model's systematic
+       offset counts the nominal cell's coupling to VDDA only, not its
+       neighbours'.
+   * - F2
+     - The coupling listing groups all wordlines, so an edge cell's
+       couplings to WL14 and to WLR cancel, though the two do not fall
+       together.
+     - low
+     - Not made yet. List WLR on its own.
+     - The coupling row of the core.
+   * - F3
+     - The reenable row cannot reach 0 in a noiseless transient, because
+       about one cell a sample lies within step noise of balance.
+     - low
+     - The row stays listed.
+     - scrampkey:spec:reenable in the pending list.
+   * - F4
+     - Whole-macro benches at a 1 ns largest step leave cells at their
+       balance point (sf_hot sample 1 of macro, 27.3 mV of droop).
+     - medium
+     - Not made yet. Step at a 400th of the ramp until DONE.
+     - macro_droop in the pending list.
+   * - F5
+     - wldrv carries a 7 fF wordline wire estimate, a third of the drawn
+       20.8 fF, and the extracted benches count it twice.
+     - low
+     - Not made yet. Move the wire load into the array's schematic.
+     - The access row. The model bench adds the extracted wire of WL15
+       beside wldrv's 7 fF, as the extracted benches do.

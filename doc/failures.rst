@@ -571,3 +571,79 @@ Fix
    was one cell (measured on the wordline charge, 1.17 fC against
    17.6 fC for fifteen), and it was dropped. The offset search saves
    its bracket ends (5.12). The row ci_budget stays listed.
+
+6. Model, sequencer and start-up estimate
+=========================================
+
+6.1 The model bench's first read left Q where it was
+----------------------------------------------------
+
+Symptom
+   The read path deck of the model bench gave no latch delay for the
+   read of 0: Q7 never crossed VDD/2 after SAE.
+Cause
+   The output latch of the sense amplifier comes out of the operating
+   point holding 0, so a read of 0 does not move it, and the crossing
+   that times the latch is never reached.
+Fix
+   The deck starts each sense amplifier's latch on the other value
+   with ``.ic`` on its inner nodes, so that both reads move Q.
+
+6.2 Planted sizing slips that the model followed
+------------------------------------------------
+
+Symptom
+   A planted slip in the read path is meant to move the model away
+   from the extracted far-cell read, but four slips left the error
+   under 15 % at tt: the StrongARM tail ten times too wide (6.6 %),
+   the column select drivers 1 um and 2 um long (1.1 and 1.4 %), the
+   DL precharge PMOS 4 um long (0.7 %), and the output or inner reset
+   PMOS alone 2 to 8 um long (7.5 to 14.0 % at tt, 15.0 % at ss_cold).
+Cause
+   The model takes every delay from a read of the same blocks at the
+   same corner, so a slip that changes a delay in the extracted read
+   changes it in the model too. The read is self-timed and the
+   bitlines swing fully before SAE, so the select and precharge slips
+   changed neither.
+Fix
+   The planted fault is a slip that only a read following opposite
+   data shows: all four reset PMOS of the sense amplifier 8 um long.
+   The model's read starts fully reset and gives 3.71 ns at tt against
+   6.58 ns extracted (43.6 %), and at ss_cold the extracted read
+   returns a wrong bit, so the row has no figure and fails. Runs:
+   ``signoff sim`` of the model bench on copies of the project, tt
+   and ss_cold.
+
+6.3 Sequencer hold slack at the fast corner
+-------------------------------------------
+
+Symptom
+   The first flow run ended with 0.092 ns of hold slack on a
+   register-to-register path at the fast corner, with the 5 % derate.
+Cause
+   The flow repairs hold to HOLD_SLACK_MARGIN, which was 0.1 ns, and
+   the derate takes part of it back.
+Fix
+   HOLD_SLACK_MARGIN of 0.2 ns. The routed block now has 0.195 ns of
+   hold slack at the fast corner and 3.69 ns of setup slack at the slow
+   one (seq_flow, ``signoff sim``).
+
+6.4 The undecided estimate below the planned range
+--------------------------------------------------
+
+Symptom
+   The estimate came out at 5.3 to 6.4 % at tt, ss_cold and sf_hot,
+   against 9.6 to 14 % in the plan's budget.
+Cause
+   The offset spread is 85 to 91 mV, inside the plan's range, but the
+   integrated noise referred to the Q-side pull-up is 1.9 to 2.4 mV,
+   not the 3.4 mV that the plan took from a hand estimate. The bench
+   takes .noise at the VDDA where a cell 1 mV from balance decides in
+   a 60 ns ramp (1.07 to 1.39 V) and integrates it up to a quarter of
+   the positive pole (130 to 190 MHz). Which of the hand estimate's
+   assumptions differs was not traced.
+Fix
+   None needed: the row is a stretch row, still over its 5 % and
+   listed with its estimate. The decision VDDA follows the ramp (about
+   1.05 V at 200 ns and 1.3 V at 20 ns at tt), and the estimate uses
+   the typical ramp only.

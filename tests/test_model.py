@@ -23,23 +23,36 @@ SUPPLY = 1.8
 # Extracted wire loads
 # ---------------------------------------------------------------------
 
+def loads(text=None):
+    text = text or (CASES / "model_loads.spice").read_text()
+    return model.coupling.capacitors(text.lower())
+
+
 def test_wire_capacitance_sums_both_ends_inside_core_only():
-    text = (CASES / "model_loads.spice").read_text()
-    assert model.wire_capacitance(text, "wl15") == pytest.approx(7.0e-15)
-    assert model.wire_capacitance(text, "BL14") == pytest.approx(2.0e-15)
-    assert model.wire_capacitance(text, "blb14") == pytest.approx(1.0e-15)
+    pairs = loads()
+    assert model.wire_capacitance(pairs, "wl15") == pytest.approx(7.0e-15)
+    assert model.wire_capacitance(pairs, "BL14") == pytest.approx(2.0e-15)
+    assert model.wire_capacitance(pairs, "blb14") == pytest.approx(1.0e-15)
 
 
 def test_wire_capacitance_missing_net_fails():
-    text = (CASES / "model_loads.spice").read_text()
     with pytest.raises(model.ModelError):
-        model.wire_capacitance(text, "wl3")
+        model.wire_capacitance(loads(), "wl3")
 
 
 def test_wire_capacitance_garbled_value_fails():
     text = (CASES / "model_loads.spice").read_text().replace("5.0e-15", "5.0e-15x")
+    with pytest.raises(model.netlist.NetlistError):
+        loads(text)
+
+
+def test_nominal_coupling_reads_each_node_and_fails_without_one():
+    pairs = loads()
+    assert model.nominal_coupling(pairs, "q") == pytest.approx(0.25e-15)
+    assert model.nominal_coupling(pairs, "qb") == pytest.approx(0.5e-15)
+    del pairs[("vdda", "xc15_14_qb")]
     with pytest.raises(model.ModelError):
-        model.wire_capacitance(text, "wl15")
+        model.nominal_coupling(pairs, "qb")
 
 
 # ---------------------------------------------------------------------
@@ -141,3 +154,12 @@ def test_far_access_without_moving_reads_fails():
     table[:, 1] = 0.0
     with pytest.raises(model.ModelError):
         model.far_access(table, names, SUPPLY)
+
+
+def test_far_ramp_known_answer_and_missing_vdda():
+    time = np.linspace(0.0, 400e-9, 4001)
+    vdda = np.clip((time - 30e-9) / 100e-9, 0.0, 1.0) * SUPPLY
+    table = np.column_stack([time, vdda, np.zeros_like(time)])
+    assert model.far_ramp_ns(table, ["v(xdut.vdda)", "v(q7)"], SUPPLY) == pytest.approx(80.0, abs=0.2)
+    with pytest.raises(model.ModelError):
+        model.far_ramp_ns(table, ["v(vdda)", "v(q7)"], SUPPLY)

@@ -9,6 +9,9 @@ module model_tb;
     parameter real VDD_V       = 1.8;
     parameter real SIGMA_MV    = 60.0;
     parameter real NOISE_MV    = 3.4;
+    parameter real SYSTEMATIC_20_MV  = 0.0;
+    parameter real SYSTEMATIC_200_MV = 0.0;
+    parameter real RAMP_NS     = 60.0;
     parameter real T_WL_NS     = 1.0;
     parameter real C_BL_FF     = 60.0;
     parameter real I_READ_UA   = 20.0;
@@ -29,6 +32,7 @@ module model_tb;
 
     scrampkey_model #(
         .SEED(SEED), .VDD_V(VDD_V), .SIGMA_MV(SIGMA_MV), .NOISE_MV(NOISE_MV),
+        .SYSTEMATIC_20_MV(SYSTEMATIC_20_MV), .SYSTEMATIC_200_MV(SYSTEMATIC_200_MV), .RAMP_NS(RAMP_NS),
         .T_WL_NS(T_WL_NS), .C_BL_FF(C_BL_FF), .I_READ_UA(I_READ_UA), .V_SENSE_MV(V_SENSE_MV),
         .T_SAE_NS(T_SAE_NS), .T_SENSE_NS(T_SENSE_NS), .T_LATCH_NS(T_LATCH_NS)
     ) macro (

@@ -15,8 +15,11 @@ Every block is a hand-written SPICE subcircuit. The core, which holds
 the array, its ring of erased dummy cells and the header's analog
 devices, is drawn (`layout/core.py`), checked and extracted. The
 periphery stays on the schematic with junction areas and estimated wire
-loads. The real-number model, the sequencer and the datasheet are still
-to come.
+loads. A real-number SystemVerilog model (`model/scrampkey_model.sv`)
+takes its parameters from block simulations at each corner and is held
+to the extracted far-cell read, and a SystemVerilog sequencer
+(`rtl/scrampkey_seq.sv`) powers the array up, reads the 256 bits and
+shifts them out. The datasheet is `doc/datasheet.rst`.
 
 ## 1 Block diagram
 
@@ -183,8 +186,9 @@ with the levers tried (doc/failures.rst 5.14).
 ## 5 Tools
 
 The project needs ngspice 45 with the sky130A PDK under `$PDK_ROOT`,
-Magic, Netgen and KLayout, Python 3.11 with the packages of
-`requirements.txt`, and `signoff`, the sign-off command installed on the
+Magic, Netgen and KLayout, Icarus Verilog 13, OpenROAD-flow-scripts
+under `$FLOW_HOME` with OpenROAD and Yosys, Python 3.11 with the
+packages of `requirements.txt`, and `signoff`, the sign-off command installed on the
 project's machines. signoff runs the benches at every corner and
 mismatch sample and holds each figure to the specification's limits.
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -199,8 +203,12 @@ everything that failed stands in `signoff/pending` with its reason.
 | benches/      | sign-off testbenches and their measurement scripts        |
 | benches/blocks| block testbenches used while designing                    |
 | benches/checks| runs outside the sign-off, as make targets                |
-| scrampkey/    | Python measurements (PSNM, ramp, energy, readout, coupling) |
+| benches/model, benches/seq | testbenches of the model and the sequencer   |
+| model/        | real-number model of the macro                            |
+| rtl/          | sequencer                                                 |
+| flow/         | OpenROAD flow settings and constraints of the sequencer   |
+| scrampkey/    | Python measurements (PSNM, ramp, energy, readout, coupling, noise) and report readers |
 | sizing/       | gm/ID and delay table generator                           |
 | signoff/      | sign-off configurations, locked limits and pending list   |
-| doc/          | review table, failure log and plots                       |
+| doc/          | datasheet, review table, failure log and plots            |
 | tests/        | unit tests, their cases and the planted faults            |
