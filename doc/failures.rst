@@ -607,12 +607,15 @@ Cause
    changed neither.
 Fix
    The planted fault is a slip that only a read following opposite
-   data shows: all four reset PMOS of the sense amplifier 8 um long.
-   The model's read starts fully reset and gives 3.71 ns at tt against
-   6.58 ns extracted (43.6 %), and at ss_cold the extracted read
-   returns a wrong bit, so the row has no figure and fails. Runs:
-   ``signoff sim`` of the model bench on copies of the project, tt
-   and ss_cold.
+   data shows: all four reset PMOS of the sense amplifier 4 um long.
+   The model's read starts fully reset, so it gives 3.39 ns at tt
+   against 4.21 ns extracted, and the error is 15.5 to 25.7 % at the
+   five corners (``signoff sim`` of the model bench on a patched copy,
+   every corner). At 8 um the error was 43.6 % at tt, but at ss_cold
+   the extracted read returned a wrong bit and the bench gave no
+   figure; the sign-off fault check counts a row without a figure as
+   an error, not as caught, and failed the first CI run of 977bbf8 on
+   it. A read that returns a wrong bit still fails the bench.
 
 6.3 Sequencer hold slack at the fast corner
 -------------------------------------------

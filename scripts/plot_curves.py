@@ -76,7 +76,7 @@ def ones_plot(spec, out):
         runs = sorted((spec / "ones").glob(f"{corner}_sample_*"))
         if not runs:
             sys.exit(f"no ones runs at {corner} under {spec}")
-        bits = [printed(run / "run.log")["one"] for run in runs]
+        bits = [printed(run / "post.log")["one"] for run in runs]
         fractions.append(float(np.mean(bits)))
         counts.append(len(bits))
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)

@@ -64,8 +64,10 @@ The sequencer waits 32 clocks.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a
-clean clone of commit ce405f9 (SIGNOFF OPEN, 60 minutes on 8 cores),
-except where a paragraph names another run.
+clean clone of commit 977bbf8 (SIGNOFF OPEN, CIWALL minutes on 8 cores),
+except where a paragraph names another run. The datasheet
+(`doc/datasheet.rst`) gives the same figures with the model's
+parameters at every corner.
 Rows that the specification states on the extracted core run on the
 netlist that `signoff` extracts from `build/gds/core.gds`, with the
 periphery on the schematic. The whole-macro and cell rows run on the
@@ -86,9 +88,12 @@ schematic, as the specification states them.
 | offset         | -3 to 3 mV       | -1.75 to +0.25 mV               | 5 corners, 20 and 200 ns ramps | extracted | met |
 | reenable (project) | 0 bits       | 0, 1 (tt); 0, 1 (ss_cold)       | tt and ss_cold, 2 samples    | schematic | open, listed |
 | reenable_written (project) | 0 cells | 0 in all four runs         | tt and ss_cold, 2 samples    | schematic | met |
-| undecided      | 5 % (stretch)    | not built                       |                              | model     | open |
-| model_access   | 15 % or less     | not built                       |                              | model     | open |
-| seq_bench, seq_reset, seq_setup, seq_hold, seq_route | see limits | not built |          | RTL, layout | open |
+| undecided      | 5 % (stretch)    | 5.14 to 6.45 % (estimate from .noise) | 5 corners             | model     | not met, listed |
+| model_access   | 15 % or less     | 0.29 to 1.34 %                  | 5 corners                    | model against extracted | met |
+| seq_bench      | 0 failures       | 0 of 910 checks                 | 5 model seeds                | RTL, model | met |
+| seq_reset      | 0 outputs        | 0 unknown in 497 samples        | Icarus                       | RTL       | met |
+| seq_setup, seq_hold | 0 ns or more | 3.688 ns (slow), 0.195 ns (fast) | 5 % derate                | routed layout | met |
+| seq_route      | 0 violations     | 0                               | stock flow, sky130hd         | routed layout | met |
 
 In the 180.4 pJ energy sample the macro draws 13.9 uA once the ramp is
 done instead of 30 nA, the signature of a cell left at its metastable
@@ -142,13 +147,35 @@ not cross (doc/failures.rst 5.11).
 
 ![Drawn core: array with its ring on the left, header on the right](doc/core_layout.png)
 
-The ramp at the five corners (extracted core) and a hold butterfly
-(schematic) are plotted below by `scripts/plot_curves.py` from the
-sign-off run of ce405f9.
+The ramp at the five corners (extracted core), a hold butterfly
+(schematic), the ones fraction by corner (schematic) and the far-cell
+access by corner, the real-number model beside the extracted core of
+the model bench, are plotted below by `scripts/plot_curves.py` from the
+sign-off run of 977bbf8.
 
 ![Array supply ramp at the five corners](doc/ramp.png)
 
 ![Hold butterfly at ss_hot](doc/butterfly.png)
+
+![Ones fraction by corner](doc/ones.png)
+
+![Far-cell access by corner, model beside extracted](doc/access.png)
+
+The model takes every parameter from block simulations at its corner:
+a read of row 15 on the blocks with the extracted wire loads of its
+wordline and bitlines, the cell's offset spread from 200 mismatched
+copies, its noise from .noise at the symmetric point, and its
+systematic offset from the nominal cell's extracted coupling to VDDA
+at both ramp ends. Against the far-cell read on the extracted core its
+access is 0.3 to 1.3 % off at the five corners. The undecided row is
+an estimate from .noise: 85 to 92 mV of offset spread against 1.9 to
+2.4 mV of integrated noise gives 5.1 to 6.4 % of cells within three
+times the noise, over the stretch limit of 5 % (doc/failures.rst 6.4).
+
+The sequencer meets its bench, reset test and flow rows. Routed on
+sky130hd by the stock OpenROAD flow, it has 335 cells, 3.69 ns of setup
+slack at the slow corner and 0.195 ns of hold slack at the fast corner
+with a 5 % derate, and no DRC or antenna violation.
 
 ## 4 Use
 
