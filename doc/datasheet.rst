@@ -22,8 +22,8 @@ logic simulation.
 Every figure below names the run that made it and whether it comes
 from the schematic, from the extracted core or from the model. Unless
 a figure names another run, it comes from the sign-off run of commit
-977bbf8 (``.ci/run`` on a clean clone, ``signoff run
-signoff/scrampkey.toml``).
+4cf5b30 (``.ci/run`` on a clean clone, ``signoff run
+signoff/scrampkey.toml``, SIGNOFF OPEN).
 
 2. Block diagram
 ================
@@ -448,8 +448,23 @@ the first pulse at least 500 ns after EN, EN low for at least 200 ns
 after every fall, DONE, and the model's violation count. A reset in
 the middle of a readout is followed at once by START. The reset test
 (seq_reset, Icarus) starts with every input unknown and fails on any
-unknown output after reset. The planted fault in which reset skips the
-t_off wait gives failures in seq_bench.
+unknown output after reset.
+
+8.3 Planted faults
+------------------
+
+Each planted fault is a patch that sign-off applies to a copy of the
+project before it reruns the row named. The four below were all
+caught in the sign-off run.
+
+========================  =====================================  =========================================
+Fault                     Slip                                   Result
+========================  =====================================  =========================================
+bias_resistor_short       starve reference typed 19 um for 190   ramp row missed
+wlr_via_missing           via of the ring wordline left out      LVS of the core fails
+sense_reset_long          sense amplifier reset PMOS 4 um long   model_access 15.5 to 25.7 % at 5 corners
+seq_reset_skips_off       reset skips the t_off wait             seq_bench 25 failures
+========================  =====================================  =========================================
 
 9. What stays open
 ==================

@@ -64,13 +64,13 @@ The sequencer waits 32 clocks.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a
-clean clone of commit 977bbf8 (47 minutes on 8 cores), except where a
-paragraph names another run. That run ended in SIGNOFF FAIL because
-its planted sense-amplifier fault voided the model row at three
-corners instead of failing it (doc/failures.rst 6.2); the fault was
-then made milder, and no bench or circuit changed. The datasheet
-(`doc/datasheet.rst`) gives the same figures with the model's
-parameters at every corner.
+clean clone of commit 4cf5b30 (SIGNOFF OPEN, 51 minutes on 8 cores),
+except where a paragraph names another run. An earlier run of 977bbf8,
+whose circuits and benches are the same, gave the same figures and
+ended in SIGNOFF FAIL because its planted sense-amplifier fault voided
+the model row at three corners instead of failing it (doc/failures.rst
+6.2). The datasheet (`doc/datasheet.rst`) gives the same figures with
+the model's parameters at every corner.
 Rows that the specification states on the extracted core run on the
 netlist that `signoff` extracts from `build/gds/core.gds`, with the
 periphery on the schematic. The whole-macro and cell rows run on the
@@ -154,7 +154,7 @@ The ramp at the five corners (extracted core), a hold butterfly
 (schematic), the ones fraction by corner (schematic) and the far-cell
 access by corner, the real-number model beside the extracted core of
 the model bench, are plotted below by `scripts/plot_curves.py` from the
-sign-off run of 977bbf8.
+sign-off run of 4cf5b30.
 
 ![Array supply ramp at the five corners](doc/ramp.png)
 
@@ -201,15 +201,18 @@ the gm/ID and delay tables that the devices were sized from into
 `board-ramp`, `energy-slow`, `ramp-200`, `offset-planted`,
 `offset-complement` and `coupling-sensitivity`.
 
-The whole check took 317 core-minutes in the run of 977bbf8 (47
-minutes on 8 cores on a quiet machine), within the 380 that the plan
-sets for the finished project: macro 147, offset 46, reenable 29,
-ones 26, far_rw 22, energy 11, model 9, ramp 6, undecided 2, seq_flow
-2, the planted faults 15 and the rest under 3. Earlier runs of the
-same benches took 375 to 448 core-minutes: a run's time depends on
-which runs share the machine with it, and eight runs at a time each
-take about twice as long as one alone. The macro bench, 10 runs of 128
-read and write cycles, is the largest part (doc/failures.rst 5.14).
+The whole check took 345.5 core-minutes in the run of 4cf5b30 (51
+minutes on 8 cores), within the 380 that the plan sets for the
+finished project, and 317 in the run of 977bbf8: macro 160, offset 48,
+reenable 30, ones 28, far_rw 24, energy 12, model 12, ramp 7, undecided
+2, seq_flow 2, the planted faults 16 and the rest under 3. The macro,
+ones, far_rw, ramp and energy benches are over their own lines of the
+plan's table (150, 25, 20, 5 and 12), which the new benches pay for.
+Earlier runs of the same benches on a busier machine took 375 to 448
+core-minutes: a run's time depends on which runs share the machine with
+it, and eight runs at a time each take about twice as long as one
+alone. The macro bench, 10 runs of 128 read and write cycles, is the
+largest part (doc/failures.rst 5.14).
 
 ## 5 Tools
 
