@@ -91,7 +91,7 @@ def _environment():
     return header, netlist, float(os.environ["SIGNOFF_VDD"])
 
 
-def _run(folder, name, lines):
+def run_deck(folder, name, lines):
     """Write and run one deck in `folder`; returns the text of its log."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -167,7 +167,7 @@ def _decide_run(folder, header, netlist, supply, shift_mv):
               f"tran {step / 4:.4e} {1e-9 + 1.5 * ramp:.4e} 0 {step:.4e}",
               "set wr_singlescale", f"wrdata decide_{tag}.data v(vdda) v({CELL}.q) v({CELL}.qb)",
               ".endc", ".end"]
-    _run(folder, f"decide_{tag}", lines)
+    run_deck(folder, f"decide_{tag}", lines)
     table = noise.read_table(Path(folder) / f"decide_{tag}.data", 4)
     vdda, split = table[:, 1], table[:, 2] - table[:, 3]
     apart = np.nonzero((np.abs(split) > DECIDE_SPLIT * vdda) & (vdda > DECIDE_FLOOR_V))[0]
@@ -250,7 +250,7 @@ def systematic_mv(folder, ramp_ns, q_vdda_f, qb_vdda_f):
         lines += [f"let split{copy} = v(xs{copy}.q)[length(time) - 1] - v(xs{copy}.qb)[length(time) - 1]",
                   f"print split{copy}"]
     lines += ["quit", ".endc", ".end"]
-    text = _run(folder, tag, lines)
+    text = run_deck(folder, tag, lines)
     split = np.array(_values(text, [f"split{copy}" for copy in range(count)], tag))
     if np.any(np.abs(split) < 0.5 * supply):
         raise CellSimError(f"{tag}: {int(np.sum(np.abs(split) < 0.5 * supply))} copies undecided at the end")
@@ -291,7 +291,7 @@ def _nominal(folder, header, netlist, supply):
         lines += [f"alter @m.xjoin.{PULLUP}[delvto] = basej{tag}",
                   f"alter @m.xheld.{PULLUP}[delvto] = baseh{tag}"]
     lines += ["quit", ".endc", ".end"]
-    text = _run(folder, "nominal", lines)
+    text = run_deck(folder, "nominal", lines)
     names = ("vm0", "zero", "heldzero", "gm", "joinup", "heldup", "joindown", "helddown")
     vm, zero, _, gm, join_up, held_up, join_down, held_down = _values(text, names, "nominal")
     join_slope = (join_up - join_down) / (2.0 * step)
@@ -345,7 +345,7 @@ def offsets_mv(folder):
         lines += [f"let rest{copy} = op{SECANT_ROUNDS + 2}.vj{copy}#branch", f"print shift{copy}",
                   f"print rest{copy}"]
     lines += ["quit", ".endc", ".end"]
-    text = _run(folder, "spread", lines)
+    text = run_deck(folder, "spread", lines)
 
     draws = _values(text, [f"draw{copy}" for copy in range(COPIES)], "spread")
     if np.std(draws) <= 0.0:
@@ -391,7 +391,7 @@ def noise_detail(folder):
               f"noise v({CELL}.q,{CELL}.qb) Iinject dec {POINTS_PER_DECADE} {LOWEST_HZ} {HIGHEST_HZ}",
               "setplot noise1", "set wr_singlescale",
               "wrdata noise.data onoise_spectrum inoise_spectrum", "quit", ".endc", ".end"]
-    text = _run(folder, "noise", lines)
+    text = run_deck(folder, "noise", lines)
     if re.search(r"using klu", text, re.I):
         raise CellSimError("noise run used KLU, which breaks .noise")
     q, qb = _values(text, ("q", "qb"), "noise")

@@ -26,10 +26,8 @@ the extracted worst access, in percent of the latter. Every figure
 that starts with model_ comes from the model.
 """
 
-import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -40,6 +38,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import cellsim  # noqa: E402
+import post  # noqa: E402
 from scrampkey import coupling, icarus, netlist, stimulus, waveform  # noqa: E402
 
 SENSE_MV = 100.0
@@ -151,32 +150,29 @@ def read_path_deck(header, netlist_path, loads):
     ]
     initial = []
     for sense, column, other, stored in PAIRS:
-        even, odd = column, other
         lines += [
             "",
             f"* column pair {sense}: cell of row 15 in column {column} holds {stored}",
-            f"XPRE{even} bl{even} blb{even} pre_n blclr vdd 0 precharge",
-            f"XPRE{odd} bl{odd} blb{odd} pre_n blclr vdd 0 precharge",
-            f"XMUX{sense} bl{even} blb{even} bl{odd} blb{odd} sel0 sel0_n sel1 sel1_n pre_n dl{sense} dlb{sense} vdd 0 colmux",
+            f"XPRE{column} bl{column} blb{column} pre_n blclr vdd 0 precharge",
+            f"XPRE{other} bl{other} blb{other} pre_n blclr vdd 0 precharge",
+            f"XMUX{sense} bl{column} blb{column} bl{other} blb{other} sel0 sel0_n sel1 sel1_n pre_n dl{sense} dlb{sense} vdd 0 colmux",
             f"XSA{sense} dl{sense} dlb{sense} sae q{sense} vdd 0 sense_amp",
             f"XWD{sense} d{sense} wen dl{sense} dlb{sense} vdd 0 write_drv",
             f"Rd{sense} 0 d{sense} 1k",
             f"XQLOAD{sense} q{sense} qload{sense} vdd 0 bench_inverter",
         ]
-        # the ammeter sits between the bitline that falls and the cell
-        # the output latch starts on the other value, so that the read moves Q
-        if stored:
-            initial += [f"v(xsa{sense}.qni)={{vdd}}", f"v(xsa{sense}.qi)=0"]
-        else:
-            initial += [f"v(xsa{sense}.qni)=0", f"v(xsa{sense}.qi)={{vdd}}"]
+        # The ammeter sits between the bitline that falls and the cell, and
+        # the output latch starts on the other value, so that the read moves Q.
         if stored:
             lines += [f"Xcell{sense} bl{column} cell{sense} wl15 vdda 0 bitcell",
                       f"Vbl{sense} blb{column} cell{sense} 0"]
-            initial += [f"v(xcell{sense}.q)={{vdd}}", f"v(xcell{sense}.qb)=0"]
+            initial += [f"v(xsa{sense}.qni)={{vdd}}", f"v(xsa{sense}.qi)=0",
+                        f"v(xcell{sense}.q)={{vdd}}", f"v(xcell{sense}.qb)=0"]
         else:
             lines += [f"Xcell{sense} cell{sense} blb{column} wl15 vdda 0 bitcell",
                       f"Vbl{sense} bl{column} cell{sense} 0"]
-            initial += [f"v(xcell{sense}.q)=0", f"v(xcell{sense}.qb)={{vdd}}"]
+            initial += [f"v(xsa{sense}.qni)=0", f"v(xsa{sense}.qi)={{vdd}}",
+                        f"v(xcell{sense}.q)=0", f"v(xcell{sense}.qb)={{vdd}}"]
         for net in (f"bl{column}", f"blb{column}", f"bl{other}", f"blb{other}"):
             lines.append(f"C{net} {net} 0 {loads[net]:.4e}")
         for index in range(OTHER_CELLS):
@@ -260,51 +256,24 @@ def far_deck(header, netlist_path):
     return "\n".join(lines) + "\n"
 
 
-def far_access(table, names, supply):
-    """Worst access of the reads before FAR_STOP_NS that move Q7. A wrong bit fails."""
-    column = {name: table[:, index + 1] for index, name in enumerate(names)}
-    time = table[:, 0]
+def far_access(time, data, supply):
+    """Worst access in ns of the reads before FAR_STOP_NS that move Q7. A wrong bit fails."""
     reads = [read for read in stimulus.far_sequence().reads if read.time < FAR_STOP_NS * 1e-9]
-    errors = 0
-    access = []
-    previous = None
-    for read in reads:
-        bit = int(np.interp(read.time, time, column["v(q7)"]) > supply / 2)
-        expected = (read.expected >> 7) & 1
-        errors += bit != expected
-        if previous is not None and bit != previous:
-            edge = waveform.crossing(time, column["v(q7)"], supply / 2, rising=bool(bit), start=read.clock)
-            access.append((edge - read.clock) * 1e9)
-        previous = bit
+    bits = [int(np.interp(read.time, time, data["v(q7)"]) > supply / 2) for read in reads]
+    errors = sum(bit != (read.expected >> 7) & 1 for read, bit in zip(reads, bits))
     if errors:
         raise ModelError(f"{errors} far-cell reads before {FAR_STOP_NS} ns gave the wrong bit")
+    access = post.moving_access(time, data["v(q7)"], reads, bits, supply)
     if len(access) < 2:
         raise ModelError(f"{len(access)} far-cell reads moved Q7 before {FAR_STOP_NS} ns, two expected")
-    return max(access)
+    return max(access) * 1e9
 
 
-def far_ramp_ns(table, names, supply):
+def far_ramp_ns(time, data, supply):
     """10-90 % ramp of VDDA after the EN rise of the far-cell read."""
-    column = dict(zip(names, table[:, 1:].T))
-    if "v(xdut.vdda)" not in column:
+    if "v(xdut.vdda)" not in data:
         raise ModelError("the far-cell read saves no VDDA")
-    return waveform.rise(table[:, 0], column["v(xdut.vdda)"], supply, stimulus.ENABLE_START) * 1e9
-
-
-def ngspice(folder, deck_name, text):
-    (folder / deck_name).write_text(text)
-    log = deck_name.replace(".sp", ".log")
-    done = subprocess.run(["ngspice", "-b", deck_name, "-o", log], cwd=folder,
-                          stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if done.returncode != 0:
-        raise ModelError(f"ngspice failed on {deck_name}, see {folder / log}")
-
-
-def wrdata_names(text):
-    match = re.search(r"^wrdata \S+ (.+)$", text, re.M)
-    if not match:
-        raise ModelError("deck has no wrdata line")
-    return match.group(1).split()
+    return waveform.rise(time, data["v(xdut.vdda)"], supply, stimulus.ENABLE_START) * 1e9
 
 
 # ---------------------------------------------------------------------
@@ -322,7 +291,6 @@ def main():
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     supply = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
 
     try:
         # block runs
@@ -331,7 +299,7 @@ def main():
                            for column in (column, other) for side in ("bl", "blb")]
         loads = {net: wire_capacitance(capacitors, net) for net in nets}
         deck, vectors = read_path_deck(header, netlist_path, loads)
-        ngspice(folder, "read_path.sp", deck)
+        cellsim.run_deck(folder, "read_path", deck.splitlines())
         blocks, paths = read_path_figures(waveform.read_table(folder / "read_path.data", len(vectors)),
                                           vectors, supply)
         sigma_mv = cellsim.offset_sigma_mv(folder)
@@ -340,18 +308,16 @@ def main():
         systematic = [cellsim.systematic_mv(folder, ramp, *couplings) for ramp in RAMP_ENDS_NS]
 
         # extracted far-cell read
-        deck = far_deck(header, netlist_path)
-        ngspice(folder, "far_read.sp", deck)
-        names = wrdata_names(deck)
-        table = waveform.read_table(folder / "far_rw.data", len(names))
-        extracted = far_access(table, names, supply)
-        ramp_ns = far_ramp_ns(table, names, supply)
+        cellsim.run_deck(folder, "far_read", far_deck(header, netlist_path).splitlines())
+        time, data = post.load("far_rw", folder)
+        extracted = far_access(time, data, supply)
+        ramp_ns = far_ramp_ns(time, data, supply)
 
         # model, once for each polarity's path, the worse one kept
         results = []
         for path in paths:
             parameters = {
-                "SEED": seed, "VDD_V": supply, "SIGMA_MV": sigma_mv, "NOISE_MV": noise_mv,
+                "SEED": seed, "SIGMA_MV": sigma_mv, "NOISE_MV": noise_mv,
                 "SYSTEMATIC_20_MV": systematic[0], "SYSTEMATIC_200_MV": systematic[1], "RAMP_NS": ramp_ns,
                 "T_WL_NS": blocks["t_wl_ns"], "T_SAE_NS": blocks["t_sae_ns"],
                 "C_BL_FF": path["c_bl_ff"], "I_READ_UA": path["i_read_ua"], "V_SENSE_MV": SENSE_MV,

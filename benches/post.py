@@ -58,6 +58,19 @@ def droop(time, data, sequence, supply):
     return (supply - np.min(data["v(xdut.vdda)"][window])) * 1e3
 
 
+def moving_access(time, output, reads, bits, supply):
+    """Access in seconds of every read whose bit differs from the read before,
+    timed from its WLCLK rise to the edge of `output` through VDD/2."""
+    access = []
+    previous = None
+    for read, bit in zip(reads, bits):
+        if previous is not None and bit != previous:
+            edge = waveform.crossing(time, output, supply / 2, rising=bool(bit == 1), start=read.clock)
+            access.append(edge - read.clock)
+        previous = bit
+    return access
+
+
 def macro(time, data, sequence, supply):
     bits = sampled(time, data, sequence.reads, supply)
     errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
@@ -71,15 +84,7 @@ def far_rw(time, data, sequence, supply):
     errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
     dl_pre, split = data_lines(time, data, sequence.reads, supply)
 
-    # access of every read that moves Q7
-    access = []
-    previous = None
-    for read, row in zip(sequence.reads, bits):
-        if previous is not None and row[7] != previous:
-            edge = waveform.crossing(time, data["v(q7)"], supply / 2, rising=bool(row[7] == 1),
-                                     start=read.clock)
-            access.append(edge - read.clock)
-        previous = row[7]
+    access = moving_access(time, data["v(q7)"], sequence.reads, [row[7] for row in bits], supply)
     if not access:
         raise waveform.WaveformError("no read moved Q7, so access was not measured")
 

@@ -7,7 +7,6 @@ module scrampkey_model #(
     parameter int  SEED              = 1,
 
     // start-up, offsets referred to the Q-side pull-up, positive towards Q high
-    parameter real VDD_V             = 1.8,
     parameter real SIGMA_MV          = 60.0,
     parameter real NOISE_MV          = 3.4,
     parameter real SYSTEMATIC_20_MV  = 0.0,

@@ -118,48 +118,42 @@ def test_read_path_figures_swapped_data_lines_fail():
 # Far-cell access
 # ---------------------------------------------------------------------
 
-def far_table(fall_ns, rise_ns, flip_read=None):
+def far_run(fall_ns, rise_ns, flip_read=None):
     reads = [read for read in stimulus.far_sequence().reads if read.time < model.FAR_STOP_NS * 1e-9]
     time = np.linspace(0.0, model.FAR_STOP_NS * 1e-9, 44001)
     q7 = np.zeros_like(time)
-    level = 0.0
     for index, read in enumerate(reads):
         bit = (read.expected >> 7) & 1
         if index == flip_read:
             bit = 1 - bit
         delay = (rise_ns if bit else fall_ns) * 1e-9
         q7[time >= read.clock + delay] = bit * SUPPLY
-        level = bit
-    return np.column_stack([time, q7]), ["v(q7)"], level
+    return time, {"v(q7)": q7}
 
 
 def test_far_access_takes_the_worse_direction_in_both_orders():
-    table, names, _ = far_table(3.0, 4.0)
-    access = model.far_access(table, names, SUPPLY)
+    access = model.far_access(*far_run(3.0, 4.0), SUPPLY)
     assert access == pytest.approx(4.0, abs=0.02)
-    table, names, _ = far_table(4.0, 3.0)
-    access = model.far_access(table, names, SUPPLY)
+    access = model.far_access(*far_run(4.0, 3.0), SUPPLY)
     assert access == pytest.approx(4.0, abs=0.02)
 
 
 @pytest.mark.parametrize("read", [0, 1, 2])
 def test_far_access_with_a_wrong_read_fails(read):
-    table, names, _ = far_table(3.0, 3.0, flip_read=read)
     with pytest.raises(model.ModelError):
-        model.far_access(table, names, SUPPLY)
+        model.far_access(*far_run(3.0, 3.0, flip_read=read), SUPPLY)
 
 
 def test_far_access_without_moving_reads_fails():
-    table, names, _ = far_table(3.0, 3.0)
-    table[:, 1] = 0.0
+    time, data = far_run(3.0, 3.0)
+    data["v(q7)"][:] = 0.0
     with pytest.raises(model.ModelError):
-        model.far_access(table, names, SUPPLY)
+        model.far_access(time, data, SUPPLY)
 
 
 def test_far_ramp_known_answer_and_missing_vdda():
     time = np.linspace(0.0, 400e-9, 4001)
     vdda = np.clip((time - 30e-9) / 100e-9, 0.0, 1.0) * SUPPLY
-    table = np.column_stack([time, vdda, np.zeros_like(time)])
-    assert model.far_ramp_ns(table, ["v(xdut.vdda)", "v(q7)"], SUPPLY) == pytest.approx(80.0, abs=0.2)
+    assert model.far_ramp_ns(time, {"v(xdut.vdda)": vdda}, SUPPLY) == pytest.approx(80.0, abs=0.2)
     with pytest.raises(model.ModelError):
-        model.far_ramp_ns(table, ["v(vdda)", "v(q7)"], SUPPLY)
+        model.far_ramp_ns(time, {"v(vdda)": vdda}, SUPPLY)

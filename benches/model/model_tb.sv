@@ -6,7 +6,6 @@
 module model_tb;
 
     parameter int  SEED        = 1;
-    parameter real VDD_V       = 1.8;
     parameter real SIGMA_MV    = 60.0;
     parameter real NOISE_MV    = 3.4;
     parameter real SYSTEMATIC_20_MV  = 0.0;
@@ -20,7 +19,6 @@ module model_tb;
     parameter real T_SENSE_NS  = 0.4;
     parameter real T_LATCH_NS  = 0.4;
 
-    localparam real CYCLE_NS = 20.0;
     localparam real WAIT_NS  = 640.0;
 
     logic       EN    = 1'b0;
@@ -31,7 +29,7 @@ module model_tb;
     wire  [7:0] Q;
 
     scrampkey_model #(
-        .SEED(SEED), .VDD_V(VDD_V), .SIGMA_MV(SIGMA_MV), .NOISE_MV(NOISE_MV),
+        .SEED(SEED), .SIGMA_MV(SIGMA_MV), .NOISE_MV(NOISE_MV),
         .SYSTEMATIC_20_MV(SYSTEMATIC_20_MV), .SYSTEMATIC_200_MV(SYSTEMATIC_200_MV), .RAMP_NS(RAMP_NS),
         .T_WL_NS(T_WL_NS), .C_BL_FF(C_BL_FF), .I_READ_UA(I_READ_UA), .V_SENSE_MV(V_SENSE_MV),
         .T_SAE_NS(T_SAE_NS), .T_SENSE_NS(T_SENSE_NS), .T_LATCH_NS(T_LATCH_NS)
