@@ -22,7 +22,7 @@ logic simulation.
 Every figure below names the run that made it and whether it comes
 from the schematic, from the extracted core or from the model. Unless
 a figure names another run, it comes from the sign-off run of commit
-4cf5b30 (``.ci/run`` on a clean clone, ``signoff run
+d892d12 (``.ci/run`` on a clean clone, ``signoff run
 signoff/scrampkey.toml``, SIGNOFF OPEN).
 
 2. Block diagram

@@ -64,13 +64,13 @@ The sequencer waits 32 clocks.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a
-clean clone of commit 4cf5b30 (SIGNOFF OPEN, 51 minutes on 8 cores),
-except where a paragraph names another run. An earlier run of 977bbf8,
-whose circuits and benches are the same, gave the same figures and
-ended in SIGNOFF FAIL because its planted sense-amplifier fault voided
-the model row at three corners instead of failing it (doc/failures.rst
-6.2). The datasheet (`doc/datasheet.rst`) gives the same figures with
-the model's parameters at every corner.
+clean clone of commit d892d12 (SIGNOFF OPEN, 45 minutes on 8 cores),
+except where a paragraph names another run. Runs of 977bbf8 and
+4cf5b30 gave the same figures; the first of them ended in SIGNOFF FAIL
+because its planted sense-amplifier fault voided the model row at three
+corners instead of failing it (doc/failures.rst 6.2). The datasheet
+(`doc/datasheet.rst`) gives the same figures with the model's
+parameters at every corner.
 Rows that the specification states on the extracted core run on the
 netlist that `signoff` extracts from `build/gds/core.gds`, with the
 periphery on the schematic. The whole-macro and cell rows run on the
@@ -154,7 +154,7 @@ The ramp at the five corners (extracted core), a hold butterfly
 (schematic), the ones fraction by corner (schematic) and the far-cell
 access by corner, the real-number model beside the extracted core of
 the model bench, are plotted below by `scripts/plot_curves.py` from the
-sign-off run of 4cf5b30.
+sign-off run of d892d12.
 
 ![Array supply ramp at the five corners](doc/ramp.png)
 
@@ -201,18 +201,19 @@ the gm/ID and delay tables that the devices were sized from into
 `board-ramp`, `energy-slow`, `ramp-200`, `offset-planted`,
 `offset-complement` and `coupling-sensitivity`.
 
-The whole check took 345.5 core-minutes in the run of 4cf5b30 (51
+The whole check took 303.8 core-minutes in the run of d892d12 (45
 minutes on 8 cores), within the 380 that the plan sets for the
-finished project, and 317 in the run of 977bbf8: macro 160, offset 48,
-reenable 30, ones 28, far_rw 24, energy 12, model 12, ramp 7, undecided
-2, seq_flow 2, the planted faults 16 and the rest under 3. The macro,
-ones, far_rw, ramp and energy benches are over their own lines of the
-plan's table (150, 25, 20, 5 and 12), which the new benches pay for.
-Earlier runs of the same benches on a busier machine took 375 to 448
-core-minutes: a run's time depends on which runs share the machine with
-it, and eight runs at a time each take about twice as long as one
-alone. The macro bench, 10 runs of 128 read and write cycles, is the
-largest part (doc/failures.rst 5.14).
+finished project; the runs of 4cf5b30 and 977bbf8 took 345.5 and 317.
+In the run of d892d12: macro 134, offset 43, reenable 29, ones 25,
+far_rw 22, energy 12, model 11, ramp 6, undecided 1, seq_flow 2, the
+planted faults 14 and the rest under 3. far_rw and ramp are over their
+own lines of the plan's table (20 and 5); in the run of 4cf5b30 macro,
+ones and energy were over theirs too (160, 27.6 and 12.3 against 150,
+25 and 12). Earlier runs of the same benches on a busier machine took
+375 to 448 core-minutes: a run's time depends on which runs share the
+machine with it, and eight runs at a time each take about twice as long
+as one alone. The macro bench, 10 runs of 128 read and write cycles, is
+the largest part (doc/failures.rst 5.14).
 
 ## 5 Tools
 
