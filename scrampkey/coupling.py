@@ -5,11 +5,12 @@
 
 The cell is point-symmetric and its neighbours are mirrored, so Q sees
 on its side what QB sees on the other. Nets that move together in the
-ramp are compared in groups: Q's own bitline against QB's, the
+ramp are compared in groups: Q's own bitline against QB's, the row
 wordlines together, the other bitlines and the ring column bitlines
 together (all held at VSS until DONE). Every other net is compared on
-its own: VDDA, VSS, the header's nets, and each storage node of the
-other cells, whose cells decide apart, so that a cell whose Q couples
+its own: the ring rows' wordline WLR, which has a driver of its own and
+does not fall with the row wordlines at the erase release, VDDA, VSS,
+the header's nets, and each storage node of the other cells, whose cells decide apart, so that a cell whose Q couples
 to a neighbour's Q while its QB couples to another neighbour's QB shows
 both couplings. Ring cell nodes keep the extractor's names. The
 imbalance of a net or group is Q's capacitance to it minus QB's.
@@ -87,10 +88,10 @@ def group(net, column):
         return "own bitline", "own bitline"
     if re.fullmatch(r"r?blb?\d+", net):
         return "other bitlines", "other bitlines"
-    if re.fullmatch(r"wl(\d+|r)", net):
+    if re.fullmatch(r"wl\d+", net):
         return "wordlines", "wordlines"
-    # VDDA, VSS, the header's nets and every storage node of another
-    # cell, each on its own
+    # WLR, VDDA, VSS, the header's nets and every storage node of
+    # another cell, each on its own
     return net, net
 
 

@@ -106,3 +106,12 @@ def test_missing_subcircuit_fails():
 def test_cell_without_capacitance_fails():
     with pytest.raises(NetlistError):
         coupling.cell_imbalances(coupling.capacitors(CASE), 3, 3)
+
+
+def test_ring_wordline_is_apart_from_the_row_wordlines():
+    # an edge-row cell: Q faces its own row's wordline, QB the ring row's
+    edge = CASE.replace("C10 xc5_5_qb wl5 0.030f", "C10 xc5_5_qb wl5 0.0217f\nC14 xc5_5_qb wlr 0.0083f")
+    items = imbalances(edge)
+    assert items["wordlines"].difference_af == pytest.approx(8.3)
+    assert items["wlr"].difference_af == pytest.approx(-8.3)
+    assert items["wlr"].budget_af == coupling.MOVING_BUDGET_AF
