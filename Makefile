@@ -9,7 +9,8 @@ SIM     := build/signoff/scrampkey.sim.energy/spec/energy/tt_sample_1
 CHECKS  := signoff sim benches/checks/checks.toml
 
 .PHONY: all netlists benches gds tables test signoff check readout clean \
-        board-ramp energy-slow ramp-200 offset-planted offset-complement coupling-sensitivity
+        board-ramp energy-slow ramp-200 offset-planted offset-complement coupling-sensitivity \
+        offset-neighbours
 
 all: netlists benches gds
 
@@ -75,6 +76,13 @@ offset-planted: gds
 offset-complement: gds
 	$(CHECKS) offset_base --corner tt
 	$(CHECKS) offset_complement --corner tt
+
+offset-neighbours: gds
+	@for bench in offset_seeded offset_neighbours_plus offset_neighbours_minus; do \
+	    for corner in tt ss_cold; do \
+	        $(CHECKS) $$bench --corner $$corner --at ramp_ns=20,200 || exit $$?; \
+	    done; \
+	done
 
 coupling-sensitivity:
 	$(CHECKS) offset_base --corner tt --schematic

@@ -29,6 +29,10 @@ XDEC a1 a2 a3 a4 wlen erase vdd 0 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 d
 XWL15 dec15 wl wls vdd 0 wldrv
 XWL0 dec0 wl_other wls vdd 0 wldrv
 XWLR en wlr wls vdd 0 wldrv
+* wordline wires as drawn (spice/array.sp)
+CWL wl 0 20.8f
+CWLO wl_other 0 20.8f
+CWLR wlr 0 47.3f
 
 * array supply
 XBIAS vdd 0 ben nb hdr_bias islew={islew}

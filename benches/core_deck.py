@@ -18,7 +18,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from scrampkey import netlist  # noqa: E402
+from scrampkey import coupling, netlist  # noqa: E402
 
 ROWS = 16
 COLUMNS = 16
@@ -74,6 +74,74 @@ def stand_in_shifts(data, ring_paths, skip=()):
 
 def pullup_parameter(path):
     return f"@m.xcore.{path}.msky130_fd_pr__pfet_01v8[delvto]"
+
+
+def _ring_cell_on(cells, column, pairs, nominal_nodes):
+    """Storage nodes of the ring-row cell on column `column` nearer the nominal cell.
+
+    Both ring rows put a cell on each column's bitlines with its access
+    gate on WLR. The one beside the nominal cell is the one whose nodes
+    couple to it; the other lies the whole array away.
+    """
+    found = []
+    for name, nodes in netlist.devices(cells, "core", "sky130_fd_pr__nfet_01v8"):
+        channel = {nodes[0], nodes[2]}
+        if nodes[1] == "wlr" and f"bl{column}" in channel and len(channel) == 2:
+            node = (channel - {f"bl{column}"}).pop()
+            partner = [gate for _, other in netlist.devices(cells, "core", netlist.PMOS_MODEL)
+                       for gate in (other[1],) if {other[0], other[2]} == {node, "vdda"}]
+            if len(partner) != 1:
+                raise netlist.NetlistError(f"ring node {node} has {len(partner)} pull-ups")
+            found.append((node, partner[0]))
+    if len(found) != 2:
+        raise netlist.NetlistError(f"{len(found)} ring cells on bl{column} and WLR, 2 expected")
+
+    def closeness(cell):
+        return sum(pairs.get(tuple(sorted((node, mine))), 0.0) for node in cell for mine in nominal_nodes)
+
+    near, far = sorted(found, key=closeness, reverse=True)
+    if closeness(near) == closeness(far):
+        raise netlist.NetlistError(f"the two ring cells on bl{column} couple alike to the nominal cell")
+    return near
+
+
+def facing_pullups(text, nominal=NOMINAL):
+    """The nominal cell's four nearest neighbours, each as (cell, node, pull-up path,
+    other pull-up path, lift in aF), where `node` is the neighbour's storage node that
+    couples more to the nominal Q, against its QB, than the neighbour's other node does,
+    and the paths are those of the pull-ups on `node` and on the other node.
+
+    A neighbour that decides with `node` high lifts the nominal Q against its QB by
+    `lift` attofarads more than one that decides the other way, so a threshold shift
+    that favours `node` on all four pushes the nominal cell towards Q high. A
+    neighbour past the top or bottom row is the ring cell there; the nominal cell
+    must not sit in the first or last column.
+    """
+    row, column = (int(part) for part in nominal[2:].split("_"))
+    if not 0 < column < COLUMNS - 1:
+        raise netlist.NetlistError(f"{nominal} sits in an edge column")
+    cells = netlist.subcircuits(text)
+    pairs = coupling.capacitors(text)
+    q, qb = f"{nominal}_q", f"{nominal}_qb"
+    sites = [(row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1)]
+    found = []
+    for site_row, site_column in sites:
+        if 0 <= site_row < ROWS:
+            cell = f"xc{site_row}_{site_column}"
+            nodes = (f"{cell}_q", f"{cell}_qb")
+        else:
+            nodes = _ring_cell_on(cells, site_column, pairs, (q, qb))
+            cell = "ring:" + nodes[0]
+
+        def lift(node):
+            return (pairs.get(tuple(sorted((node, q))), 0.0) - pairs.get(tuple(sorted((node, qb))), 0.0)) * 1e18
+
+        first, second = nodes
+        node, other = (first, second) if lift(first) >= lift(second) else (second, first)
+        path = netlist.find_device(text, "core", other, (node, "vdda"), cells=cells)
+        other_path = netlist.find_device(text, "core", node, (other, "vdda"), cells=cells)
+        found.append((cell, node, path, other_path, lift(node) - lift(other)))
+    return found
 
 
 def header_net(flat, net):

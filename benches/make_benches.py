@@ -153,6 +153,41 @@ def take_states(name):
     return lines
 
 
+def take_half_point(name, rise):
+    """Control lines that put Q - QB of every cell into vector `name` at the first time
+    point after `rise` where VDDA is above half the supply. VDDA stays above it from
+    there to the end of the window, so the points above it count back to that one."""
+    lines = ["let vhalf = v(vdd)[length(time) - 1] / 2",
+             f"let above = (v(xdut.vdda) gt vhalf) * (time gt {rise * 1e9:.3f}e-9)",
+             "let at = floor(length(time) * (1 - mean(above)) + 0.5)",
+             f"let {name} = vector({len(CELLS)})"]
+    for number, cell in enumerate(CELLS):
+        lines.append(f"let {name}[{number}] = v(xdut.xarray.{cell}.q)[at] - v(xdut.xarray.{cell}.qb)[at]")
+    return lines
+
+
+def print_differing():
+    """Control lines that print each differing cell with its Q - QB at VDDA = VDD/2 in
+    both power-ups, so that a cell at balance can be told from a residue of the first,
+    and the mean move of every cell's Q - QB there towards its written complement."""
+    return [
+        "let towards = (half1 - half2) * ((state1 gt 0) * 2 - 1) * 1000",
+        "let residue_mv = mean(towards)",
+        'echo "residue_mv = $&residue_mv"',
+        "let index = 0",
+        f"repeat {len(CELLS)}",
+        "  let first = half1[index] * 1000",
+        "  let second = half2[index] * 1000",
+        "  let row = floor(index / 16)",
+        "  let column = index - 16 * row",
+        "  if differ[index] > 0",
+        '    echo "differing cell, row $&row column $&column: Q - QB at VDDA = VDD/2 $&first mV, then $&second mV"',
+        "  end",
+        "  let index = index + 1",
+        "end",
+    ]
+
+
 def complement_data(writes):
     """Control lines that set the PWL of each D source to the complement of state1, one word
     for each write, changing with A at the start of its cycle."""
@@ -185,6 +220,7 @@ def state_comparison(sequence, vectors, tran):
     lines = [f"save {vectors} v(vdd)", f"save {nodes}",
              f"stop when time > {(rises[0] + STATE_DELAY) * 1e9:.1f}n", tran]
     lines += take_states("state1")
+    lines += take_half_point("half1", rises[0])
     if writes:
         lines += complement_data(writes)
         lines += ["delete all", f"stop when time > {(falls[0] - WRITTEN_BEFORE_FALL) * 1e9:.1f}n", "resume"]
@@ -196,6 +232,7 @@ def state_comparison(sequence, vectors, tran):
         ]
     lines += ["delete all", f"stop when time > {(rises[1] + STATE_DELAY) * 1e9:.1f}n", "resume"]
     lines += take_states("state2")
+    lines += take_half_point("half2", rises[1])
     lines += [
         "let differ = (state1 * state2) lt 0",
         f"let differ_bits = mean(differ) * {len(CELLS)}",
@@ -206,6 +243,7 @@ def state_comparison(sequence, vectors, tran):
         'echo "undecided_cells = $&undecided_cells"',
         'echo "key_ones = $&key_ones"',
     ]
+    lines += print_differing()
     return lines
 
 

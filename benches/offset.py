@@ -45,6 +45,13 @@ stand-in shift, so that the neighbours of the nominal cell decide the
 other way. --bracket-mv widens the first bracket for a run whose flip
 lies past 20 mV. --resolution-mv narrows the final bracket for a run
 that compares two offsets more finely than the 0.5 mV of the row.
+
+--neighbours-sigma (CORNER=MV pairs) with --neighbours-sign forces the
+four nearest neighbours: each gets one sigma of the cell's offset
+spread at the corner, in place of its stand-in shift, on the pull-up of
+its storage node that lifts the nominal Q against QB through the
+extracted capacitance, favouring that node high (sign +1) or low
+(sign -1). Their pull-ups and lifts are printed.
 """
 
 import argparse
@@ -94,7 +101,8 @@ class SearchError(RuntimeError):
 class Trials:
     """One ngspice run per trial in a folder, counted."""
 
-    def __init__(self, folder, supply, pullups, target_ns, couple_af=0.0, other=None, spread_sign=1.0):
+    def __init__(self, folder, supply, pullups, target_ns, couple_af=0.0, other=None, spread_sign=1.0,
+                 forced=None):
         self.folder = folder
         self.supply = supply
         data, ring_paths, flat = pullups
@@ -102,6 +110,7 @@ class Trials:
         self.other = other or {}
         self.shifts = {path: spread_sign * shift for path, shift in
                        core_deck.stand_in_shifts(data, ring_paths, skip={core_deck.NOMINAL}).items()}
+        self.shifts.update(forced or {})
         self.flat = flat
         self.max_step_ns = target_ns / STEPS_PER_RAMP
         self.couple_af = couple_af
@@ -198,6 +207,30 @@ def other_pullup(text, flat):
     if flat:
         return netlist.find_device(text, "core", f"{cell}_q", (f"{cell}_qb", "vdda"))
     return cell + "." + netlist.find_device(text, "core_bitcell", "q", ("qb", "vdda"))
+
+
+def corner_value(table, corner):
+    """The value for `corner` in a CORNER=VALUE,... table."""
+    values = {}
+    for entry in table.split(","):
+        name, _, value = entry.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise netlist.NetlistError(f"cannot read {entry!r} of {table!r}") from None
+    if corner not in values:
+        raise netlist.NetlistError(f"no value for corner {corner!r} in {table!r}")
+    return values[corner]
+
+
+def forced_neighbours(text, shift_mv):
+    """Shifts that put `shift_mv` on each neighbour's lifting pull-up and none on its
+    other one, printing each neighbour."""
+    shifts = {}
+    for cell, node, path, other_path, lift_af in core_deck.facing_pullups(text):
+        shifts[path], shifts[other_path] = shift_mv, 0.0
+        print(f"neighbour {cell}: {node} favoured by {shift_mv:+.1f} mV, lift {lift_af:.2f} aF", file=sys.stderr)
+    return shifts
 
 
 def stop_time(ramp_ns):
@@ -320,6 +353,8 @@ def main(argv=None):
     parser.add_argument("--negate-spread", action="store_true")
     parser.add_argument("--bracket-mv", type=float, default=BRACKET_MV)
     parser.add_argument("--resolution-mv", type=float, default=RESOLUTION_MV)
+    parser.add_argument("--neighbours-sigma")
+    parser.add_argument("--neighbours-sign", type=float, choices=(-1.0, 1.0))
     options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -331,10 +366,16 @@ def main(argv=None):
     try:
         pullups = core_deck.pullups(text)
         other = {other_pullup(text, pullups[2]): options.other_mv} if options.other_mv else None
+        forced = None
+        if options.neighbours_sigma:
+            sigma_mv = corner_value(options.neighbours_sigma, os.environ.get("SIGNOFF_CORNER", ""))
+            if options.neighbours_sign is None:
+                sys.exit("offset: --neighbours-sigma needs --neighbours-sign")
+            forced = forced_neighbours(text, options.neighbours_sign * sigma_mv)
     except netlist.NetlistError as error:
         sys.exit(f"offset: {error}")
     trials = Trials(folder, supply, pullups, target_ns, options.couple_af, other,
-                    -1.0 if options.negate_spread else 1.0)
+                    -1.0 if options.negate_spread else 1.0, forced)
     try:
         islew, ramp_ns = calibrate(trials, target_ns)
         known = [(0.0, *trials.zero_point)] if trials.zero_point else []

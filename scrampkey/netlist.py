@@ -61,7 +61,7 @@ def _nodes_and_model(tokens):
     return plain[:-1], plain[-1]
 
 
-def _devices(cells, subcircuit, model):
+def devices(cells, subcircuit, model):
     """Name and nodes of each `model` transistor in `subcircuit`; other devices are passed over."""
     subcircuit = subcircuit.lower()
     if subcircuit not in cells:
@@ -81,7 +81,7 @@ def find_device(text, subcircuit, gate, channel, model=PMOS_MODEL, cells=None):
     cells = subcircuits(text) if cells is None else cells
     gate = gate.lower()
     wanted = sorted(net.lower() for net in channel)
-    matches = [name for name, nodes in _devices(cells, subcircuit, model)
+    matches = [name for name, nodes in devices(cells, subcircuit, model)
                if nodes[1] == gate and sorted((nodes[0], nodes[2])) == wanted]
     if len(matches) != 1:
         raise NetlistError(
@@ -131,7 +131,7 @@ def cross_coupled_pullups(text, exclude=(), top="core", supply="vdda", model=PMO
         raise NetlistError(f"no subcircuit {top}")
     skip = {net.lower() for net in exclude} | set(cells[top.lower()]["ports"])
     storage = {}
-    for name, nodes in _devices(cells, top, model):
+    for name, nodes in devices(cells, top, model):
         channel = {nodes[0], nodes[2]}
         if supply not in channel or len(channel) != 2:
             continue

@@ -18,8 +18,14 @@ COLUMNS = 16
 BITS = 8
 
 # Bitline wire estimate per cell pitch (2.9 um tall, metal 2 at about
-# 0.17 fF/um with neighbours). The wordline wire sits in wldrv.
+# 0.17 fF/um with neighbours)
 BITLINE_WIRE_FF = 0.50
+
+# Wordline wires at their drawn values, as extracted from the core: a row
+# wordline runs 81 um across 18 cells, and WLR runs along both ring rows
+# with its spine. The drawn core leaves them to the extraction.
+WORDLINE_WIRE_FF = 20.8
+RING_WORDLINE_WIRE_FF = 47.3
 
 # Wire estimates of the periphery nets that cross all 16 columns
 # (about 45 um each) and of the short data-line runs
@@ -68,6 +74,12 @@ def array_netlist():
         lines.append(f"CBLB{column} BLB{column} VSS {capacitance:.2f}f")
     for net in RING_BITLINES.split():
         lines.append(f"C{net} {net} VSS {(ROWS + 2) * BITLINE_WIRE_FF:.2f}f")
+    lines.append("")
+
+    lines.append("* wordline wire, as drawn")
+    for row in range(ROWS):
+        lines.append(f"CWL{row} WL{row} VSS {WORDLINE_WIRE_FF:.1f}f")
+    lines.append(f"CWLR WLR VSS {RING_WORDLINE_WIRE_FF:.1f}f")
     lines.append("")
 
     lines.append(".ends array")

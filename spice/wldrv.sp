@@ -3,7 +3,8 @@
 *=====================================================================
 * IN is the active-low decoder output (DEC from rowdec), so WL is high
 * while IN is low. The pull-down returns to WLS, the wordline source
-* that ctrl shares among the 16 drivers.
+* that ctrl shares among the 16 drivers. The wordline wire belongs to
+* the array.
 
 .subckt wldrv IN WL WLS VDD VSS
 
@@ -14,8 +15,5 @@ XP WL IN VDD VDD sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 nf=2
 + ad=0.435 as=0.870 pd=3.58 ps=7.16
 XN WL IN WLS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58
-
-* wire estimate, 45 um across 18 cells at 0.15 fF/um
-CWIRE WL VSS 7f
 
 .ends wldrv

@@ -206,3 +206,79 @@ def test_islew_past_the_diode_range_fails_before_the_run():
 def test_ramp_that_does_not_move_fails():
     with pytest.raises(offset.SearchError):
         offset.calibrate(StandIn(0.0, exponent=0.0), 20.0)
+
+
+# neighbours forced in the offset search
+
+CORE_DECK_SPEC = importlib.util.spec_from_file_location(
+    "core_deck", Path(__file__).parents[1] / "benches" / "core_deck.py")
+core_deck = importlib.util.module_from_spec(CORE_DECK_SPEC)
+CORE_DECK_SPEC.loader.exec_module(core_deck)
+
+NEIGHBOURS = (Path(__file__).parent / "cases" / "neighbours_core.spice").read_text()
+
+
+def neighbours(text=NEIGHBOURS):
+    return {cell: (node, path, other, lift) for cell, node, path, other, lift in core_deck.facing_pullups(text)}
+
+
+def test_each_neighbour_node_lifting_q_is_chosen():
+    found = neighbours()
+    assert found["xc14_14"][:3] == ("xc14_14_q", "x2", "x3")
+    assert found["xc14_14"][3] == pytest.approx(28.0)
+    assert found["xc15_13"][:2] == ("xc15_13_q", "x4")
+    assert found["xc15_13"][3] == pytest.approx(12.0)
+    # QB couples to the nominal QB, so the right neighbour's Q lifts the nominal Q
+    assert found["xc15_15"][:3] == ("xc15_15_q", "x6", "x7")
+    assert found["xc15_15"][3] == pytest.approx(12.0)
+
+
+def test_the_ring_cell_beside_the_nominal_cell_is_taken():
+    found = neighbours()
+    assert found["ring:net_a1"][:3] == ("net_a1", "x8", "x9")
+    assert found["ring:net_a1"][3] == pytest.approx(18.0)
+
+
+def test_the_ring_cell_is_found_the_other_way_round():
+    swapped = NEIGHBOURS.replace("C2 xc15_14_qb net_a2 18a", "C2 xc15_14_qb net_b2 18a")
+    found = neighbours(swapped)
+    assert found["ring:net_b1"][:3] == ("net_b1", "x12", "x13")
+
+
+def test_a_neighbour_lifting_qb_turns_the_choice():
+    turned = NEIGHBOURS.replace("C0 xc15_14_q xc14_14_q 28a", "C0 xc15_14_qb xc14_14_q 28a")
+    node, path, other, lift = neighbours(turned)["xc14_14"]
+    assert (node, path, other) == ("xc14_14_qb", "x3", "x2")
+    assert lift == pytest.approx(28.0)
+
+
+def test_ring_cells_alike_fail():
+    alike = NEIGHBOURS.replace("C6 net_b1 vdda 0.2f", "C6 net_b1 xc15_14_qb 18a")
+    with pytest.raises(offset.netlist.NetlistError):
+        core_deck.facing_pullups(alike)
+
+
+def test_a_missing_ring_cell_fails():
+    with pytest.raises(offset.netlist.NetlistError):
+        core_deck.facing_pullups(NEIGHBOURS.replace("X14 net_b1 wlr bl14", "X14 net_b1 wl15 bl14"))
+
+
+def test_an_edge_column_fails():
+    with pytest.raises(offset.netlist.NetlistError):
+        core_deck.facing_pullups(NEIGHBOURS, nominal="xc15_15")
+
+
+def test_forced_shifts_favour_the_lifting_node():
+    shifts = offset.forced_neighbours(NEIGHBOURS, -85.1)
+    assert shifts["x2"] == -85.1 and shifts["x3"] == 0.0
+    assert shifts["x8"] == -85.1 and shifts["x9"] == 0.0
+    assert len(shifts) == 8
+
+
+def test_corner_table():
+    assert offset.corner_value("tt=90.7,ss_cold=85.1", "ss_cold") == pytest.approx(85.1)
+    assert offset.corner_value("tt=90.7,ss_cold=85.1", "tt") == pytest.approx(90.7)
+    with pytest.raises(offset.netlist.NetlistError):
+        offset.corner_value("tt=90.7,ss_cold=85.1", "sf_hot")
+    with pytest.raises(offset.netlist.NetlistError):
+        offset.corner_value("tt=ninety", "tt")
