@@ -7,9 +7,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIM     := build/signoff/scrampkey.sim.energy/spec/energy/tt_sample_1
 
 CHECKS  := signoff sim benches/checks/checks.toml
+ARRAY   := build/signoff/scrampkey-checks.sim.array_powerup
 
 .PHONY: all netlists benches gds tables test signoff check readout clean \
-        board-ramp energy-slow ramp-200 offset-planted offset-complement coupling-sensitivity
+        board-ramp energy-slow ramp-200 offset-planted offset-complement coupling-sensitivity \
+        array-powerup
 
 all: netlists benches gds
 
@@ -80,6 +82,11 @@ coupling-sensitivity:
 	$(CHECKS) offset_base --corner tt --schematic
 	$(CHECKS) offset_couple_10 --corner tt --schematic
 	$(CHECKS) offset_couple_100 --corner tt --schematic
+
+# The samples run two at a time, because signoff otherwise takes every core.
+array-powerup: gds
+	$(CHECKS) array_powerup --corner tt --samples 16 -j 2
+	$(PYTHON) scripts/array_stats.py $(ARRAY) --samples 16
 
 clean:
 	rm -rf build
