@@ -8,6 +8,9 @@ Each cell decides on its own mismatch (the kit's delvto of the sample),
 with no stand-in shifts. The run stops once every data cell has Q and QB
 apart by 60 % of VDDA and VDDA is past 90 % of VDD. key.txt in the run
 folder holds the key as keystats writes it.
+
+Run it with mismatch samples. A nominal run leaves every cell at its
+metastable point, so the key would be set by the step sequence.
 """
 
 import os
@@ -28,8 +31,8 @@ COLUMNS = core_deck.COLUMNS
 DECIDED_SPLIT = 0.6
 RAMP_END_LEVEL = 0.905
 STOP_NS = 700.0
-# 40 ns is the fastest ramp of the corner budget; a larger step lets
-# near-balanced cells be decided by the step sequence.
+# A 400th of 40 ns, the fastest ramp of the corner budget. A larger step
+# lets the step sequence decide the cells near balance.
 MAX_STEP_NS = 0.1
 STEPS_PER_RAMP = 400
 

@@ -199,7 +199,10 @@ and the whole-macro decks from their scripts, and `make tables` writes
 the gm/ID and delay tables that the devices were sized from into
 `build/tables`. The runs outside the sign-off are make targets:
 `board-ramp`, `energy-slow`, `ramp-200`, `offset-planted`,
-`offset-complement` and `coupling-sensitivity`.
+`offset-complement`, `coupling-sensitivity` and `array-powerup`. The
+last powers up the extracted core at 16 mismatch samples (tt, two at a
+time) and prints each key's ones fraction, the neighbour correlations
+along rows and columns and the mean Hamming distance between samples.
 
 The whole check took 303.8 core-minutes in the run of d892d12 (45
 minutes on 8 cores), within the 380 that the plan sets for the
@@ -239,7 +242,7 @@ everything that failed stands in `signoff/pending` with its reason.
 | model/        | real-number model of the macro                            |
 | rtl/          | sequencer                                                 |
 | flow/         | OpenROAD flow settings and constraints of the sequencer   |
-| scrampkey/    | Python measurements (PSNM, ramp, energy, readout, coupling, noise) and report readers |
+| scrampkey/    | Python measurements (PSNM, ramp, energy, readout, coupling, noise, key statistics) and report readers |
 | sizing/       | gm/ID and delay table generator                           |
 | signoff/      | sign-off configurations, locked limits and pending list   |
 | doc/          | datasheet, review table, failure log and plots            |
