@@ -10,7 +10,7 @@ of the ramp bench. Its Q-side pull-up is found in $SIGNOFF_NETLIST by
 its nets, and its own delvto, which already holds the corner shift, is
 raised by the trial shift.
 
-islew starts from the fit of the typical corner, and then comes from
+islew starts from the fit of the corner's own earlier runs, and then comes from
 the ramp taken as a fixed delay plus a slope set by the mirror,
 a + b / islew, through the last two runs (the inverse law after one),
 until the ramp is within 5 % of the target. A ramp run stops at the
@@ -81,10 +81,17 @@ FIRST_PROBE_MV = 2.0
 DIODE_L_PER_ISLEW = 0.84
 MAX_DIODE_L_UM = 20.2
 MAX_ISLEW = MAX_DIODE_L_UM / DIODE_L_PER_ISLEW
-# a + b / islew through the two tt calibration runs of the drawn core
-# that reached 20.03 ns at islew 5.116 and 203.7 ns at islew 0.3152
-TT_DELAY_NS = 8.0
-TT_SLOPE_NS = 61.7
+# Ramp as a + b / islew at each corner, in ns, through the islews at
+# which the sign-off run of d892d12 settled at both ends of the window.
+# A calibration that starts there ends in one run where the core is as
+# it was; at tt alone it took one run, elsewhere two or three.
+RAMP_FITS = {
+    "tt":      (7.99, 61.54),
+    "ss_cold": (10.61, 103.0),
+    "ss_hot":  (10.34, 99.15),
+    "fs_cold": (7.23, 116.4),
+    "sf_hot":  (8.70, 36.22),
+}
 FIGURE_LEVEL = 0.5
 DECIDED_SPLIT = 0.6
 RAMP_END_LEVEL = 0.905
@@ -265,18 +272,17 @@ def next_islew(points, target_ns):
     return guess
 
 
-def first_islew(target_ns):
-    """Starting islew: the ramp of the typical corner taken as a fixed
-    TT_DELAY_NS plus TT_SLOPE_NS / islew, which gives 5.1 at 20 ns and
-    0.32 at 200 ns, the values the tt calibration of the drawn core
-    settled on."""
-    return TT_SLOPE_NS / max(target_ns - TT_DELAY_NS, 0.1 * target_ns)
+def first_islew(target_ns, corner="tt"):
+    """Starting islew: the corner's ramp fit, or the typical one for a corner
+    not in RAMP_FITS, solved for the target."""
+    delay_ns, slope_ns = RAMP_FITS.get(corner, RAMP_FITS["tt"])
+    return slope_ns / max(target_ns - delay_ns, 0.1 * target_ns)
 
 
-def calibrate(trials, target_ns):
+def calibrate(trials, target_ns, corner="tt"):
     """islew for the target ramp, within RAMP_TOLERANCE, and the ramp seen there."""
     points = []
-    islew = first_islew(target_ns)
+    islew = first_islew(target_ns, corner)
     for _ in range(CALIBRATION_RUNS):
         ramp_ns = trials.ramp(islew, stop_time(1.5 * max(target_ns, 100.0)))
         if abs(ramp_ns / target_ns - 1.0) <= RAMP_TOLERANCE:
@@ -377,7 +383,7 @@ def main(argv=None):
     trials = Trials(folder, supply, pullups, target_ns, options.couple_af, other,
                     -1.0 if options.negate_spread else 1.0, forced)
     try:
-        islew, ramp_ns = calibrate(trials, target_ns)
+        islew, ramp_ns = calibrate(trials, target_ns, os.environ.get("SIGNOFF_CORNER", "tt"))
         known = [(0.0, *trials.zero_point)] if trials.zero_point else []
         offset, width, high_state = search(trials, islew, stop_time(ramp_ns), options.bracket_mv, known,
                                            options.resolution_mv)

@@ -181,6 +181,20 @@ def test_calibration_with_a_delay_needs_three_runs():
     assert trials.count == 3
 
 
+@pytest.mark.parametrize("corner", ["ss_cold", "sf_hot"])
+@pytest.mark.parametrize("target", [20.0, 200.0])
+def test_calibration_from_the_corner_fit_takes_one_run(corner, target):
+    trials = Delayed(*offset.RAMP_FITS[corner])
+    islew, ramp = offset.calibrate(trials, target, corner)
+    assert ramp == pytest.approx(target)
+    assert trials.count == 1
+
+
+def test_an_unknown_corner_starts_from_the_typical_fit():
+    assert offset.first_islew(20.0, "fs_hot") == offset.first_islew(20.0, "tt")
+    assert offset.first_islew(20.0, "ss_cold") == pytest.approx(103.0 / (20.0 - 10.61))
+
+
 # failures
 
 def test_target_under_the_ramp_floor_fails_after_two_runs():
