@@ -4,13 +4,17 @@
 # =====================================================================
 """Draw the PUF array of scrampkey in gdstk.
 
-Every cell is the same point-symmetric thin cell: the half on the
-left of the centre is drawn and turned through 180 degrees about the
-centre to give the other half, so Q and QB see the same wires. Cells
-are mirrored in x and y across the array, so contacts on the cell
-edges are shared and every neighbour is a mirror image. The ring
-cells are bitcells too, so an edge cell has storage nodes on every
-side, as an interior cell does.
+Every cell is the same point-symmetric cell: the half on the left of
+the centre is drawn and turned through 180 degrees about the centre to
+give the other half, so Q and QB see the same wires. Rows are placed by
+translation and columns are mirrored in x, so the surroundings of every
+cell are point-symmetric about its centre as well. Across a row edge a
+storage node faces the taps and supply contacts of the next row, not a
+storage node, and nothing is shared there: each cell has its own
+bitline contact and taps. Across a column edge the wordline contact and
+the VSS line are shared with the mirrored neighbour. The ring cells are
+bitcells too, so an edge cell has storage nodes on every side, as an
+interior cell does.
 
     python3 layout/array.py OUT.gds [TOP]
 """
@@ -49,31 +53,38 @@ PIN   = 16
 ROWS    = 16
 COLUMNS = 16
 
-WIDTH  = 4.51
-HEIGHT = 1.64
+WIDTH  = 4.85
+HEIGHT = 2.19             # taps and access diffusion 0.075 (poly.4) clear of the shield
 
 # columns of the left half
-NDIFF_X0   = 0.245        # pull-down diffusion, 0.64 wide
-ACCESS_X0  = 0.465        # access diffusion, 0.42 wide, flush with its inner side
-NDIFF_X1   = 0.885
-PDIFF_X0   = 1.515        # pull-up diffusion, 0.42 wide
-PDIFF_X1   = 1.935
-NSDM_X1    = 1.39         # n implant of the middle band
-PSDM_X1    = 1.01         # p implant of the tap band
+NDIFF_X0   = 0.415        # pull-down diffusion, 0.64 wide; gate end 0.21 (poly.2) from the wordline column
+ACCESS_X0  = 0.635        # access diffusion, 0.42 wide, flush with its inner side
+NDIFF_X1   = 1.055
+PDIFF_X0   = 1.685        # pull-up diffusion, 0.42 wide
+PDIFF_X1   = 2.105
+NSDM_X1    = 1.56         # n implant of the middle band
+PSDM_X1    = 1.18         # p implant of the tap band
 
 # rows of the left half
-WORDLINE_Y = 0.26
-NODE_Y     = 0.48         # Q contacts
-STEP_Y     = 0.70         # access to pull-down width step
-GATE_Y     = 1.065        # left inverter gate, driven by QB
-SOURCE_Y   = 1.28         # VSS and VDDA contacts
-TAP_Y      = 1.44         # butted taps from here to the shared edge
-TAP_END    = 0.20         # taps run this far past the edge
+ACCESS_Y0  = 0.15         # access diffusion end
+BITLINE_Y  = 0.275        # bitline contact, 0.04 inside the diffusion end
+WORDLINE_Y = 0.535
+NODE_Y     = 0.755        # Q contacts
+STEP_Y     = 0.975        # access to pull-down width step
+GATE_Y     = 1.34         # left inverter gate, driven by QB
+SOURCE_Y   = 1.555        # VSS and VDDA contacts
+TAP_Y      = 1.715        # butted taps from here up
+TIE_Y      = 1.915        # tap contacts and supply bars
+TAP_Y1     = 2.04         # tap end
 
-CUT     = 0.17            # licon and mcon
-HALF    = CUT / 2
-VIA_CUT = 0.15
+SHIELD     = 0.075        # half width of the VSS poly on the row edge
+COVER_Y    = 1.475        # wordline poly on the column edge, 0.135 past the gate
+
+CUT      = 0.17           # licon and mcon
+HALF     = CUT / 2
+VIA_CUT  = 0.15
 VIA2_CUT = 0.20
+SPACE    = 0.17           # li1 spacing
 
 
 def snap(value):
@@ -103,7 +114,7 @@ class Half:
 # ---------------------------------------------------------------------
 
 def _frame(cell):
-    """Devices, taps, supplies and bitline contacts common to both cells."""
+    """Devices, taps, supplies, shields and bitline contacts common to both cells."""
     half = Half(cell)
     w, h = WIDTH, HEIGHT
     access_x = (ACCESS_X0 + NDIFF_X1) / 2
@@ -111,18 +122,18 @@ def _frame(cell):
     pdiff_x = (PDIFF_X0 + PDIFF_X1) / 2
 
     # wells and implants
-    half.box(NWELL, PDIFF_X0 - 0.18, -TAP_END - 0.18, w - PDIFF_X0 + 0.18, h + TAP_END + 0.18, image=False)
-    half.box(NSDM, 0, TAP_END, NSDM_X1, TAP_Y)
-    half.box(PSDM, NSDM_X1, TAP_END, w - NSDM_X1, TAP_Y, image=False)
-    half.box(PSDM, 0, TAP_Y, PSDM_X1, h + TAP_END)
-    half.box(NSDM, PSDM_X1, TAP_Y, w, h + TAP_END)
+    half.box(NWELL, PDIFF_X0 - 0.18, -0.18, w - PDIFF_X0 + 0.18, h + 0.18, image=False)
+    half.box(NSDM, 0, 0, NSDM_X1, TAP_Y)
+    half.box(PSDM, NSDM_X1, h - TAP_Y, w - NSDM_X1, TAP_Y, image=False)
+    half.box(PSDM, 0, TAP_Y, PSDM_X1, h)
+    half.box(NSDM, PSDM_X1, TAP_Y, w, h)
 
     # diffusion, with the taps butted to the source ends
-    half.box(DIFF, ACCESS_X0, -TAP_END, NDIFF_X1, STEP_Y)
+    half.box(DIFF, ACCESS_X0, ACCESS_Y0, NDIFF_X1, STEP_Y)
     half.box(DIFF, NDIFF_X0, STEP_Y, NDIFF_X1, TAP_Y)
-    half.box(TAP, NDIFF_X0, TAP_Y, NDIFF_X1, h + TAP_END)
+    half.box(TAP, NDIFF_X0, TAP_Y, NDIFF_X1, TAP_Y1)
     half.box(DIFF, PDIFF_X0, NODE_Y - HALF - 0.04, PDIFF_X1, TAP_Y)
-    half.box(TAP, PDIFF_X0, TAP_Y, PDIFF_X1, h + TAP_END)
+    half.box(TAP, PDIFF_X0, TAP_Y, PDIFF_X1, TAP_Y1)
 
     # poly: wordline stub shared with the x neighbour, inverter gate out to its pad at the centre
     half.box(POLY, -0.165, WORDLINE_Y - 0.075, NDIFF_X1 + 0.13, WORDLINE_Y + 0.075)
@@ -132,35 +143,60 @@ def _frame(cell):
     half.cut(LICON, 0, WORDLINE_Y)
     half.cut(LICON, w / 2, GATE_Y)
 
-    # Both gate pads sit under one npc shape, and the wordline npc runs
-    # to the edge, because npc pieces closer than 0.27 must be merged.
+    # The wordline poly runs up the column edge past the gate end, so the
+    # gate ends of mirrored neighbours face the wordline and not each other.
+    half.box(POLY, -0.075, WORDLINE_Y, 0.075, COVER_Y)
+
+    # VSS poly along the row edge, between the gates of one row and the
+    # next, tied at the corner to the VSS bar
+    half.box(POLY, 0, -SHIELD, w, SHIELD)
+    half.box(POLY, -0.165, h - 0.135, 0.165, h + 0.135)
+    half.cut(LICON, 0, h)
+
+    # The wordline npc runs down to the row edge to merge with the tie
+    # npc of the row below, because npc pieces closer than 0.27 must be merged.
     half.box(NPC, -0.185, 0, 0.185, WORDLINE_Y + HALF + 0.1)
+    half.box(NPC, -0.185, h - 0.185, 0.185, h + 0.185)
     half.box(NPC, w / 2 - 0.185, h - GATE_Y - HALF - 0.1, w / 2 + 0.185, GATE_Y + HALF + 0.1, image=False)
 
     # diffusion and tap contacts
-    for x, y in ((access_x, 0), (access_x, NODE_Y), (source_x, SOURCE_Y), (source_x, h),
-                 (pdiff_x, NODE_Y), (pdiff_x, SOURCE_Y), (pdiff_x, h)):
+    for x, y in ((access_x, BITLINE_Y), (access_x, NODE_Y), (source_x, SOURCE_Y), (source_x, TIE_Y),
+                 (pdiff_x, NODE_Y), (pdiff_x, SOURCE_Y), (pdiff_x, TIE_Y)):
         half.cut(LICON, x, y)
 
     # local interconnect
     half.box(LI, -HALF, WORDLINE_Y - HALF - 0.08, HALF, h / 2 + HALF)
-    half.box(LI, access_x - HALF, -HALF - 0.08, access_x + HALF, HALF + 0.08)
-    half.box(LI, source_x - HALF, SOURCE_Y - HALF - 0.08, source_x + HALF, h + HALF + 0.08)
-    half.box(LI, -HALF, h - HALF, source_x + HALF, h + HALF)
-    half.box(LI, pdiff_x - HALF, SOURCE_Y - HALF - 0.08, pdiff_x + HALF, h + HALF + 0.08)
+    half.box(LI, access_x - HALF, BITLINE_Y - HALF - 0.08, access_x + HALF, BITLINE_Y + HALF + 0.08)
+    half.box(LI, source_x - HALF, SOURCE_Y - HALF - 0.08, source_x + HALF, TIE_Y + HALF + 0.08)
+    half.box(LI, pdiff_x - HALF, SOURCE_Y - HALF - 0.08, pdiff_x + HALF, TIE_Y + HALF + 0.08)
+    half.box(LI, -HALF, TIE_Y, HALF, h + HALF + 0.08)
+
+    # Supply bars along the tap band, VSS from the corner and VDDA on to
+    # the bitline contact of the other half. With the bitline pad they
+    # cover every storage bar seen across the row edge, so li1 of one
+    # row does not face li1 of the next.
+    vdda_end = w - access_x - HALF - SPACE
+    half.box(LI, -HALF, TIE_Y - HALF, pdiff_x - HALF - SPACE, TIE_Y + HALF)
+    half.box(LI, pdiff_x - HALF, TIE_Y - HALF, vdda_end, TIE_Y + HALF)
 
     # stacks to metal: wordline, bitline, VSS corner, VDDA
     half.cut(MCON, 0, h / 2)
-    for x, y in ((access_x, 0), (0, h), (pdiff_x, h)):
+    for x, y in ((access_x, BITLINE_Y), (0, TIE_Y), (pdiff_x, TIE_Y)):
         half.cut(MCON, x, y)
         half.box(MET1, x - 0.14, y - 0.16, x + 0.14, y + 0.16)
         half.cut(VIA, x, y, VIA_CUT)
     half.box(MET1, -0.145, h / 2 - 0.13, w + 0.145, h / 2 + 0.13, image=False)
 
+    # The supply bars are doubled on met1. Through the gaps between the
+    # contact pads the met1 wordline of the row below reached the Q bar
+    # (3.4 aF from an edge row to WLR).
+    half.box(MET1, -0.14, TIE_Y - 0.16, pdiff_x - 0.28, TIE_Y + 0.16)
+    half.box(MET1, pdiff_x - 0.14, TIE_Y - 0.16, w - access_x - 0.28, TIE_Y + 0.16)
+
     half.box(MET2, access_x - 0.13, -0.16, access_x + 0.13, h + 0.16)
     half.box(MET2, -0.13, -0.16, 0.13, h + 0.16)
-    half.box(MET2, pdiff_x - 0.185, h - 0.185, pdiff_x + 0.185, h + 0.185)
-    half.cut(VIA2, pdiff_x, h, VIA2_CUT)
+    half.box(MET2, pdiff_x - 0.185, TIE_Y - 0.185, pdiff_x + 0.185, TIE_Y + 0.185)
+    half.cut(VIA2, pdiff_x, TIE_Y, VIA2_CUT)
 
     # VDDA runs on met3 along the column, over the pull-ups and clear of
     # the bitlines. Rows of met3 across the cell put about 1.8 fF from each
@@ -178,16 +214,6 @@ def bitcell(library, name="bitcell"):
     # Q bar over both drains to the right gate pad
     half.box(LI, access_x - HALF - 0.08, NODE_Y - HALF, w / 2 + 0.165, NODE_Y + HALF)
     half.box(LI, w / 2 - 0.165, NODE_Y - HALF, w / 2 + 0.165, h - GATE_Y + HALF)
-
-    # VDDA shield on the row edge, between this Q bar and the Q bar of the
-    # cell mirrored below, from 0.17 past the bitline contact to the VDDA
-    # stub of the other half. It took the extracted Q to neighbour Q
-    # coupling from 69.65 aF to 28.19 aF; the rest passes the Q gate poly
-    # of the other inverter and the 0.17 gap beside the bitline contact,
-    # which the strip does not cross (doc/failures.rst 5.11). A met1
-    # strip over it changed nothing in the extraction and is not drawn.
-    vdda_x = w - (PDIFF_X0 + PDIFF_X1) / 2
-    half.box(LI, access_x + HALF + 0.17, -HALF, vdda_x, HALF)
     return cell
 
 
@@ -211,13 +237,11 @@ VSS_WIDTH   = 1.00
 
 
 def _place(cell, child, column, row):
-    """Places a cell at a grid site, mirrored on odd columns and rows."""
-    flip_x, flip_y = column % 2 == 1, row % 2 == 1
-    x = (column + flip_x) * WIDTH
-    y = (row + flip_y) * HEIGHT
-    rotation = 3.141592653589793 if flip_x else 0
-    reflect = flip_x != flip_y
-    cell.add(gdstk.Reference(child, (snap(x), snap(y)), rotation=rotation, x_reflection=reflect))
+    """Places a cell at a grid site, mirrored in x on odd columns."""
+    flip = column % 2 == 1
+    x = (column + flip) * WIDTH
+    rotation = 3.141592653589793 if flip else 0
+    cell.add(gdstk.Reference(child, (snap(x), snap(row * HEIGHT)), rotation=rotation, x_reflection=flip))
 
 
 def _box(cell, layer, x0, y0, x1, y1):
