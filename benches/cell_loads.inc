@@ -30,9 +30,9 @@ XWL15 dec15 wl wls vdd 0 wldrv
 XWL0 dec0 wl_other wls vdd 0 wldrv
 XWLR en wlr wls vdd 0 wldrv
 * wordline wires as drawn (spice/array.sp)
-CWL wl 0 20.8f
-CWLO wl_other 0 20.8f
-CWLR wlr 0 47.3f
+CWL wl 0 26.8f
+CWLO wl_other 0 26.8f
+CWLR wlr 0 60.1f
 
 * array supply
 XBIAS vdd 0 ben nb hdr_bias islew={islew}
@@ -60,8 +60,8 @@ XROW13 blr blbr wl vdda 0 bitcell
 XROW14 blr blbr wl vdda 0 bitcell
 XROW15 blr blbr wl vdda 0 bitcell
 XPRER blr blbr pre_n blclr vdd 0 precharge
-CBLR blr 0 9.0f
-CBLBR blbr 0 9.0f
+CBLR blr 0 10.3f
+CBLBR blbr 0 10.3f
 
 * column loads, the other rows on one driven wordline
 XCOL1 bl blb wl_other vdda 0 bitcell
@@ -81,8 +81,8 @@ XCOL14 bl blb wl_other vdda 0 bitcell
 XCOL15 bl blb wl_other vdda 0 bitcell
 XRING1 bl blb wlr vdda 0 dummycell
 XRING2 bl blb wlr vdda 0 dummycell
-CBL bl 0 9.0f
-CBLB blb 0 9.0f
+CBL bl 0 10.3f
+CBLB blb 0 10.3f
 
 * column periphery
 XPRE bl blb pre_n blclr vdd 0 precharge

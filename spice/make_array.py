@@ -17,15 +17,13 @@ ROWS = 16
 COLUMNS = 16
 BITS = 8
 
-# Bitline wire estimate per cell pitch (2.9 um tall, metal 2 at about
-# 0.17 fF/um with neighbours)
-BITLINE_WIRE_FF = 0.50
-
-# Wordline wires at their drawn values, as extracted from the core: a row
-# wordline runs 81 um across 18 cells, and WLR runs along both ring rows
-# with its spine. The drawn core leaves them to the extraction.
-WORDLINE_WIRE_FF = 20.8
-RING_WORDLINE_WIRE_FF = 47.3
+# Wires at their drawn values, as extracted from the core with rows placed
+# by translation: a bitline runs 39 um down 18 cells, a row wordline 87 um
+# across 18 cells, and WLR along both ring rows and their spine. The drawn
+# core leaves them to the extraction.
+BITLINE_WIRE_FF = 10.3
+WORDLINE_WIRE_FF = 26.8
+RING_WORDLINE_WIRE_FF = 60.1
 
 # Wire estimates of the periphery nets that cross all 16 columns
 # (about 45 um each) and of the short data-line runs
@@ -67,13 +65,12 @@ def array_netlist():
 
     lines += ring("dummycell")
 
-    lines.append("* bitline wire, 18 pitches")
+    lines.append("* bitline wire, as drawn")
     for column in range(COLUMNS):
-        capacitance = (ROWS + 2) * BITLINE_WIRE_FF
-        lines.append(f"CBL{column}  BL{column}  VSS {capacitance:.2f}f")
-        lines.append(f"CBLB{column} BLB{column} VSS {capacitance:.2f}f")
+        lines.append(f"CBL{column}  BL{column}  VSS {BITLINE_WIRE_FF:.1f}f")
+        lines.append(f"CBLB{column} BLB{column} VSS {BITLINE_WIRE_FF:.1f}f")
     for net in RING_BITLINES.split():
-        lines.append(f"C{net} {net} VSS {(ROWS + 2) * BITLINE_WIRE_FF:.2f}f")
+        lines.append(f"C{net} {net} VSS {BITLINE_WIRE_FF:.1f}f")
     lines.append("")
 
     lines.append("* wordline wire, as drawn")

@@ -59,7 +59,7 @@ XDRV15 dec15 wl15 wls vdd 0 wldrv
 *---------------------------------------------------------------------
 * Loads
 *---------------------------------------------------------------------
-* 36 access gates of 0.42/0.15 um and 20.8 fF of drawn wire on each wordline
+* 36 access gates of 0.42/0.15 um and 26.8 fF of drawn wire on each wordline
 XLWL0  0 wl0  0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 nf=36 ad=2.19 as=2.31 pd=25.6 ps=27.0
 XLWL1  0 wl1  0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 nf=36 ad=2.19 as=2.31 pd=25.6 ps=27.0
 XLWL2  0 wl2  0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 nf=36 ad=2.19 as=2.31 pd=25.6 ps=27.0
@@ -76,22 +76,22 @@ XLWL12 0 wl12 0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 nf=36 ad=2.19 as=2.31 p
 XLWL13 0 wl13 0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 nf=36 ad=2.19 as=2.31 pd=25.6 ps=27.0
 XLWL14 0 wl14 0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 nf=36 ad=2.19 as=2.31 pd=25.6 ps=27.0
 XLWL15 0 wl15 0 0 sky130_fd_pr__nfet_01v8 w=15.12 l=0.15 nf=36 ad=2.19 as=2.31 pd=25.6 ps=27.0
-CLWL0  wl0  0 20.8f
-CLWL1  wl1  0 20.8f
-CLWL2  wl2  0 20.8f
-CLWL3  wl3  0 20.8f
-CLWL4  wl4  0 20.8f
-CLWL5  wl5  0 20.8f
-CLWL6  wl6  0 20.8f
-CLWL7  wl7  0 20.8f
-CLWL8  wl8  0 20.8f
-CLWL9  wl9  0 20.8f
-CLWL10 wl10 0 20.8f
-CLWL11 wl11 0 20.8f
-CLWL12 wl12 0 20.8f
-CLWL13 wl13 0 20.8f
-CLWL14 wl14 0 20.8f
-CLWL15 wl15 0 20.8f
+CLWL0  wl0  0 26.8f
+CLWL1  wl1  0 26.8f
+CLWL2  wl2  0 26.8f
+CLWL3  wl3  0 26.8f
+CLWL4  wl4  0 26.8f
+CLWL5  wl5  0 26.8f
+CLWL6  wl6  0 26.8f
+CLWL7  wl7  0 26.8f
+CLWL8  wl8  0 26.8f
+CLWL9  wl9  0 26.8f
+CLWL10 wl10 0 26.8f
+CLWL11 wl11 0 26.8f
+CLWL12 wl12 0 26.8f
+CLWL13 wl13 0 26.8f
+CLWL14 wl14 0 26.8f
+CLWL15 wl15 0 26.8f
 
 * precharge, 16 blocks of 3 PMOS 1 um and 2 NMOS, and 8 DL precharges of 3 PMOS 1 um
 XLPREP vdd pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=72 l=0.15 nf=72 ad=10.4 as=10.6 pd=92.3 ps=93.6
