@@ -76,12 +76,15 @@ def pullup_parameter(path):
     return f"@m.xcore.{path}.msky130_fd_pr__pfet_01v8[delvto]"
 
 
-def _ring_cell_on(cells, column, pairs, nominal_nodes):
-    """Storage nodes of the ring-row cell on column `column` nearer the nominal cell.
+def _ring_cells_on(cells, column, pairs, nominal_nodes):
+    """Storage nodes of the ring-row cell on column `column` beside the nominal cell,
+    or of both ring-row cells on it where neither couples to the nominal cell.
 
     Both ring rows put a cell on each column's bitlines with its access
     gate on WLR. The one beside the nominal cell is the one whose nodes
-    couple to it; the other lies the whole array away.
+    couple to it; the other lies the whole array away. Where the
+    extraction gives neither any capacitance to the nominal cell, the
+    two cannot be told apart by it, and both are returned.
     """
     found = []
     for name, nodes in netlist.devices(cells, "core", "sky130_fd_pr__nfet_01v8"):
@@ -100,9 +103,11 @@ def _ring_cell_on(cells, column, pairs, nominal_nodes):
         return sum(pairs.get(tuple(sorted((node, mine))), 0.0) for node in cell for mine in nominal_nodes)
 
     near, far = sorted(found, key=closeness, reverse=True)
+    if closeness(near) == closeness(far) == 0.0:
+        return [near, far]
     if closeness(near) == closeness(far):
         raise netlist.NetlistError(f"the two ring cells on bl{column} couple alike to the nominal cell")
-    return near
+    return [near]
 
 
 def facing_pullups(text, nominal=NOMINAL):
@@ -114,7 +119,8 @@ def facing_pullups(text, nominal=NOMINAL):
     A neighbour that decides with `node` high lifts the nominal Q against its QB by
     `lift` attofarads more than one that decides the other way, so a threshold shift
     that favours `node` on all four pushes the nominal cell towards Q high. A
-    neighbour past the top or bottom row is the ring cell there; the nominal cell
+    neighbour past the top or bottom row is the ring cell there, or both ring-row
+    cells of the column where neither couples to the nominal cell; the nominal cell
     must not sit in the first or last column.
     """
     row, column = (int(part) for part in nominal[2:].split("_"))
@@ -124,19 +130,19 @@ def facing_pullups(text, nominal=NOMINAL):
     pairs = coupling.capacitors(text)
     q, qb = f"{nominal}_q", f"{nominal}_qb"
     sites = [(row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1)]
-    found = []
+    def lift(node):
+        return (pairs.get(tuple(sorted((node, q))), 0.0) - pairs.get(tuple(sorted((node, qb))), 0.0)) * 1e18
+
+    chosen = []
     for site_row, site_column in sites:
         if 0 <= site_row < ROWS:
             cell = f"xc{site_row}_{site_column}"
-            nodes = (f"{cell}_q", f"{cell}_qb")
+            chosen.append((cell, (f"{cell}_q", f"{cell}_qb")))
         else:
-            nodes = _ring_cell_on(cells, site_column, pairs, (q, qb))
-            cell = "ring:" + nodes[0]
+            chosen += [("ring:" + nodes[0], nodes) for nodes in _ring_cells_on(cells, site_column, pairs, (q, qb))]
 
-        def lift(node):
-            return (pairs.get(tuple(sorted((node, q))), 0.0) - pairs.get(tuple(sorted((node, qb))), 0.0)) * 1e18
-
-        first, second = nodes
+    found = []
+    for cell, (first, second) in chosen:
         node, other = (first, second) if lift(first) >= lift(second) else (second, first)
         path = netlist.find_device(text, "core", other, (node, "vdda"), cells=cells)
         other_path = netlist.find_device(text, "core", node, (other, "vdda"), cells=cells)

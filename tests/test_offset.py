@@ -272,6 +272,15 @@ def test_ring_cells_alike_fail():
         core_deck.facing_pullups(alike)
 
 
+def test_ring_cells_that_couple_to_nothing_are_both_forced():
+    apart = NEIGHBOURS.replace("C2 xc15_14_qb net_a2 18a", "C2 xc15_14_qb vdda 18a")
+    found = neighbours(apart)
+    assert found["ring:net_a1"][:3] == ("net_a1", "x8", "x9")
+    assert found["ring:net_b1"][:3] == ("net_b1", "x12", "x13")
+    assert found["ring:net_a1"][3] == found["ring:net_b1"][3] == 0.0
+    assert len(found) == 5
+
+
 def test_a_missing_ring_cell_fails():
     with pytest.raises(offset.netlist.NetlistError):
         core_deck.facing_pullups(NEIGHBOURS.replace("X14 net_b1 wlr bl14", "X14 net_b1 wl15 bl14"))
