@@ -52,9 +52,29 @@ WRITTEN_BEFORE_FALL = 5e-9
 NO_BYPASS = {"standby", "reenable"}
 
 
+# Gear at a 1 ns step damps a latch's unstable mode, so a cell that ends
+# the ramp near its balance point can sit there for hundreds of ns and
+# draw crowbar current (13.9 uA after the ramp in energy sample 1, 27 mV
+# of VDDA droop in macro at sf_hot sample 1). The gridded decks carry a
+# PWL source with a corner every GRID_STEP from the EN rise, and the
+# control block drops the corners left once DONE rises. ngspice restarts
+# at a tenth of the spacing after each corner, so the largest step in
+# the grid is 107 ps, a 400th of a 42.6 ns ramp (the fastest schematic
+# ramp is 48.9 ns, sf_hot). The grid spans the testbenches' wait for the
+# array supply, within which DONE must rise, and post.py fails a run
+# whose step before DONE exceeds a 400th of its own ramp.
+# These decks run without device bypass until DONE and set it there.
+# Over the grid, bypass changed the decision of 3 of the 256 cells of
+# energy sample 2 at tt and put the ramp 1 ns late.
+GRID_STEP = 0.2e-9
+GRID_WINDOW = stimulus.READY_CYCLES * stimulus.CYCLE
+AFTER_DONE = "bypass=1"
+
+
 def options(name):
     """The .options line of a deck: Gear with KLU, and device bypass where it is kept."""
-    return ".options klu method=gear" + ("" if name in NO_BYPASS else " bypass=1")
+    bypass = name not in NO_BYPASS and name not in stimulus.GRIDDED
+    return ".options klu method=gear" + (" bypass=1" if bypass else "")
 
 # Benches on the drawn core; the rest stay on the schematic array
 DRAWN = {"far_rw"}
@@ -112,6 +132,9 @@ def deck(name):
 
     data = " ".join(f"d{bit}" for bit in range(stimulus.BITS))
     qs = " ".join(f"q{bit}" for bit in range(stimulus.BITS))
+    if name in stimulus.GRIDDED:
+        lines += ["", "* step grid from the EN rise, cut at DONE",
+                  grid_source(sequence.enable_edges[0][1]), "Rgrid grid 0 1k"]
     lines += [
         "",
         "* macro",
@@ -123,9 +146,13 @@ def deck(name):
     for bit in range(stimulus.BITS):
         lines.append(f"XQLOAD{bit} q{bit} qload{bit} vbench 0 bench_inverter")
     tran = f"tran {TIME_STEP} {stop * 1e9:.1f}n 0 {MAX_STEPS.get(name, MAX_STEP)}"
+    if name in stimulus.GRIDDED:
+        lines += ["", "." + tran]
     lines += ["", ".control"]
     if name == "reenable":
         lines += state_comparison(sequence, vectors, tran)
+    elif name in stimulus.STATES:
+        lines += [f"save {vectors}"] + gridded_run(sequence, tran, name in stimulus.GRIDDED)
     else:
         lines += [f"save {vectors}", tran]
     lines += [
@@ -150,6 +177,52 @@ def take_states(name):
     lines = ["let last = length(time) - 1", f"let {name} = vector({len(CELLS)})"]
     for number, cell in enumerate(CELLS):
         lines.append(f"let {name}[{number}] = v(xdut.xarray.{cell}.q)[last] - v(xdut.xarray.{cell}.qb)[last]")
+    return lines
+
+
+PULL_DOWN = "xpdl.msky130_fd_pr__nfet_01v8"
+
+
+def grid_source(start):
+    """PWL source on node grid with a corner every GRID_STEP over GRID_WINDOW from start."""
+    count = round(GRID_WINDOW / GRID_STEP)
+    items = ["0 0"] + [f"{(start + index * GRID_STEP) * 1e9:.3f}n 0" for index in range(count + 1)]
+    lines = ["Vgrid grid 0 pwl("]
+    for item in items:
+        if len(lines[-1]) + len(item) > 88:
+            lines.append("+")
+        lines[-1] += (" " if not lines[-1].endswith("(") else "") + item
+    lines[-1] += ")"
+    return "\n".join(lines)
+
+
+def gridded_run(sequence, tran, gridded):
+    """Control lines of a run that takes the cell states at the first access and, where
+    gridded, drops the grid's corners left and sets device bypass once DONE rises."""
+    if not gridded:
+        return first_access_states(sequence, tran)
+
+    # An option set while the run is stopped holds after the resume only for a run
+    # started by `run` from the deck's .tran line, not for one started by `tran`.
+    lines = [f"stop when v(xdut.done) > {stimulus.DONE_LEVEL}", "run",
+             "alter @vgrid[pwl] = [ 0 0 1e-9 0 ]", f"option {AFTER_DONE}", "delete all"]
+    return lines + first_access_states(sequence, "resume")
+
+
+def first_access_states(sequence, run):
+    """Control lines that run on with `run` to just before the first WLCLK edge, write
+    Q - QB of every cell to stimulus.STATES_FILE and resume."""
+    lines = [f"stop when time > {(sequence.first_clock - stimulus.EDGE) * 1e9:.3f}n", run]
+
+    # The storage nodes are not saved, so each cell is read from its Q-side pull-down,
+    # whose source is at VSS: vds is Q and vgs is QB. A bypassed device reports its last
+    # evaluated voltages, which are within the bypass tolerance of the node voltages.
+    lines += ["set transient = $curplot", "setplot new",
+              f"let cell = vector({len(CELLS)})", f"let split = vector({len(CELLS)})"]
+    for number, cell in enumerate(CELLS):
+        device = f"@m.xdut.xarray.{cell}.{PULL_DOWN}"
+        lines.append(f"let split[{number}] = {device}[vds] - {device}[vgs]")
+    lines += [f"wrdata {stimulus.STATES_FILE} split", "setplot $transient", "delete all", "resume"]
     return lines
 
 

@@ -71,6 +71,16 @@ def moving_access(time, output, reads, bits, supply):
     return access
 
 
+CELLS = 256
+
+
+def first_access(folder):
+    """Cells within 0.2 V of balance at the first access, and the smallest |Q - QB|."""
+    states = readout.read_cell_states(folder / stimulus.STATES_FILE, CELLS)
+    count, smallest = readout.undecided_cells(states)
+    report(cells_undecided=count, cell_split_min_mv=smallest * 1e3)
+
+
 def macro(time, data, sequence, supply):
     bits = sampled(time, data, sequence.reads, supply)
     errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
@@ -170,12 +180,30 @@ def butterfly(folder, supply):
            nm_mv=result.nm * 1e3, nm_complement_mv=result.nm_complement * 1e3)
 
 
+def ramp_step(time, data, sequence, supply):
+    """Ramp, DONE and the largest time step between the EN rise and DONE, which must
+    not exceed a 400th of the ramp."""
+    rise = sequence.enable_edges[0][1]
+    ramp = waveform.rise(time, data["v(xdut.vdda)"], supply, rise)
+    done = waveform.crossing(time, data["v(xdut.done)"], stimulus.DONE_LEVEL, start=rise)
+    largest = float(np.max(np.diff(time[(time >= rise) & (time <= done)])))
+    if largest > ramp / stimulus.STEPS_PER_RAMP:
+        raise waveform.WaveformError(f"a step of {largest * 1e12:.0f} ps before DONE, over a"
+                                     f" {stimulus.STEPS_PER_RAMP}th of the {ramp * 1e9:.1f} ns ramp")
+    report(ramp_ns=ramp * 1e9, done_ns=(done - rise) * 1e9, ramp_step_ps=largest * 1e12)
+
+
 def whole_macro(measure, bench=None):
     """Adapt a figure function of the whole-macro decks to (folder, supply)."""
     def run(folder, supply):
         name = bench or measure.__name__
         time, data = load(name, folder)
-        measure(time, data, stimulus.SEQUENCES[name](), supply)
+        sequence = stimulus.SEQUENCES[name]()
+        measure(time, data, sequence, supply)
+        if name in stimulus.GRIDDED:
+            ramp_step(time, data, sequence, supply)
+        if name in stimulus.STATES:
+            first_access(folder)
     return run
 
 

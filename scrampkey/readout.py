@@ -4,13 +4,15 @@
 """Sample the macro's Q outputs and compare words.
 
 A bit reads 1 above 70 % of the supply and 0 below 30 %. A level in
-between is undecided and counts as wrong against any expectation.
+between is undecided and counts as wrong against any expectation. A
+cell whose Q - QB is under 0.2 V at the first access has not decided.
 """
 
 import numpy as np
 
 HIGH_FRACTION = 0.7
 LOW_FRACTION = 0.3
+UNDECIDED_V = 0.2
 
 
 class ReadoutError(ValueError):
@@ -64,3 +66,29 @@ def ones_fraction(bits):
     if bits.size == 0:
         raise ReadoutError("no bits")
     return float(np.count_nonzero(bits == 1)) / bits.size
+
+
+def read_cell_states(path, cells):
+    """Q - QB of every cell from a deck's two-column file of cell index and volts."""
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ReadoutError(f"cannot read {path}: {error}") from error
+    if table.shape != (cells, 2):
+        raise ReadoutError(f"{path} holds a table of shape {table.shape}, expected ({cells}, 2)")
+    if not np.all(np.isfinite(table)):
+        raise ReadoutError(f"{path} holds a value that is not a finite number")
+    if not np.array_equal(table[:, 0], np.arange(cells)):
+        raise ReadoutError(f"{path} does not list the cells 0 to {cells - 1} in order")
+    return table[:, 1]
+
+
+def undecided_cells(states, threshold=UNDECIDED_V):
+    """Number of cells with |Q - QB| under threshold, and the smallest |Q - QB| in volts."""
+    states = np.asarray(states, dtype=float)
+    if states.ndim != 1 or states.size == 0:
+        raise ReadoutError("no cell states")
+    if not np.all(np.isfinite(states)):
+        raise ReadoutError("a cell state is not a finite number")
+    split = np.abs(states)
+    return int(np.count_nonzero(split < threshold)), float(np.min(split))

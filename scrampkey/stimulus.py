@@ -106,6 +106,14 @@ class Sequence:
         if word is not None and not 0 <= word < 1 << BITS:
             raise ValueError(f"word {word} out of range")
 
+    @property
+    def first_clock(self):
+        """WLCLK rise of the first access, read or write."""
+        clocks = [access.clock for access in self.reads + self.writes]
+        if not clocks:
+            raise ValueError("the sequence has no access")
+        return min(clocks)
+
     def waveforms(self):
         """Piecewise-linear points (time, level 0 or 1) of every input pin."""
         pins = {name: [(0.0, 0)] for name in
@@ -236,15 +244,24 @@ SEQUENCES = {
     "standby": standby_sequence,
 }
 
+# Decks that write Q - QB of every cell at the first access, and those
+# that hold a fine step from the EN rise until DONE
+STATES = {"macro", "energy", "energy_slow"}
+STATES_FILE = "cells.data"
+GRIDDED = {"macro", "energy", "energy_slow"}
+STEPS_PER_RAMP = 400
+# DONE is taken as risen at half the lowest VDD
+DONE_LEVEL = 0.8
+
 # Nodes each testbench writes beside Q0 to Q7. far_rw runs on the
 # extracted core, whose storage nodes are named xc15_14_q and so on.
 PROBES = {
-    "macro": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)"],
+    "macro": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)", "v(xdut.done)"],
     "far_rw": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)", "v(xdut.wl15)",
                "v(xdut.xcore.xc15_14_q)", "v(xdut.xcore.xc15_14_qb)",
                "v(xdut.xcore.xc15_15_q)", "v(xdut.xcore.xc15_15_qb)"],
-    "energy": ["v(xdut.vdda)", "i(vdd)"],
-    "energy_slow": ["v(xdut.vdda)", "i(vdd)"],
+    "energy": ["v(xdut.vdda)", "i(vdd)", "v(xdut.done)"],
+    "energy_slow": ["v(xdut.vdda)", "i(vdd)", "v(xdut.done)"],
     "reenable": ["v(xdut.vdda)", "v(xdut.xarray.xkl1.qb)", "v(xdut.xhdr.g)", "v(xdut.nb)",
                  "v(xdut.xhdr.cl)", "v(xdut.x)"],
     "standby": ["v(xdut.vdda)", "i(vdd)"],

@@ -70,6 +70,58 @@ def test_missing_data_file_fails(tmp_path):
         post.load("macro", tmp_path)
 
 
+def test_first_access_figures(tmp_path, capsys):
+    states = np.full(post.CELLS, -1.75)
+    states[[3, 130]] = [0.012, -0.15]
+    np.savetxt(tmp_path / stimulus.STATES_FILE, np.column_stack([np.arange(post.CELLS), states]))
+    post.first_access(tmp_path)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert figures["cells_undecided"] == "2"
+    assert float(figures["cell_split_min_mv"]) == pytest.approx(12)
+
+
+def test_first_access_short_file_fails(tmp_path):
+    np.savetxt(tmp_path / stimulus.STATES_FILE, np.column_stack([np.arange(16), np.ones(16)]))
+    with pytest.raises(ValueError):
+        post.first_access(tmp_path)
+
+
+def gridded_run(fine=0.1e-9, coarse_at=None, done_at=150e-9):
+    """VDDA rising linearly from the EN rise to VDD in 60 ns (48 ns from 10 to 90 %),
+    a step of `fine` until DONE and 1 ns after it, and one 0.15 ns step at `coarse_at`."""
+    rise = stimulus.ENABLE_START
+    time = list(np.arange(0, done_at, fine))
+    if coarse_at is not None:
+        time = [point for point in time if not coarse_at < point < coarse_at + 0.15e-9]
+    time = np.array(time + list(np.arange(done_at, done_at + 100e-9, 1e-9)))
+    vdda = np.clip((time - rise) / 60e-9, 0, 1) * SUPPLY
+    done = np.where(time >= done_at, SUPPLY, 0.0)
+    return time, {"v(xdut.vdda)": vdda, "v(xdut.done)": done}
+
+
+def test_ramp_step_known(capsys):
+    time, data = gridded_run()
+    post.ramp_step(time, data, stimulus.energy_sequence(), SUPPLY)
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["ramp_ns"]) == pytest.approx(48, abs=0.1)
+    assert float(figures["done_ns"]) == pytest.approx(130, abs=0.1)
+    assert float(figures["ramp_step_ps"]) == pytest.approx(100, abs=1)
+
+
+@pytest.mark.parametrize("coarse_at", [30e-9, 140e-9])
+def test_coarse_step_before_done_fails(coarse_at):
+    time, data = gridded_run(coarse_at=coarse_at)
+    with pytest.raises(waveform.WaveformError):
+        post.ramp_step(time, data, stimulus.energy_sequence(), SUPPLY)
+
+
+def test_no_done_fails():
+    time, data = gridded_run()
+    data["v(xdut.done)"][:] = 0.0
+    with pytest.raises(waveform.WaveformError):
+        post.ramp_step(time, data, stimulus.energy_sequence(), SUPPLY)
+
+
 # ---------------------------------------------------------------------
 # ones
 # ---------------------------------------------------------------------

@@ -59,7 +59,49 @@ def test_ones_fraction():
     assert readout.ones_fraction([[1, 1, 1, 0]]) == pytest.approx(0.75)
 
 
+def write_states(path, states):
+    np.savetxt(path, np.column_stack([np.arange(len(states)), states]))
+
+
+def test_undecided_cells_known():
+    states = np.full(256, 1.79)
+    states[1::2] *= -1
+    states[[5, 40, 200]] = [0.15, -0.199, 0.031]
+    states[77] = -0.2
+    assert readout.undecided_cells(states) == (3, pytest.approx(0.031))
+
+
+def test_smallest_split_either_sign_and_order():
+    assert readout.undecided_cells([-0.063, 0.5]) == (1, pytest.approx(0.063))
+    assert readout.undecided_cells([0.5, -0.063]) == (1, pytest.approx(0.063))
+    assert readout.undecided_cells([0.003, -0.063]) == (2, pytest.approx(0.003))
+    assert readout.undecided_cells([-0.063, 0.003]) == (2, pytest.approx(0.003))
+
+
+def test_cell_states_read_back(tmp_path):
+    states = np.linspace(-1.8, 1.7, 256)
+    write_states(tmp_path / "cells.data", states)
+    assert np.allclose(readout.read_cell_states(tmp_path / "cells.data", 256), states)
+
+
 # missing or garbled input
+
+@pytest.mark.parametrize("text", ["", "0 0.1\n1 x\n", "0 0.1\n1 nan\n", "0 0.1\n0 0.2\n",
+                                  "0 0.1 0.3\n1 0.2 0.4\n", "0 0.1\n"])
+def test_garbled_cell_states_fail(tmp_path, text):
+    (tmp_path / "cells.data").write_text(text)
+    with pytest.raises(readout.ReadoutError):
+        readout.read_cell_states(tmp_path / "cells.data", 2)
+
+
+def test_missing_cell_states_fail(tmp_path):
+    with pytest.raises(readout.ReadoutError):
+        readout.read_cell_states(tmp_path / "cells.data", 256)
+    with pytest.raises(readout.ReadoutError):
+        readout.undecided_cells([])
+    with pytest.raises(readout.ReadoutError):
+        readout.undecided_cells([0.5, np.nan])
+
 
 def test_sample_outside_run_fails():
     time, outputs, _ = square_outputs([0xFF])
