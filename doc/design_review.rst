@@ -472,8 +472,8 @@ periphery showed the findings below.
 
 A reviewer with no part in the drawn core read it with its extracted
 netlist and the waveforms of a full sign-off run, and ran the offset
-search with forced neighbours. The fixes are not made yet. The rows
-stay open in ``signoff/pending`` where they touch a row.
+search with forced neighbours. The rows below give the repairs and the
+runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -491,34 +491,58 @@ stay open in ``signoff/pending`` where they touch a row.
        offset at tt is +6.75 mV at the 20 ns end and +5.75 mV at the
        200 ns end, and -3.75 mV with -60 mV.
      - high
-     - Not made yet. Rows placed by translation in y, so that each
-       storage node faces the next row's taps and supply contacts.
-     - core:spec:coupling in the pending list. The model's systematic
-       offset counts the nominal cell's coupling to VDDA only, not its
-       neighbours'.
+     - Rows placed by translation, columns still mirrored in x, with a
+       VSS poly line on every row edge, supply bars on li1 and met1
+       along the tap bands and the wordline poly up the column edge
+       (failures 7.1). The cell grew from 4.51 x 1.64 um to
+       4.85 x 2.19 um.
+     - Coupling row of signoff/core.toml: 1.47 aF worst, 73.5 % of the
+       budget (SIGNOFF PASS core). make offset-neighbours before and
+       after (README): forced figures +9.4 to -5.4 mV before, within
+       0.25 mV of the seeded one after at tt and at ss_cold 20 ns; at
+       ss_cold 200 ns one forced run lies 2.0 mV from it (listed as
+       offset_neighbours). make array-powerup before and after: row and
+       column correlations of adjacent bits +0.032 and +0.040 before,
+       -0.029 and +0.004 after.
    * - F2
      - The coupling listing groups all wordlines, so an edge cell's
        couplings to WL14 and to WLR cancel, though the two do not fall
        together.
      - low
-     - Not made yet. List WLR on its own.
-     - The coupling row of the core.
+     - WLR is listed on its own (scrampkey/coupling.py). On the
+       mirrored rows it showed 6.84 aF at the edge rows; on the
+       translated rows it is no longer among the couplings of any cell.
+     - tests/test_coupling.py (an edge-row cell), the coupling row.
    * - F3
      - The reenable row cannot reach 0 in a noiseless transient, because
        about one cell a sample lies within step noise of balance.
      - low
-     - The row stays listed.
-     - scrampkey:spec:reenable in the pending list.
+     - The row stays listed. The bench prints each differing cell's
+       Q - QB at VDDA = VDD/2 in both power-ups, and the mean move of
+       all cells' Q - QB there towards the written complement
+       (residue_mv).
+     - scrampkey:spec:reenable in the pending list. At tt on c45f61c's
+       parent decks (signoff sim) the one differing cell, row 7
+       column 0, was +0.25 mV then -3.66 mV.
    * - F4
      - Whole-macro benches at a 1 ns largest step leave cells at their
        balance point (sf_hot sample 1 of macro, 27.3 mV of droop).
      - medium
-     - Not made yet. Step at a 400th of the ramp until DONE.
-     - macro_droop in the pending list.
+     - macro, energy and energy_slow step on a breakpoint grid of
+       0.2 ns (a largest step of about 0.106 ns, a 400th of a 42 ns
+       ramp) from the EN rise until DONE, without device bypass until
+       DONE, and at 1 ns with bypass after it. Both print
+       cells_undecided at the first access; energy_undecided is a
+       project row with a limit of 0.
+     - energy_undecided row; macro prints cells_undecided beside the
+       droop; macro_droop in the pending list settled by the sign-off
+       run (README).
    * - F5
      - wldrv carries a 7 fF wordline wire estimate, a third of the drawn
        20.8 fF, and the extracted benches count it twice.
      - low
-     - Not made yet. Move the wire load into the array's schematic.
-     - The access row. The model bench adds the extracted wire of WL15
-       beside wldrv's 7 fF, as the extracted benches do.
+     - The wire moved from wldrv into the array's schematic at the
+       drawn value, with the bitlines and WLR: 26.8 fF a wordline,
+       60.1 fF WLR, 10.3 fF a bitline on the translated rows.
+     - rowctrl_tb at ss_cold (wordline path 1.110 ns before, 1.167 ns
+       after, against the 1.5 ns budget), the access row.

@@ -650,3 +650,82 @@ Fix
    listed with its estimate. The decision VDDA follows the ramp (about
    1.05 V at 200 ns and 1.3 V at 20 ns at tt), and the estimate uses
    the typical ramp only.
+
+7. Drawn-core repairs
+=====================
+
+7.1 A start-up that followed the neighbours
+-------------------------------------------
+
+Symptom
+   With the four nearest neighbours forced to one sigma of the cell's
+   offset spread (90.7 mV at tt, 85.1 mV at ss_cold), each on the
+   pull-up whose node lifts the nominal Q, the offset search on the
+   extracted core gave +9.41 and +8.09 mV at tt (20 and 200 ns ends)
+   and -4.63 and -4.38 mV with the sign turned, against -0.63 and
+   -0.88 mV with the seeded spread (make offset-neighbours on the
+   core of 1501cfb). At ss_cold the same runs gave +9.59 and +7.88,
+   -5.38 and -1.63, against -1.38 and -0.88 mV.
+Cause
+   Rows were mirrored in y, so each Q faced the Q of the cell below
+   across the shared row edge, and each QB the QB of the cell above.
+   The extraction gave 43.7 aF of lift from the cell below and from
+   the ring cell above, and 13.9 aF from each x neighbour, whose gate
+   ends faced each other across the column edge (5.11).
+Fix
+   Rows are placed by translation, columns still mirrored in x, so a
+   storage node faces the taps and supply contacts of the next row.
+   Nothing is shared across a row edge any more, and the cell grew from
+   4.51 x 1.64 um to 4.85 x 2.19 um. Translation alone left 19.93 aF
+   (Q to the next row's Q through the gate poly), 12.60 aF to the
+   x neighbour and 8.08 aF to WLR at the edge rows. A VSS poly line on
+   every row edge, supply bars on li1 along the tap bands and the
+   wordline poly run up the column edge took it to 3.39 aF, the rest
+   coming from the met1 wordline of the row below through the gaps
+   between contact pads; the supply bars drawn again on met1 close
+   those gaps. The worst imbalance is 1.47 aF (73.5 % of the budget),
+   a corner fringe from the Q gate poly to the x neighbour's Q li1
+   about 2.5 um away, with no layer between li1 and poly to shield it.
+   The wire loads grew: WL 20.8 to 26.8 fF, WLR 47.3 to 60.1 fF, a
+   bitline 6.8 to 10.3 fF, and the core from 6943 to 7246 um2. The
+   forced-neighbour runs after the change are in the README.
+
+7.2 The forced-neighbour search lost the ring cell
+--------------------------------------------------
+
+Symptom
+   On the translated rows the forced-neighbour search stopped with
+   "the two ring cells on bl14 couple alike to the nominal cell".
+Cause
+   The ring cell above the nominal cell was told from the one at the
+   far end of the column by its capacitance to the nominal cell, which
+   the shields took to zero for both.
+Fix
+   Where neither ring-row cell of the column couples to the nominal
+   cell, both are forced (tests/test_offset.py).
+
+7.3 Cells held at balance by the whole-macro step
+-------------------------------------------------
+
+Symptom
+   Energy sample 1 drew 13.9 uA once the ramp was done (180.4 pJ
+   against 166.1 pJ), and macro at sf_hot sample 1 held VDDA 27 mV
+   under VDD until the first write (5.13). The energy deck with the
+   new count showed one cell at 30.6 mV of Q - QB at the first access.
+Cause
+   Gear at the 1 ns largest step damps the latch's unstable mode, so a
+   cell that ends the ramp near its saddle point stays there. Device
+   bypass adds to it: with bypass on, the energy deck on the grid still
+   held a cell that decided without it.
+Fix
+   macro, energy and energy_slow carry a PWL source with a corner every
+   0.2 ns from the EN rise over the 32-cycle wait (ngspice restarts at
+   a tenth of the spacing after each corner, so the largest step there
+   is about 0.106 ns, a 400th of a 42 ns ramp). The control block drops
+   the corners left once DONE rises and sets bypass there, so the
+   array decides without bypass and the cycles run with it. post.py
+   fails a run whose step before DONE exceeds a 400th of its own ramp.
+   Energy at tt: 166.4 and 166.7 pJ, 29.7 and 30.9 nA idle, no cell
+   within 0.2 V of balance; macro at sf_hot: droop 14.85 and 14.96 mV,
+   no cell within 0.2 V. The grid costs about 7 % of a macro run at tt
+   and 19 % of an energy run (signoff sim, one run per core).

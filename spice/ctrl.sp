@@ -253,22 +253,25 @@ XPED5 en_delay5 en_delay4 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
 XNED5 en_delay5 en_delay4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* four more stages, about 2 ns, for the wide WLS device
-XPED6 en_delay6 en_delay5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
+* four more stages, 1.4 um long, for the wide WLS device. With the drawn
+* wordlines (26.8 fF and 103 fF to VDDA in all) the fall through XWLW
+* takes about 4.5 ns at sf_hot; at 1.0 um the wide device came on while
+* they were still 0.2 V up and kicked VDDA 5.7 mV below VSS.
+XPED6 en_delay6 en_delay5 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNED6 en_delay6 en_delay5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
+XNED6 en_delay6 en_delay5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPED7 en_delay7 en_delay6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
+XPED7 en_delay7 en_delay6 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNED7 en_delay7 en_delay6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
+XNED7 en_delay7 en_delay6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPED8 en_delay8 en_delay7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
+XPED8 en_delay8 en_delay7 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNED8 en_delay8 en_delay7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
+XNED8 en_delay8 en_delay7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPED9 en_delay9 en_delay8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.0 nf=1
+XPED9 en_delay9 en_delay8 VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XNED9 en_delay9 en_delay8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.0 nf=1
+XNED9 en_delay9 en_delay8 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.4 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * squarer, minimum size
@@ -349,11 +352,11 @@ XNRC2 rclr_stack DONE      VSS        VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 
 * Wordline source WLS
 *---------------------------------------------------------------------
 * At the erase release all 16 wordlines fall together. Through the
-* minimum device alone they take about 2 ns, so the charge that the
+* minimum device alone they take 2 to 5 ns, so the charge that the
 * access gates inject into the floating storage nodes reaches VDDA
 * slowly enough for the clamp to hold it. A fast fall kicked VDDA
 * 20 mV below VSS at tt. The wide device takes over with en_later,
-* about 4 ns after the EN rise, once the wordlines are low, and carries
+* once the wordlines are low, and carries
 * the single wordline of a cycle.
 XWLW WLS VDD     VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -137,16 +137,59 @@ bracket).
 
 The drawn core is shown below (`doc/core_layout.png`, rendered by
 `scripts/plot_layout.py` from `build/gds/core.gds`). It has no DRC error
-under the kit's KLayout deck and Magic and matches its schematic in LVS
-(`signoff run signoff/core.toml`, SIGNOFF OPEN). Its coupling row is
-not met. Each cell's Q coupled 69.65 aF to the Q of the mirrored cell
-across its row edge, and its QB as much to the QB across the other
-edge, against a budget of 2 aF on nets that move in the ramp. A li1
-strip on VDDA along each row edge, between the two Q bars, took that
-to 28.19 aF (26.93 aF net of the 1.26 aF the other way; listed as
-core:spec:coupling). The rest passes the Q gate poly of the other
-inverter and the gap beside the bitline contact, which the strip does
-not cross (doc/failures.rst 5.11).
+under the kit's KLayout deck and Magic, matches its schematic in LVS
+and meets its coupling row (`signoff run signoff/core.toml`, SIGNOFF
+PASS on 8549c30 and in the run of this section). Rows are placed by
+translation and columns mirrored in x, so a storage node faces the
+taps and supply contacts of the next row rather than another cell's
+storage node, and each cell carries its own bitline contact and taps.
+A VSS poly line on every row edge, supply bars on li1 and met1 along
+the tap bands and the wordline poly up the column edge shield the rest.
+The worst Q/QB imbalance is 1.47 aF, 73.5 % of the 2 aF budget, from Q
+to the x neighbour's Q. The mirrored rows gave 26.93 aF, and the cell
+grew from 4.51 x 1.64 um to 4.85 x 2.19 um (doc/failures.rst 7.1).
+
+The runs below were made with `signoff sim` outside the sign-off,
+before the change on the core of 1501cfb and after it on the core of
+8549c30 (extracted core, schematic periphery). `make offset-neighbours`
+runs the offset search at 0.25 mV resolution with the seeded stand-in
+spread, and with the four nearest neighbours forced to one sigma of
+the cell's offset spread (90.7 mV at tt, 85.1 mV at ss_cold, from the
+undecided bench of the sign-off run of d892d12). Each neighbour is
+forced on the pull-up whose node lifts the nominal Q against QB through
+the extracted capacitance, favouring that node high (+) or low (-). The
+offsets in mV are:
+
+| Corner, ramp end | Seeded, before | +1 sigma, before | -1 sigma, before | Seeded, after | +1 sigma, after | -1 sigma, after |
+|------------------|----------------|------------------|------------------|---------------|-----------------|-----------------|
+| tt, 20 ns        | -0.63          | +9.41            | -4.63            | -0.13         | +0.13           | -0.13           |
+| tt, 200 ns       | -0.88          | +8.09            | -4.38            | +0.13         | +0.38           | -0.13           |
+| ss_cold, 20 ns   | -1.38          | +9.59            | -5.38            | -0.13         | +0.13           | -0.13           |
+| ss_cold, 200 ns  | -0.88          | +7.88            | -1.63            | -2.13         | -1.63           | -0.13           |
+
+Before the change the neighbours lifted the nominal Q by 43.7 aF (the
+cell below and the ring cell above) and 13.9 aF (each x neighbour);
+after it by 0, 0, 1.47 and 1.47 aF. At ss_cold, 200 ns end, the forced
+figures lie 0.5 and 2.0 mV from the seeded one, in the order opposite to
+the neighbours' push, with the nominal cell within 0.2 mV of balance at
+half the supply in every trial; that point is listed in the pending
+list as offset_neighbours, its cause not traced.
+
+`make array-powerup` powers up the whole extracted core at 16 mismatch
+samples at tt, with the kit's mismatch and a largest step of 0.1 ns
+until every cell has decided:
+
+| Figure                              | Before          | After           |
+|-------------------------------------|-----------------|-----------------|
+| Ones fraction of the 16 keys        | 0.422 to 0.563  | 0.441 to 0.578  |
+| Mean ones fraction                  | 0.496           | 0.507           |
+| Correlation of adjacent bits, rows  | +0.032          | -0.029          |
+| Correlation of adjacent bits, columns | +0.040        | +0.004          |
+| Mean fractional Hamming distance    | 0.498           | 0.498           |
+
+With 16 keys of 256 bits each correlation has a standard error of
+about 0.016, so the figures before lie about two standard errors above
+zero and those after within two of it.
 
 ![Drawn core: array with its ring on the left, header on the right](doc/core_layout.png)
 
@@ -199,10 +242,9 @@ and the whole-macro decks from their scripts, and `make tables` writes
 the gm/ID and delay tables that the devices were sized from into
 `build/tables`. The runs outside the sign-off are make targets:
 `board-ramp`, `energy-slow`, `ramp-200`, `offset-planted`,
-`offset-complement`, `coupling-sensitivity` and `array-powerup`. The
-last powers up the extracted core at 16 mismatch samples (tt, two at a
-time) and prints each key's ones fraction, the neighbour correlations
-along rows and columns and the mean Hamming distance between samples.
+`offset-complement`, `coupling-sensitivity`, `offset-neighbours` and
+`array-powerup`. The last two are described with their results in
+section 3; `array-powerup` runs two samples at a time.
 
 The whole check took 303.8 core-minutes in the run of d892d12 (45
 minutes on 8 cores), within the 380 that the plan sets for the
