@@ -222,13 +222,7 @@ def grid_source(start):
     """PWL source on node grid with a corner every GRID_STEP over GRID_WINDOW from start."""
     count = round(GRID_WINDOW / GRID_STEP)
     items = ["0 0"] + [f"{(start + index * GRID_STEP) * 1e9:.3f}n 0" for index in range(count + 1)]
-    lines = ["Vgrid grid 0 pwl("]
-    for item in items:
-        if len(lines[-1]) + len(item) > 88:
-            lines.append("+")
-        lines[-1] += (" " if not lines[-1].endswith("(") else "") + item
-    lines[-1] += ")"
-    return "\n".join(lines)
+    return stimulus.wrapped_pwl("Vgrid grid 0", items)
 
 
 def gridded_run(sequence, tran, gridded):

@@ -22,7 +22,7 @@ logic simulation.
 Every figure below names the run that made it and whether it comes
 from the schematic, from the extracted core or from the model. Unless
 a figure names another run, it comes from the sign-off run of commit
-d892d12 (``.ci/run`` on a clean clone, ``signoff run
+ae6a829 (``.ci/run`` on a clean clone, ``signoff run
 signoff/scrampkey.toml``, SIGNOFF OPEN).
 
 2. Block diagram
@@ -170,43 +170,43 @@ range.
      - Status
    * - function_tt
      - 0 bits
-     - 0 bits, VDDA droop 14.0 and 12.9 mV
+     - 0 bits, VDDA droop 15.5 and 15.8 mV
      - tt, 2
      - schematic
      - met
    * - function
      - 0 bits
-     - 0 bits, droop 9.8 to 15.0 mV, 27.3 mV at sf_hot sample 1
+     - 0 bits, droop 10.2 to 17.6 mV, no cell within 0.2 V of balance
      - 5 corners, 2 each
      - schematic
      - met
    * - far_cell_rw
      - 0 bits
-     - 0 bits, write slack 9.58 to 9.80 ns
+     - 0 bits, write slack 9.58 to 9.81 ns
      - 5 corners, 2 each
      - extracted
      - met
    * - access
      - 8 ns max
-     - 4.79 ns
+     - 4.75 ns
      - ss_cold
      - extracted
      - met
    * - ramp
      - 20 to 200 ns
-     - 46.3 (sf_hot) to 112.7 ns (fs_cold)
+     - 46.8 (sf_hot) to 113.1 ns (fs_cold)
      - 5 corners
      - extracted
      - met
    * - ramp_monotonic
      - 5 mV max
-     - 2.77 to 3.70 mV
+     - 3.72 to 4.75 mV
      - 5 corners
      - extracted
      - met
    * - offset
      - -3 to 3 mV
-     - -1.75 to +0.25 mV
+     - -0.25 to +1.75 mV
      - 5 corners, 20 and 200 ns ramps
      - extracted
      - met
@@ -218,19 +218,25 @@ range.
      - met
    * - ones_fraction
      - 0.3 to 0.7
-     - 0.453 (ss_hot) to 0.484
+     - 0.453 (ss_hot) to 0.516 (sf_hot)
      - 5 corners, 64 each
      - schematic
      - met
    * - energy
      - 400 pJ max
-     - 180.4 and 166.1 pJ
+     - 171.6 and 172.0 pJ, 30.8 and 29.4 nA after the ramp
+     - tt, 2
+     - schematic
+     - met
+   * - energy_undecided (project)
+     - 0 cells
+     - 0 and 0 cells within 0.2 V of balance at the first access
      - tt, 2
      - schematic
      - met
    * - standby (stretch)
      - 5 nA max
-     - 2.70 nA
+     - 2.81 nA
      - tt
      - schematic
      - met
@@ -242,7 +248,7 @@ range.
      - not met
    * - model_access
      - 15 % max
-     - 0.29 to 1.34 %
+     - 0.02 to 1.08 %
      - 5 corners
      - model
      - met
@@ -278,7 +284,7 @@ range.
      - met
    * - reenable (project)
      - 0 bits
-     - 0 and 1 bits at tt, 0 and 1 at ss_cold
+     - 2 and 1 bits at tt, 1 and 0 at ss_cold
      - tt and ss_cold, 2 each
      - schematic
      - not met
@@ -290,33 +296,31 @@ range.
      - met
    * - coupling (core, project)
      - 100 % of 2 aF
-     - 1346.5 % (26.93 aF)
-     - tt, ss_cold, sf_hot
+     - 73.5 % (1.47 aF)
+     - one extraction
      - extracted
-     - not met
+     - met
 
-The droop of 27.3 mV at sf_hot sample 1 is a cell that the noiseless
-transient holds at its balance point from about 150 ns after the EN
-rise until the first write resolves it, not a write's droop (every
-write and read of that run stays within 15 mV). The same artefact
-draws 13.9 uA after the ramp in energy sample 1, which is why its
-energy is 14 pJ above sample 2.
+The whole-macro decks step at about a 400th of the fastest ramp from
+the EN rise until DONE, so no cell is left at its balance point by the
+simulation: the macro droop is a write's, and the supply current after
+the ramp is the leakage of the array and periphery.
 
 The figures of the whole read path at each corner come from the model
 bench, which reads the far cell of each mux half on the extracted core
 and builds the model's parameters from the blocks. They are listed
 below. The access column is the extracted read of the model bench,
 which stops after the first two reads that move Q7; the access row
-runs the whole far-cell sequence and gives 4.79 ns at ss_cold.
+runs the whole far-cell sequence and gives 4.75 ns at ss_cold.
 
 =========  ========  =========  ===========  ============  ===========  ==========
 Corner     t_wl      t_sae      I_read       C_BL          Model        Extracted
 =========  ========  =========  ===========  ============  ===========  ==========
-tt         0.78 ns   2.66 ns    83.6 uA      40.0 fF       3.11 ns      3.08 ns
-ss_cold    1.15 ns   4.02 ns    55.6 uA      41.1 fF       4.77 ns      4.75 ns
-ss_hot     1.12 ns   4.17 ns    50.1 uA      38.4 fF       4.89 ns      4.82 ns
-fs_cold    0.95 ns   3.19 ns    61.1 uA      38.5 fF       3.81 ns      3.79 ns
-sf_hot     0.72 ns   2.51 ns    95.5 uA      40.5 fF       2.90 ns      2.88 ns
+tt         0.78 ns   2.66 ns    89.0 uA      45.4 fF       3.11 ns      3.08 ns
+ss_cold    1.15 ns   4.02 ns    59.0 uA      46.4 fF       4.77 ns      4.73 ns
+ss_hot     1.12 ns   4.17 ns    52.8 uA      43.1 fF       4.89 ns      4.89 ns
+fs_cold    0.95 ns   3.19 ns    64.5 uA      43.3 fF       3.81 ns      3.77 ns
+sf_hot     0.72 ns   2.51 ns    102.8 uA     46.3 fF       2.90 ns      2.89 ns
 =========  ========  =========  ===========  ============  ===========  ==========
 
 .. image:: access.png
@@ -328,18 +332,29 @@ sf_hot     0.72 ns   2.51 ns    95.5 uA      40.5 fF       2.90 ns      2.88 ns
 Each cell's power-up value is set by the mismatch of its four latch
 devices. Over 64 mismatch power-ups of a cell with its row and column
 loads (ones bench, schematic) the fraction of ones lies between 0.453
-and 0.484 at the five corners.
+and 0.516 at the five corners.
 
 .. image:: ones.png
    :alt: Fraction of ones by corner
 
 The systematic offset of the nominal cell (row 15, column 14), the
 pull-up threshold shift at which it flips with its extracted row and
-column loads, lies between -1.75 and +0.25 mV at the five corners and
-both ends of the ramp window (offset bench, extracted core). Neighbours
-still couple into the cell across the row edge (28.19 aF from Q to the
-Q of the cell below), so part of that figure follows the neighbours'
-own decisions (doc/design_review.rst, F1).
+column loads, lies between -0.25 and +1.75 mV at the five corners and both
+ends of the ramp window (offset bench, extracted core). Rows are placed
+by translation, so no storage node faces another cell's storage node:
+the four nearest neighbours lift the nominal Q against QB by 0, 0, 1.47
+and 1.47 aF. With those neighbours forced to one sigma of the offset
+spread either way, the offset moves by no more than 0.25 mV at tt and at
+the 20 ns end at ss_cold, against +9.4 and -5.4 mV on the mirrored rows
+that the core had before (make offset-neighbours, README section 3); at
+the 200 ns end at ss_cold the forced runs lie 0.5 and 2.0 mV from the
+seeded one, a point still open (section 9).
+
+Over 16 mismatch power-ups of the whole extracted core at tt (make
+array-powerup) the keys hold 44.1 to 57.8 % ones, adjacent bits
+correlate by -0.029 along rows and +0.004 along columns, against a
+standard error of about 0.016, and two keys differ in 49.8 % of their
+bits on average.
 
 The undecided estimate is the share of cells whose offset lies within
 three times the integrated noise. It is an estimate from .noise, not a
@@ -374,12 +389,23 @@ three sigma of 517.9 mV.
 =========
 
 The core (array, dummy ring and the header's analog devices) is one
-leaf cell drawn by ``layout/core.py``. It measures 140.47 x 49.43 um,
-6943 um2 (``build/gds/core.gds``). It passes the kit's KLayout DRC deck
-and Magic's DRC with no error and matches its schematic in LVS through
-Magic and netgen (``signoff run signoff/core.toml`` in the same CI run).
-Its Q/QB coupling row is not met (section 5). The ramp at the five
-corners on the extracted core is shown after the layout.
+leaf cell drawn by ``layout/core.py``. It measures 146.6 x 49.4 um,
+7246 um2 (``build/gds/core.gds``). The cell is 4.85 x 2.19 um,
+point-symmetric about its centre. Rows are placed by translation and
+columns mirrored in x, so a storage node faces the taps and supply
+contacts of the next row, each cell has its own bitline contact and
+taps, and the surroundings of every cell are point-symmetric about its
+centre too. A VSS poly line runs along every row edge, supply bars on
+li1 and met1 along the tap bands, and the wordline poly runs up the
+column edge between the gate ends of mirrored neighbours. The core
+passes the kit's KLayout DRC deck and Magic's DRC with no error,
+matches its schematic in LVS through Magic and netgen and meets its
+coupling row with a worst Q/QB imbalance of 1.47 aF, 73.5 % of the
+2 aF budget (``signoff run signoff/core.toml`` in the same CI run). The
+extracted wires are 26.8 fF for a row wordline, 60.1 fF for WLR and
+10.3 fF for a bitline, and the array schematic carries the same values.
+The ramp at the five corners on the extracted core is shown after the
+layout.
 
 .. image:: core_layout.png
    :alt: Drawn core, array and ring on the left, header on the right
@@ -425,13 +451,14 @@ WL15 and of the two columns' bitlines and gives t_wl, t_sae, I_READ,
 C_BL, t_sense and t_latch for both data values. The cell simulations
 give SIGMA_MV and NOISE_MV as for the undecided estimate, and the
 systematic offset at both ramp ends from a row of nominal cells with
-the nominal cell's extracted coupling to VDDA (236.52 aF from Q,
-237.18 aF from QB), each at its own threshold shift. RAMP_NS is the
+the nominal cell's extracted coupling to VDDA (255.91 aF from Q,
+256.40 aF from QB), each at its own threshold shift. RAMP_NS is the
 ramp of the extracted read. The model then runs in Icarus, reads every
 word, and times Q on its own pins. Its worst access is compared with
 the worst extracted access of the same corner (section 5). The model's
-systematic offset does not include the neighbours' coupling, which
-depends on their own start-up values.
+systematic offset counts the nominal cell's own coupling to VDDA; the
+neighbours' coupling, at most 1.47 aF on the translated rows, is left
+out.
 
 8.2 Sequencer
 -------------
@@ -462,7 +489,7 @@ Fault                     Slip                                   Result
 ========================  =====================================  =========================================
 bias_resistor_short       starve reference typed 19 um for 190   ramp row missed
 wlr_via_missing           via of the ring wordline left out      LVS of the core fails
-sense_reset_long          sense amplifier reset PMOS 4 um long   model_access 15.5 to 25.7 % at 5 corners
+sense_reset_long          sense amplifier reset PMOS 4 um long   model_access 17.2 to 27.4 % at 5 corners
 seq_reset_skips_off       reset skips the t_off wait             seq_bench 25 failures
 ========================  =====================================  =========================================
 
@@ -475,12 +502,13 @@ The rows and budgets below are not met. Each stands in
 =========================  =====================================================
 Item                       State
 =========================  =====================================================
-reenable (project row)     0 and 1 bits differ at tt and at ss_cold against 0; the
-                           bit left is a cell within step noise of balance (F3)
-coupling (core)            26.93 aF of Q/QB imbalance against 2 aF, from the
-                           mirrored rows (F1)
+reenable (project row)     2 and 1 bits differ at tt, 1 and 0 at ss_cold, against
+                           0; the differing cells keep their sign at half the
+                           supply and are turned later in the ramp (F3)
+offset_neighbours          at ss_cold, 200 ns end, the forced-neighbour runs lie
+                           0.5 and 2.0 mV from the seeded one, cause not traced
 undecided (stretch)        5.14 to 6.45 % against 5 %, an estimate
 header bias budget         8.62 uA at tt against 6 uA
-macro droop                27.3 mV at sf_hot sample 1 against the 20 mV budget
 crossing sense offset      undecided search trials at sf 1.6 V, reads correct
+CI budget                  within 380 core-minutes, five benches over their lines
 =========================  =====================================================

@@ -521,9 +521,12 @@ runs that cover them.
        Q - QB at VDDA = VDD/2 in both power-ups, and the mean move of
        all cells' Q - QB there towards the written complement
        (residue_mv).
-     - scrampkey:spec:reenable in the pending list. At tt on c45f61c's
-       parent decks (signoff sim) the one differing cell, row 7
-       column 0, was +0.25 mV then -3.66 mV.
+     - scrampkey:spec:reenable in the pending list. In the sign-off
+       run of ae6a829 three of the four differing cells held the sign
+       of the first power-up at half the supply (-5.4 then -6.2 mV,
+       -15.1 then -15.4 mV, -3.8 then -3.9 mV) and were turned later in
+       the ramp; the mean move towards the complement was -3.5 to
+       +0.05 mV, so no residue of the written state shows.
    * - F4
      - Whole-macro benches at a 1 ns largest step leave cells at their
        balance point (sf_hot sample 1 of macro, 27.3 mV of droop).
@@ -534,9 +537,10 @@ runs that cover them.
        DONE, and at 1 ns with bypass after it. Both print
        cells_undecided at the first access; energy_undecided is a
        project row with a limit of 0.
-     - energy_undecided row; macro prints cells_undecided beside the
-       droop; macro_droop in the pending list settled by the sign-off
-       run (README).
+     - energy_undecided row: 0 in both samples; macro printed 0 cells
+       at every corner and sample and a droop of 10.2 to 17.6 mV
+       within the 20 mV budget, so macro_droop left the pending list;
+       energy idle current 29.4 and 30.8 nA (sign-off run of ae6a829).
    * - F5
      - wldrv carries a 7 fF wordline wire estimate, a third of the drawn
        20.8 fF, and the extracted benches count it twice.

@@ -727,5 +727,35 @@ Fix
    fails a run whose step before DONE exceeds a 400th of its own ramp.
    Energy at tt: 166.4 and 166.7 pJ, 29.7 and 30.9 nA idle, no cell
    within 0.2 V of balance; macro at sf_hot: droop 14.85 and 14.96 mV,
-   no cell within 0.2 V. The grid costs about 7 % of a macro run at tt
-   and 19 % of an energy run (signoff sim, one run per core).
+   no cell within 0.2 V (signoff sim on the mirrored rows). Run in
+   pairs, one run per core, the grid took macro at tt from 756 and
+   713 s to 801 and 776 s and energy from 306 and 319 s to 366 and
+   365 s. The grid decides 16 and 41 cells of the two energy samples,
+   and 20 and 21 of macro at sf_hot, the other way from the 1 ns step;
+   a 0.1 ns grid decided every energy cell as the 0.2 ns grid does.
+
+7.4 The erase release kicked VDDA again on the translated rows
+--------------------------------------------------------------
+
+Symptom
+   The first sign-off run on the translated rows (c45f61c) failed
+   ramp_monotonic at sf_hot: 5.72 mV against 5 mV, VDDA 5.57 mV below
+   VSS 4.8 ns after the EN rise, while the clamp still held it. The
+   other corners gave 3.72 to 4.89 mV.
+Cause
+   The supply bars and shields of 7.1 doubled the wordlines' capacitance
+   to VDDA (52.9 to 102.8 fF for the 16 rows, WLR 7.5 to 13.4 fF) and
+   the wordlines' own load. At the erase release all wordlines fall
+   through the minimum WLS device, which now takes about 4.5 ns at
+   sf_hot, holding VDDA about 4.4 mV under VSS, and the wide WLS device
+   came on with en_later while they were still 0.2 V up.
+Fix
+   The four delay stages ahead of en_later are 1.4 um long instead of
+   1.0 um (spice/ctrl.sp), so the wide device comes on once the
+   wordlines are low. First attempt, the minimum device halved as well
+   and the stages 2.0 um long: 3.48 to 5.54 mV, because BLCLR and so
+   the bitline precharge then fell close to the clamp release at tt
+   and fs_cold. With 1.4 um alone the ramp bench gave 3.76 to 4.75 mV
+   (signoff sim, extracted core, all five corners); the 4.75 mV at
+   sf_hot is a dip after DONE, where the bias is cut. rowctrl_tb at
+   ss_cold: 0 errors, BLCLR 11.7 ns after the EN rise instead of 8.9.

@@ -148,8 +148,12 @@ def _edges(points):
 
 def pwl_source(name, node, corners, high="{vdd}"):
     """One ngspice PWL voltage source line, wrapped at about 90 characters."""
-    items = [f"{time * 1e9:.3f}n {high if level else '0'}" for time, level in corners]
-    lines = [f"V{name} {node} 0 pwl("]
+    return wrapped_pwl(f"V{name} {node} 0", [f"{time * 1e9:.3f}n {high if level else '0'}" for time, level in corners])
+
+
+def wrapped_pwl(head, items):
+    """A PWL source `head` with its time-value `items`, wrapped at about 90 characters."""
+    lines = [f"{head} pwl("]
     for item in items:
         if len(lines[-1]) + len(item) > 88:
             lines.append("+")

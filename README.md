@@ -64,12 +64,11 @@ The sequencer waits 32 clocks.
 ## 3 Results
 
 The figures below come from the sign-off run that `.ci/run` made on a
-clean clone of commit d892d12 (SIGNOFF OPEN, 45 minutes on 8 cores),
-except where a paragraph names another run. Runs of 977bbf8 and
-4cf5b30 gave the same figures; the first of them ended in SIGNOFF FAIL
-because its planted sense-amplifier fault voided the model row at three
-corners instead of failing it (doc/failures.rst 6.2). The datasheet
-(`doc/datasheet.rst`) gives the same figures with the model's
+clean clone of commit ae6a829 (SIGNOFF OPEN, 49 minutes on 8 cores),
+except where a paragraph names another run. The run before it, on
+c45f61c, ended in SIGNOFF FAIL on ramp_monotonic at sf_hot (5.72 mV),
+which the translated rows had raised (doc/failures.rst 7.4). The
+datasheet (`doc/datasheet.rst`) gives the same figures with the model's
 parameters at every corner.
 Rows that the specification states on the extracted core run on the
 netlist that `signoff` extracts from `build/gds/core.gds`, with the
@@ -78,62 +77,71 @@ schematic, as the specification states them.
 
 | Row            | Limit            | Figure                          | Where                        | Netlist   | Status |
 |----------------|------------------|---------------------------------|------------------------------|-----------|--------|
-| function_tt    | 0 bits           | 0 bits, droop 14.0 and 12.9 mV  | tt, 2 samples                | schematic | met |
+| function_tt    | 0 bits           | 0 bits, droop 15.5 and 15.8 mV  | tt, 2 samples                | schematic | met |
 | psnm_hold      | 250 mV or more   | 517.9 mV                        | ss_hot, mean - 3 sigma of 40 | schematic | met |
-| ones_fraction  | 0.3 to 0.7       | 0.453 to 0.484                  | 5 corners, 64 samples each   | schematic | met |
-| energy         | 400 pJ or less   | 180.4 and 166.1 pJ              | tt, 2 samples                | schematic | met |
-| standby        | 5 nA (stretch)   | 2.70 nA                         | tt                           | schematic | met |
-| function       | 0 bits           | 0 bits, droop 9.8 to 15.0 mV; 27.3 mV at sf_hot sample 1 | 5 corners, 2 samples each | schematic | met |
+| ones_fraction  | 0.3 to 0.7       | 0.453 to 0.516                  | 5 corners, 64 samples each   | schematic | met |
+| energy         | 400 pJ or less   | 171.6 and 172.0 pJ              | tt, 2 samples                | schematic | met |
+| energy_undecided (project) | 0 cells | 0 and 0                    | tt, 2 samples                | schematic | met |
+| standby        | 5 nA (stretch)   | 2.81 nA                         | tt                           | schematic | met |
+| function       | 0 bits           | 0 bits, droop 10.2 to 17.6 mV, no cell near balance | 5 corners, 2 samples each | schematic | met |
 | far_cell_rw    | 0 bits           | 0 bits                          | 5 corners, 2 samples each    | extracted | met |
-| access         | 8 ns or less     | 4.79 ns                         | ss_cold                      | extracted | met |
-| ramp           | 20 to 200 ns     | 46.3 to 112.7 ns                | sf_hot to fs_cold            | extracted | met |
-| ramp_monotonic | 5 mV or less     | 2.77 to 3.70 mV                 | fs_cold to sf_hot            | extracted | met |
-| offset         | -3 to 3 mV       | -1.75 to +0.25 mV               | 5 corners, 20 and 200 ns ramps | extracted | met |
-| reenable (project) | 0 bits       | 0, 1 (tt); 0, 1 (ss_cold)       | tt and ss_cold, 2 samples    | schematic | open, listed |
+| access         | 8 ns or less     | 4.75 ns                         | ss_cold                      | extracted | met |
+| ramp           | 20 to 200 ns     | 46.8 to 113.1 ns                | sf_hot to fs_cold            | extracted | met |
+| ramp_monotonic | 5 mV or less     | 3.72 to 4.75 mV                 | ss_cold to sf_hot            | extracted | met |
+| offset         | -3 to 3 mV       | -0.25 to +1.75 mV               | 5 corners, 20 and 200 ns ramps | extracted | met |
+| coupling (core, project) | 100 % of 2 aF | 73.5 % (1.47 aF)       | one extraction               | extracted | met |
+| reenable (project) | 0 bits       | 2, 1 (tt); 1, 0 (ss_cold)       | tt and ss_cold, 2 samples    | schematic | open, listed |
 | reenable_written (project) | 0 cells | 0 in all four runs         | tt and ss_cold, 2 samples    | schematic | met |
 | undecided      | 5 % (stretch)    | 5.14 to 6.45 % (estimate from .noise) | 5 corners             | model     | not met, listed |
-| model_access   | 15 % or less     | 0.29 to 1.34 %                  | 5 corners                    | model against extracted | met |
+| model_access   | 15 % or less     | 0.02 to 1.08 %                  | 5 corners                    | model against extracted | met |
 | seq_bench      | 0 failures       | 0 of 910 checks                 | 5 model seeds                | RTL, model | met |
 | seq_reset      | 0 outputs        | 0 unknown in 497 samples        | Icarus                       | RTL       | met |
 | seq_setup, seq_hold | 0 ns or more | 3.688 ns (slow), 0.195 ns (fast) | 5 % derate                | routed layout | met |
 | seq_route      | 0 violations     | 0                               | stock flow, sky130hd         | routed layout | met |
 
-In the 180.4 pJ energy sample the macro draws 13.9 uA once the ramp is
-done instead of 30 nA, the signature of a cell left at its metastable
-point by the noiseless simulation at the 1 ns step (doc/failures.rst
-5.4). The same artefact holds VDDA 27 mV under VDD at sf_hot sample 1
-of the macro bench from about 150 ns after the EN rise until the first
-write at 340 ns resolves it, which is the 27.3 mV droop in the table;
-every write and read of that run stays within 15 mV (doc/failures.rst
-5.13). The readout at the lowest clock, 10 MHz, takes 166.3 pJ in both
+The whole-macro decks step on a 0.2 ns breakpoint grid from the EN
+rise until DONE, a largest step of about 0.106 ns, without device
+bypass until DONE (doc/failures.rst 7.3). No cell of any macro or
+energy run lies within 0.2 V of balance at the first access, energy
+draws 29.4 and 30.8 nA once the ramp is done, and the macro droop of
+10.2 to 17.6 mV is a write's. With a 1 ns step and bypass, one energy
+sample had held a cell at balance that drew 13.9 uA (180.4 pJ) and one
+macro run a VDDA 27 mV under VDD before its first write. The energy
+figures rose from 166 to 172 pJ with the drawn bitline and wordline
+wires now in the array schematic (10.3 and 26.8 fF against 9 and
+7 fF). The readout at the lowest clock, 10 MHz, takes 166.3 pJ in both
 mismatch samples of `make energy-slow` (tt, schematic, run on b2d6953's
-decks, before the bias change of failures 5.8), with 25 to 27 nA drawn
-once the ramp is done. At the 200 ns end
+decks, before the bias change of failures 5.8 and the grid), with 25 to
+27 nA drawn once the ramp is done. At the 200 ns end
 of the ramp window (islew 0.3213, tt, extracted core, `make ramp-200`
-on this version) the ramp is 199.6 ns, t_ready 284.8 ns against the
-500 ns budget, the dip 3.57 mV, and DONE comes at 417.4 ns, inside the
-sequencer's 640 ns wait.
+run before the rows were translated) the ramp is 199.6 ns, t_ready
+284.8 ns against the 500 ns budget, the dip 3.57 mV, and DONE comes at
+417.4 ns, inside the sequencer's 640 ns wait.
+
+The reenable row stays open. Its bench prints each differing cell's
+Q - QB at VDDA = VDD/2 in both power-ups: three of the four cells that
+differed in the run of ae6a829 held the first power-up's sign at half
+the supply in the second power-up too (-5.4 then -6.2 mV, -15.1 then
+-15.4 mV, -3.8 then -3.9 mV) and were turned later in the ramp, and the
+mean move of all cells towards the written complement there is -3.5 to
++0.05 mV, so no residue of the written state shows.
 
 The offset row is the threshold shift at which the nominal cell (row
 15, column 14) flips, with every other cell given a seeded stand-in
-spread; the search ends on a 0.5 mV bracket. The starve reference now
-carries 5.6 uA into a four-finger mirror diode, so NB settles before the
-clamp lets go and the 20 ns end of the ramp window is set up at every
-corner (islew 3.2 at sf_hot to 10.5 at ss_cold, against 24 at the
-kit's longest diode; doc/failures.rst 5.8). On the extracted core the
-neighbours still couple into the nominal cell (see the core below): the
-search gives -0.72 mV at tt, 20 ns end, and +1.25 mV with the stand-in
-spread negated (`make offset-complement` on this version), so about
-2.0 mV follows the neighbours' decisions, against 5.3 mV before the
-row-edge strip, and the mean, +0.27 mV, estimates the systematic part.
-Before the bias change the schematic gave +0.16 mV at the same point,
-and 0.25 mV per aF of extra coupling from Q to VDDA (`make
-coupling-sensitivity`, schematic: +2.66 mV at 10 aF, +25.5 mV at
-100 aF); that run was not repeated on this version. The planted
-+5 mV on the QB-side pull-up moves the extracted offset at tt, 20 ns
-end, from -0.72 to -5.66 mV, by -4.94 mV, within 0.06 mV of -5 mV
-(`make offset-planted` on this version, both searches to a 0.0625 mV
-bracket).
+spread; the search ends on a 0.5 mV bracket. The starve reference
+carries 5.6 uA into a four-finger mirror diode, so NB settles before
+the clamp lets go and the 20 ns end of the ramp window is set up at
+every corner (islew 3.2 at sf_hot to 11.0 at ss_cold, against 24 at
+the kit's longest diode; doc/failures.rst 5.8). Each corner's
+calibration starts from its own ramp fit, so it settles in one run.
+The figures lie between -0.25 and +0.25 mV except at ss_cold, 200 ns
+end, with +1.75 mV, where the cell is within 0.2 mV of balance at half
+the supply and decides later in the ramp (see offset_neighbours below).
+The runs before the rows were translated (`make offset-planted`,
+`offset-complement`, `coupling-sensitivity`) are not repeated on this
+version: on the mirrored rows the planted +5 mV on the QB-side pull-up
+moved the offset by -4.94 mV, and the schematic gave 0.25 mV per aF of
+extra coupling from Q to VDDA.
 
 The drawn core is shown below (`doc/core_layout.png`, rendered by
 `scripts/plot_layout.py` from `build/gds/core.gds`). It has no DRC error
@@ -197,7 +205,7 @@ The ramp at the five corners (extracted core), a hold butterfly
 (schematic), the ones fraction by corner (schematic) and the far-cell
 access by corner, the real-number model beside the extracted core of
 the model bench, are plotted below by `scripts/plot_curves.py` from the
-sign-off run of d892d12.
+sign-off run of ae6a829.
 
 ![Array supply ramp at the five corners](doc/ramp.png)
 
@@ -213,7 +221,7 @@ wordline and bitlines, the cell's offset spread from 200 mismatched
 copies, its noise from .noise at the symmetric point, and its
 systematic offset from the nominal cell's extracted coupling to VDDA
 at both ramp ends. Against the far-cell read on the extracted core its
-access is 0.3 to 1.3 % off at the five corners. The undecided row is
+access is 0.02 to 1.08 % off at the five corners. The undecided row is
 an estimate from .noise: 85 to 92 mV of offset spread against 1.9 to
 2.4 mV of integrated noise gives 5.1 to 6.4 % of cells within three
 times the noise, over the stretch limit of 5 % (doc/failures.rst 6.4).
@@ -246,19 +254,19 @@ the gm/ID and delay tables that the devices were sized from into
 `array-powerup`. The last two are described with their results in
 section 3; `array-powerup` runs two samples at a time.
 
-The whole check took 303.8 core-minutes in the run of d892d12 (45
-minutes on 8 cores), within the 380 that the plan sets for the
-finished project; the runs of 4cf5b30 and 977bbf8 took 345.5 and 317.
-In the run of d892d12: macro 134, offset 43, reenable 29, ones 25,
-far_rw 22, energy 12, model 11, ramp 6, undecided 1, seq_flow 2, the
-planted faults 14 and the rest under 3. far_rw and ramp are over their
-own lines of the plan's table (20 and 5); in the run of 4cf5b30 macro,
-ones and energy were over theirs too (160, 27.6 and 12.3 against 150,
-25 and 12). Earlier runs of the same benches on a busier machine took
-375 to 448 core-minutes: a run's time depends on which runs share the
-machine with it, and eight runs at a time each take about twice as long
-as one alone. The macro bench, 10 runs of 128 read and write cycles, is
-the largest part (doc/failures.rst 5.14).
+The whole check took 345.9 core-minutes in the run of ae6a829 (49
+minutes on 8 cores, part of it shared with two runs outside CI),
+within the 380 that the plan sets; the run of d892d12 took 303.8. In
+the run of ae6a829: macro 175, offset 36, ones 35, reenable 27, far_rw
+23, energy 14, model 12, ramp 6, seq_flow 2, undecided 2, the planted
+faults 11 and the rest under 3. The macro bench's grid from the EN rise
+until DONE costs about 7 % of a run alone (26.3 against 24.5 minutes for both samples at
+tt); the rest of its rise over 134 and that of ones over 25 were not
+traced to a cause. macro, ones, far_rw, energy and ramp are over their
+own lines of the plan's table (150, 25, 20, 12 and 5). A run of this
+size pinned to 2 cores would not fit the 120-minute limit (178 minutes
+for 347.5 core-minutes earlier). The macro bench, 10 runs of 128 read
+and write cycles, is the largest part (doc/failures.rst 5.14).
 
 ## 5 Tools
 
