@@ -76,6 +76,11 @@ def pullup_parameter(path):
     return f"@m.xcore.{path}.msky130_fd_pr__pfet_01v8[delvto]"
 
 
+def _capacitance(pairs, first, second):
+    """Capacitance in farads between two nets, from coupling.capacitors."""
+    return pairs.get(tuple(sorted((first, second))), 0.0)
+
+
 def _ring_cells_on(cells, column, pairs, nominal_nodes):
     """Storage nodes of the ring-row cell on column `column` beside the nominal cell,
     or of both ring-row cells on it where neither couples to the nominal cell.
@@ -91,8 +96,8 @@ def _ring_cells_on(cells, column, pairs, nominal_nodes):
         channel = {nodes[0], nodes[2]}
         if nodes[1] == "wlr" and f"bl{column}" in channel and len(channel) == 2:
             node = (channel - {f"bl{column}"}).pop()
-            partner = [gate for _, other in netlist.devices(cells, "core", netlist.PMOS_MODEL)
-                       for gate in (other[1],) if {other[0], other[2]} == {node, "vdda"}]
+            partner = [other[1] for _, other in netlist.devices(cells, "core", netlist.PMOS_MODEL)
+                       if {other[0], other[2]} == {node, "vdda"}]
             if len(partner) != 1:
                 raise netlist.NetlistError(f"ring node {node} has {len(partner)} pull-ups")
             found.append((node, partner[0]))
@@ -100,7 +105,7 @@ def _ring_cells_on(cells, column, pairs, nominal_nodes):
         raise netlist.NetlistError(f"{len(found)} ring cells on bl{column} and WLR, 2 expected")
 
     def closeness(cell):
-        return sum(pairs.get(tuple(sorted((node, mine))), 0.0) for node in cell for mine in nominal_nodes)
+        return sum(_capacitance(pairs, node, mine) for node in cell for mine in nominal_nodes)
 
     near, far = sorted(found, key=closeness, reverse=True)
     if closeness(near) == closeness(far) == 0.0:
@@ -130,8 +135,9 @@ def facing_pullups(text, nominal=NOMINAL):
     pairs = coupling.capacitors(text)
     q, qb = f"{nominal}_q", f"{nominal}_qb"
     sites = [(row - 1, column), (row + 1, column), (row, column - 1), (row, column + 1)]
+
     def lift(node):
-        return (pairs.get(tuple(sorted((node, q))), 0.0) - pairs.get(tuple(sorted((node, qb))), 0.0)) * 1e18
+        return (_capacitance(pairs, node, q) - _capacitance(pairs, node, qb)) * 1e18
 
     chosen = []
     for site_row, site_column in sites:

@@ -172,25 +172,26 @@ def cell_index(address, bit):
     return (address >> 1) * 16 + 2 * bit + (address & 1)
 
 
+def cell_splits(name, index):
+    """Control lines that put Q - QB of every cell at time point `index` into vector `name`."""
+    lines = [f"let {name} = vector({len(CELLS)})"]
+    for number, cell in enumerate(CELLS):
+        lines.append(f"let {name}[{number}] = v(xdut.xarray.{cell}.q)[{index}] - v(xdut.xarray.{cell}.qb)[{index}]")
+    return lines
+
+
 def take_states(name):
     """Control lines that put Q - QB of every cell at the last time point into vector `name`."""
-    lines = ["let last = length(time) - 1", f"let {name} = vector({len(CELLS)})"]
-    for number, cell in enumerate(CELLS):
-        lines.append(f"let {name}[{number}] = v(xdut.xarray.{cell}.q)[last] - v(xdut.xarray.{cell}.qb)[last]")
-    return lines
+    return ["let last = length(time) - 1"] + cell_splits(name, "last")
 
 
 def take_half_point(name, rise):
     """Control lines that put Q - QB of every cell into vector `name` at the first time
     point after `rise` where VDDA is above half the supply. VDDA stays above it from
     there to the end of the window, so the points above it count back to that one."""
-    lines = ["let vhalf = v(vdd)[length(time) - 1] / 2",
-             f"let above = (v(xdut.vdda) gt vhalf) * (time gt {rise * 1e9:.3f}e-9)",
-             "let at = floor(length(time) * (1 - mean(above)) + 0.5)",
-             f"let {name} = vector({len(CELLS)})"]
-    for number, cell in enumerate(CELLS):
-        lines.append(f"let {name}[{number}] = v(xdut.xarray.{cell}.q)[at] - v(xdut.xarray.{cell}.qb)[at]")
-    return lines
+    return ["let vhalf = v(vdd)[length(time) - 1] / 2",
+            f"let above = (v(xdut.vdda) gt vhalf) * (time gt {rise * 1e9:.3f}e-9)",
+            "let at = floor(length(time) * (1 - mean(above)) + 0.5)"] + cell_splits(name, "at")
 
 
 def print_differing():
@@ -246,6 +247,8 @@ def first_access_states(sequence, run):
     # The storage nodes are not saved, so each cell is read from its Q-side pull-down,
     # whose source is at VSS: vds is Q and vgs is QB. A bypassed device reports its last
     # evaluated voltages, which are within the bypass tolerance of the node voltages.
+    # The first vector of the new plot, cell, is its scale, so wrdata writes the cell
+    # index beside each split.
     lines += ["set transient = $curplot", "setplot new",
               f"let cell = vector({len(CELLS)})", f"let split = vector({len(CELLS)})"]
     for number, cell in enumerate(CELLS):
