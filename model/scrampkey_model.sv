@@ -143,15 +143,31 @@ module scrampkey_model #(
     // Input timing around WLCLK
     // -----------------------------------------------------------------
 
+    // An EN fall aborts the cycle under way and erases the array, so a
+    // change with EN low or falling in the same time step breaks no rule.
+    function automatic logic cycle_open();
+        return EN === 1'b1 && enable_fall_ns != $realtime;
+    endfunction
+
     always @(A or WE or D) begin
         input_change_ns = $realtime;
-        if (WLCLK === 1'b1)
+        if (!cycle_open())
+            ;
+        else if (WLCLK === 1'b1)
             violation("A, WE or D changes while WLCLK is high");
         else if ($realtime - clock_fall_ns < HOLD_NS)
             violation("A, WE or D changes inside the hold time after the WLCLK fall");
     end
 
-    always @(negedge WLCLK) clock_fall_ns = $realtime;
+    // Only a fall after a rise counts, so that WLCLK leaving unknown at
+    // reset opens no hold window. A change in the same time step as the
+    // fall is caught here, whichever of the two processes runs first.
+    always @(negedge WLCLK)
+        if (clock_rise_ns > clock_fall_ns) begin
+            clock_fall_ns = $realtime;
+            if (input_change_ns == $realtime && cycle_open())
+                violation("A, WE or D changes with the WLCLK fall");
+        end
 
     // -----------------------------------------------------------------
     // Read and write cycles
@@ -178,10 +194,10 @@ module scrampkey_model #(
         end
     end
 
-    // A rule broken while the read is under way leaves Q unknown
+    // A rule broken or an EN fall while the read is under way leaves Q unknown
     always @(read_started) begin
         #(access_ns);
-        Q = (violations == read_violations) ? read_word : 'x;
+        Q = (violations == read_violations && enable_fall_ns < clock_rise_ns) ? read_word : 'x;
     end
 
 endmodule

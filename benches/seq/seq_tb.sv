@@ -144,11 +144,40 @@ module seq_tb;
         finish_readout(name);
     endtask
 
+    // Reset mid-readout, then START at once. Between reads the reset lands
+    // three clocks before the next WLCLK rise; in a read it lands 3 ns after
+    // the WLCLK rise, so that WLCLK falls with the reset and A must then hold
+    // for the macro's hold time.
+    task automatic interrupted_readout(input string name, input bit in_read);
+        realtime reset_time;
+
+        valid_count = 0;
+        @(negedge clk) START = 1'b1;
+        wait_enable(name);
+        for (int cycle = 0; cycle < DONE_LIMIT && valid_count < RESET_AT_BIT; cycle++) @(posedge clk);
+        check(valid_count == RESET_AT_BIT,
+              $sformatf("%s: %0d of %0d bits before the reset", name, valid_count, RESET_AT_BIT));
+        if (in_read) begin
+            for (int cycle = 0; cycle < DONE_LIMIT && WLCLK !== 1'b1; cycle++) @(posedge clk or posedge WLCLK);
+            check(WLCLK === 1'b1, $sformatf("%s: no WLCLK rise after bit %0d", name, RESET_AT_BIT));
+        end
+        #3 rst_n = 1'b0;
+        reset_time = $realtime;
+        #1 check(EN === 1'b0 && WLCLK === 1'b0, $sformatf("%s: EN or WLCLK not low 1 ns after the reset", name));
+        #(RESET_NS - 1.0) rst_n = 1'b1;
+        START = 1'b1;
+        valid_count = 0;
+        wait_enable({name, ", readout after it"});
+        check(en_fell == reset_time,
+              $sformatf("%s: EN fell at %0.3f ns, not at the reset at %0.3f ns", name, en_fell, reset_time));
+        check(en_rose - reset_time >= T_OFF_NS,
+              $sformatf("%s: EN rose %0.1f ns after the reset", name, en_rose - reset_time));
+        finish_readout({name, ", readout after it"});
+    endtask
+
     // ---------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------
-
-    realtime reset_time;
 
     initial begin
         // power-on reset
@@ -159,25 +188,8 @@ module seq_tb;
 
         readout("first readout");
 
-        // reset mid-readout, START at once
-        valid_count = 0;
-        @(negedge clk) START = 1'b1;
-        wait_enable("interrupted readout");
-        for (int cycle = 0; cycle < DONE_LIMIT && valid_count < RESET_AT_BIT; cycle++) @(posedge clk);
-        check(valid_count == RESET_AT_BIT,
-              $sformatf("interrupted readout: %0d of %0d bits before the reset", valid_count, RESET_AT_BIT));
-        #3 rst_n = 1'b0;
-        reset_time = $realtime;
-        #1 check(EN === 1'b0, "EN not low 1 ns after the mid-readout reset");
-        #(RESET_NS - 1.0) rst_n = 1'b1;
-        START = 1'b1;
-        valid_count = 0;
-        wait_enable("readout after reset");
-        check(en_fell == reset_time,
-              $sformatf("EN fell at %0.3f ns, not at the reset at %0.3f ns", en_fell, reset_time));
-        check(en_rose - reset_time >= T_OFF_NS,
-              $sformatf("EN rose %0.1f ns after the mid-readout reset", en_rose - reset_time));
-        finish_readout("readout after reset");
+        interrupted_readout("reset between reads", 1'b0);
+        interrupted_readout("reset while WLCLK is high", 1'b1);
 
         // the macro's own protocol checks
         check(macro.violations == 0, $sformatf("%0d model violations", macro.violations));
