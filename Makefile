@@ -8,10 +8,12 @@ SIM     := build/signoff/scrampkey.sim.energy/spec/energy/tt_sample_1
 
 CHECKS  := signoff sim benches/checks/checks.toml
 ARRAY   := build/signoff/scrampkey-checks.sim.array_powerup
+KEYS    := build/key-reliability
+JOBS    ?= 2
 
 .PHONY: all netlists benches gds tables test signoff check readout clean \
         board-ramp energy-slow ramp-200 offset-planted offset-complement coupling-sensitivity \
-        offset-neighbours array-powerup
+        offset-neighbours array-powerup key-reliability
 
 all: netlists benches gds
 
@@ -94,6 +96,14 @@ coupling-sensitivity:
 array-powerup: gds
 	$(CHECKS) array_powerup --corner tt --samples 16 -j 2
 	$(PYTHON) scripts/array_stats.py $(ARRAY) --samples 16
+
+# Enrolment at 27 C and 1.8 V, then the corners of the temperature and
+# supply range. --at keeps each sample's mismatch, so the keys of one
+# sample are those of one chip.
+key-reliability: gds
+	$(CHECKS) array_powerup --corner tt --samples 16 -j $(JOBS) --at temp=27 --at vdd=1.8 --out $(KEYS)/enrol
+	$(CHECKS) array_powerup --corner tt --samples 16 -j $(JOBS) --at temp=-20,85 --at vdd=1.6,1.95 --out $(KEYS)/range
+	$(PYTHON) scripts/key_reliability.py $(KEYS)/enrol $(KEYS)/range --samples 16
 
 clean:
 	rm -rf build

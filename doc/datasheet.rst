@@ -414,8 +414,13 @@ layout.
    :alt: Array supply ramp at the five corners, extracted core
 
 The sequencer goes through the stock OpenROAD flow on sky130hd with
-CORNERS = slow fast (seq_flow bench): 335 cells, 2811 um2 of cells on a
-6234 um2 die at 50 % utilisation, including 84 buffers of hold repair.
+CORNERS = slow fast (seq_flow bench): 316 cells, 2621 um2 of cells on a
+6234 um2 die at 50 % utilisation, including 41 buffers of hold repair.
+The minimum input delay on Q and START is 2.5 ns, the macro's shortest
+access (Q cannot move before SAE, 2.51 ns after the WLCLK rise at
+sf_hot). The host must therefore hold START for 2.5 ns after a clock
+edge. With a zero minimum delay the same flow inserted 60 hold buffers
+(run of 29fbbb4), so the constraint removes 19.
 
 8. Model and sequencer
 ======================

@@ -134,3 +134,55 @@ def summary(keys):
                    row_correlation=row_correlation(array),
                    column_correlation=column_correlation(array),
                    mean_distance=mean_distance(array))
+
+
+# ---------------------------------------------------------------------
+# Reliability against an enrolled key
+# ---------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Condition:
+    name: str
+    error_rates: tuple
+    mean_error_rate: float
+    worst_sample: str
+    worst_error_rate: float
+
+
+def flips(enrolled, key):
+    """(row, column) of every bit that differs from the enrolled key."""
+    pair = checked([enrolled, key])
+    return [tuple(int(index) for index in cell) for cell in np.argwhere(pair[0] != pair[1])]
+
+
+def condition(name, enrolled, keys):
+    """Bit error rate of each sample's key against its own enrolled key.
+
+    `enrolled` and `keys` map a sample's name to its key; both must
+    hold the same samples. The worst sample is the one of highest
+    error rate, the first in sample order on a tie.
+    """
+    if not keys:
+        raise KeyStatsError(f"{name}: no keys")
+    if set(keys) != set(enrolled):
+        missing = sorted(set(enrolled) ^ set(keys))
+        raise KeyStatsError(f"{name}: samples differ from the enrolment: {' '.join(str(sample) for sample in missing)}")
+    samples = sorted(keys)
+    rates = tuple(distance(enrolled[sample], keys[sample]) for sample in samples)
+    worst = int(np.argmax(rates))
+    return Condition(name=name, error_rates=rates, mean_error_rate=float(np.mean(rates)),
+                     worst_sample=samples[worst], worst_error_rate=rates[worst])
+
+
+def flipping_cells(enrolled, conditions):
+    """Cells of each sample that differ from enrolment in any condition.
+
+    `conditions` maps a condition's name to its {sample: key}. The
+    result maps each sample to the sorted (row, column) of its cells.
+    """
+    cells = {sample: set() for sample in enrolled}
+    for name, keys in conditions.items():
+        condition(name, enrolled, keys)
+        for sample, key in keys.items():
+            cells[sample].update(flips(enrolled[sample], key))
+    return {sample: sorted(found) for sample, found in cells.items()}
