@@ -346,7 +346,7 @@ the four nearest neighbours lift the nominal Q against QB by 0, 0, 1.47
 and 1.47 aF. With those neighbours forced to one sigma of the offset
 spread either way, the offset moves by no more than 0.25 mV at tt and at
 the 20 ns end at ss_cold, against +9.4 and -5.4 mV on the mirrored rows
-that the core had before (make offset-neighbours, README section 3); at
+that the core had before (make offset-neighbours, section 10); at
 the 200 ns end at ss_cold the forced runs lie 0.5 and 2.0 mV from the
 seeded one, a point still open (section 9).
 
@@ -517,3 +517,76 @@ header bias budget         8.62 uA at tt against 6 uA
 crossing sense offset      undecided search trials at sf 1.6 V, reads correct
 CI budget                  within 380 core-minutes, five benches over their lines
 =========================  =====================================================
+
+10. Runs outside the sign-off
+=============================
+
+The runs below are make targets, run with ``signoff sim`` outside the
+sign-off on the version they name.
+
+10.1 Readout at the lowest clock and the slow end of the ramp
+-------------------------------------------------------------
+
+The readout at the lowest clock, 10 MHz, takes 166.3 pJ in both
+mismatch samples of ``make energy-slow`` (tt, schematic, run on the
+decks of b2d6953, before the bias change of failures 5.8 and the
+breakpoint grid), with 25 to 27 nA drawn once the ramp is done. At the
+200 ns end of the ramp window (islew 0.3213, tt, extracted core,
+``make ramp-200`` run before the rows were translated) the ramp is
+199.6 ns, t_ready 284.8 ns against the 500 ns budget, the dip 3.57 mV,
+and DONE comes at 417.4 ns, inside the sequencer's 640 ns wait.
+
+10.2 Offset with planted shifts and forced neighbours
+-----------------------------------------------------
+
+The runs before the rows were translated (``make offset-planted``,
+``offset-complement``, ``coupling-sensitivity``) are not repeated on
+the translated rows. On the mirrored rows the planted +5 mV on the
+QB-side pull-up moved the offset by -4.94 mV, and the schematic gave
+0.25 mV per aF of extra coupling from Q to VDDA.
+
+``make offset-neighbours`` runs the offset search at 0.25 mV
+resolution with the seeded stand-in spread, and with the four nearest
+neighbours forced to one sigma of the cell's offset spread (90.7 mV at
+tt, 85.1 mV at ss_cold, from the undecided bench of the sign-off run of
+d892d12). Each neighbour is forced on the pull-up whose node lifts the
+nominal Q against QB through the extracted capacitance, favouring that
+node high (+) or low (-). The table gives the offsets in mV on the core
+of 1501cfb (mirrored rows, before) and of 8549c30 (translated rows,
+after), extracted core with the periphery on the schematic.
+
+=================  ======  ========  ========  ======  ========  ========
+Corner, ramp end   Seeded  +1 sigma  -1 sigma  Seeded  +1 sigma  -1 sigma
+                   before  before    before    after   after     after
+=================  ======  ========  ========  ======  ========  ========
+tt, 20 ns          -0.63   +9.41     -4.63     -0.13   +0.13     -0.13
+tt, 200 ns         -0.88   +8.09     -4.38     +0.13   +0.38     -0.13
+ss_cold, 20 ns     -1.38   +9.59     -5.38     -0.13   +0.13     -0.13
+ss_cold, 200 ns    -0.88   +7.88     -1.63     -2.13   -1.63     -0.13
+=================  ======  ========  ========  ======  ========  ========
+
+Before the change the neighbours lifted the nominal Q by 43.7 aF (the
+cell below and the ring cell above) and 13.9 aF (each x neighbour),
+after it by 0, 0, 1.47 and 1.47 aF.
+
+10.3 Keys of the whole core
+---------------------------
+
+``make array-powerup`` powers up the whole extracted core at 16
+mismatch samples at tt, with the kit's mismatch and a largest step of
+0.1 ns until every cell has decided. The table compares the core of
+1501cfb (before) with that of 8549c30 (after).
+
+=====================================  ===============  ===============
+Figure                                 Before           After
+=====================================  ===============  ===============
+Ones fraction of the 16 keys           0.422 to 0.563   0.441 to 0.578
+Mean ones fraction                     0.496            0.507
+Correlation of adjacent bits, rows     +0.032           -0.029
+Correlation of adjacent bits, columns  +0.040           +0.004
+Mean fractional Hamming distance       0.498            0.498
+=====================================  ===============  ===============
+
+With 16 keys of 256 bits each correlation has a standard error of
+about 0.016, so the figures before lie about two standard errors above
+zero and those after within two of it.
