@@ -134,7 +134,7 @@ Parameter                              Value        Source
 Cycle, WLCLK high                      20, 10 ns    every whole-macro bench
 A, WE, D setup before the WLCLK rise   2 ns min     model violation check
 A, WE, D hold after the WLCLK fall     8 ns min     model violation check
-Access, WLCLK rise to Q, ss_cold       8 ns max     access row: 4.79 ns, extracted core
+Access, WLCLK rise to Q, ss_cold       8 ns max     access row: 4.75 ns, extracted core
 t_ready, EN rise to VDDA within 1 %    500 ns max   ramp bench: 81.3 to 185.0 ns, extracted core
 t_off, EN low before the next EN rise  200 ns min   reenable bench
 =====================================  ===========  =============================================
@@ -590,3 +590,28 @@ Mean fractional Hamming distance       0.498            0.498
 With 16 keys of 256 bits each correlation has a standard error of
 about 0.016, so the figures before lie about two standard errors above
 zero and those after within two of it.
+
+10.4 Key reliability over temperature and supply
+------------------------------------------------
+
+``make key-reliability`` powers up the whole extracted core at tt over
+16 mismatch samples, first at 27 C and 1.8 V (the enrolled key), then
+at -20 C and 85 C, each at 1.6 V and 1.95 V. The seed gives a sample
+the same mismatch at every condition, so each sample stands for one
+chip. The simulation has no noise, so a flip comes from the move of a
+cell's balance point with temperature and supply alone. The table
+gives the bit error rate against each sample's enrolled key (run on
+771a688, extracted core with the periphery on the schematic).
+
+==============  ===============  ============  ==========
+Condition       BER, mean of 16  Worst sample  BER, worst
+==============  ===============  ============  ==========
+-20 C, 1.6 V    1.49 %           3             2.34 %
+-20 C, 1.95 V   1.00 %           10            1.95 %
+85 C, 1.6 V     0.51 %           3             1.17 %
+85 C, 1.95 V    0.73 %           8             1.95 %
+==============  ===============  ============  ==========
+
+Over the four conditions 2 to 10 cells a sample flip at least once,
+97 of the 4096 cells in all (2.37 %). The script prints each one by
+row and column.
