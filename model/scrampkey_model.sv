@@ -13,20 +13,25 @@ module scrampkey_model #(
     parameter real SYSTEMATIC_200_MV = 0.0,
     parameter real RAMP_NS           = 60.0,
 
-    // pin timing
-    parameter real T_READY_NS        = 500.0,
+    // pin timing. T_DONE_NS is the latest DONE recorded at the 200 ns end
+    // of the ramp window (tt, extracted core, make ramp-200).
+    parameter real T_DONE_NS         = 417.4,
     parameter real T_OFF_NS          = 200.0,
     parameter real SETUP_NS          = 2.0,
     parameter real HOLD_NS           = 8.0,
 
-    // read path
+    // read path, times from the WLCLK rise
+    parameter real VDD_MV            = 1800.0,
     parameter real T_WL_NS           = 1.0,
-    parameter real C_BL_FF           = 60.0,
-    parameter real I_READ_UA         = 20.0,
-    parameter real V_SENSE_MV        = 100.0,
     parameter real T_SAE_NS          = 2.5,
-    parameter real T_SENSE_NS        = 0.4,
-    parameter real T_LATCH_NS        = 0.4
+    parameter real I_READ_UA         = 20.0,
+    parameter real C_BL_FF           = 60.0,
+    parameter real TAU_NS            = 0.1,
+    parameter real T_0_NS            = 0.3,
+    parameter real V_SWING_MV        = 1800.0,
+    parameter real T_LATCH_NS        = 0.4,
+    parameter real SIGMA_SA_MV       = 12.0,
+    parameter real K_SIGMA           = 5.0
 ) (
     input  logic       VDD,
     input  logic       VSS,
@@ -54,18 +59,23 @@ module scrampkey_model #(
         return fixed + slope / ramp_ns;
     endfunction
 
-    // Bitline development to the sense threshold by the cell's read current
-    function automatic real bitline_ns();
-        return C_BL_FF * V_SENSE_MV / I_READ_UA * 1.0e-3;
+    // Split on DL and DLB when SAE rises, clamped at the supply
+    function automatic real split_mv();
+        real developed;
+        developed = I_READ_UA * (T_SAE_NS - T_WL_NS) / C_BL_FF * 1.0e3;
+        return (developed < VDD_MV) ? developed : VDD_MV;
     endfunction
 
-    // Self-timed read: SAE fires on its delay line, and the sense amplifier
-    // cannot start before the split has reached its threshold.
+    function automatic logic split_resolves();
+        return split_mv() >= K_SIGMA * SIGMA_SA_MV;
+    endfunction
+
+    // StrongARM regeneration from the split. A split under K_SIGMA sigma
+    // is timed as if it were at that floor, and its Q is unknown.
     function automatic real read_access_ns();
-        real ready;
-        ready = T_WL_NS + bitline_ns();
-        if (T_SAE_NS > ready) ready = T_SAE_NS;
-        return ready + T_SENSE_NS + T_LATCH_NS;
+        real split;
+        split = split_resolves() ? split_mv() : K_SIGMA * SIGMA_SA_MV;
+        return T_SAE_NS + TAU_NS * $ln(V_SWING_MV / split) + T_0_NS + T_LATCH_NS;
     endfunction
 
     // -----------------------------------------------------------------
@@ -95,6 +105,9 @@ module scrampkey_model #(
     // -----------------------------------------------------------------
 
     initial begin
+        if (!(C_BL_FF > 0.0 && I_READ_UA > 0.0 && SIGMA_SA_MV > 0.0 && K_SIGMA > 0.0
+              && V_SWING_MV > 0.0 && TAU_NS >= 0.0))
+            $fatal(1, "scrampkey_model: read path parameters out of range");
         draw = SEED;
         for (int index = 0; index < CELLS; index++)
             offset_mv[index] = SIGMA_MV * $dist_normal(draw, 0, 1000000) / SCALE;
@@ -177,8 +190,8 @@ module scrampkey_model #(
         clock_rise_ns = $realtime;
         if (EN !== 1'b1)
             violation("WLCLK rises while EN is low");
-        else if ($realtime - enable_rise_ns < T_READY_NS)
-            violation("WLCLK rises before t_ready");
+        else if ($realtime - enable_rise_ns < T_DONE_NS)
+            violation("WLCLK rises before DONE");
         else if ($realtime - input_change_ns < SETUP_NS)
             violation("A, WE or D changes inside the setup time before the WLCLK rise");
         else if ((^{A, WE}) === 1'bx || (WE === 1'b1 && (^D) === 1'bx))
@@ -194,10 +207,11 @@ module scrampkey_model #(
         end
     end
 
-    // A rule broken or an EN fall while the read is under way leaves Q unknown
+    // A rule broken, an EN fall or too small a split leaves Q unknown
     always @(read_started) begin
         #(access_ns);
-        Q = (violations == read_violations && enable_fall_ns < clock_rise_ns) ? read_word : 'x;
+        Q = (violations == read_violations && enable_fall_ns < clock_rise_ns && split_resolves())
+            ? read_word : 'x;
     end
 
 endmodule

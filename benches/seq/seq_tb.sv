@@ -7,9 +7,9 @@ module seq_tb;
 
     parameter int  SEED       = 1;
     parameter real T_OFF_NS   = 200.0;
-    // The specification's ceiling on t_ready at every corner, so that the
-    // model flags a first read that comes before the slowest ramp settles.
-    parameter real T_READY_NS = 500.0;
+    // DONE's ceiling at every corner at the 200 ns end of the ramp, so that
+    // the model flags a first read before the slowest DONE
+    parameter real T_DONE_NS  = 500.0;
 
     localparam real PERIOD_NS    = 20.0;
     localparam int  KEY_BITS     = 256;
@@ -37,7 +37,7 @@ module seq_tb;
     );
 
     scrampkey_model #(
-        .SEED(SEED), .T_OFF_NS(T_OFF_NS), .T_READY_NS(T_READY_NS)
+        .SEED(SEED), .T_OFF_NS(T_OFF_NS), .T_DONE_NS(T_DONE_NS)
     ) macro (
         .VDD(vdd), .VSS(vss), .EN(EN), .WLCLK(WLCLK),
         .A(A), .WE(WE), .D(D), .Q(Q)
@@ -79,14 +79,15 @@ module seq_tb;
     always @(negedge EN) en_fell = $realtime;
 
     // ---------------------------------------------------------------
-    // Wordline pulses, address order and ready wait
+    // Wordline pulses, address order and wait for DONE
     // ---------------------------------------------------------------
 
     always @(posedge WLCLK) begin
         check(EN === 1'b1, $sformatf("WLCLK rises with EN low at %0.1f ns", $realtime));
         if (pulses == 0)
-            check($realtime - en_rose >= T_READY_NS,
-                  $sformatf("first WLCLK rise %0.1f ns after EN", $realtime - en_rose));
+            check($realtime - en_rose >= T_DONE_NS,
+                  $sformatf("first WLCLK rise %0.1f ns after EN, before DONE at %0.1f ns",
+                            $realtime - en_rose, T_DONE_NS));
         check(A === 5'(pulses), $sformatf("WLCLK rise %0d reads address %0d", pulses, A));
         pulses++;
     end
