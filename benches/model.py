@@ -9,6 +9,7 @@ No parameter comes from a run that holds a bitline, the sense amplifier
 and the control together, so the model's access is a prediction.
 """
 
+import argparse
 import math
 import os
 import re
@@ -562,67 +563,95 @@ def report(name, value, digits=4):
     print(f"{name} = {value:.{digits}f}")
 
 
-def main():
+def read_parameters(folder, header, netlist_path, supply, loads):
+    """Block runs of the read path: the model's read parameters for each
+    stored value, and the figures that the bench prints from them."""
+    deck, vectors = control_deck(header, netlist_path, loads["wl15"])
+    cellsim.run_deck(folder, "control", deck.splitlines())
+    control = control_figures(waveform.read_table(folder / "control.data", len(vectors)), vectors, supply)
+    currents = read_currents(cellsim.run_deck(folder, "cell", cell_deck(header, netlist_path).splitlines()), supply)
+    capacitances = bitline_capacitances(
+        cellsim.run_deck(folder, "bitline", bitline_deck(header, netlist_path, loads, supply).splitlines()))
+    deck, vectors = sense_deck(header, netlist_path, supply, control["sae_rise_ns"], capacitances)
+    cellsim.run_deck(folder, "sense", deck.splitlines())
+    sense = sense_times(waveform.read_table(folder / "sense.data", len(vectors)), vectors, supply)
+    offset_mean_mv, offset_sigma_mv = sense_offset(folder, header, netlist_path, supply,
+                                                   control["sae_rise_ns"], min(capacitances.values()))
+
+    swing_mv = supply * 1e3
+    figures = dict(control)
+    parameters = {}
+    for stored, _ in POLARITIES:
+        decisions = sense[stored]["decide_ns"]
+        tau, t_0 = regeneration_fit(list(zip(sense_splits_mv(supply), decisions)), swing_mv)
+        parameters[stored] = {
+            "VDD_MV": swing_mv, "T_WL_NS": control["t_wl_ns"], "T_SAE_NS": control["t_sae_ns"],
+            "I_READ_UA": currents[stored], "C_BL_FF": capacitances[stored], "TAU_NS": tau, "T_0_NS": t_0,
+            "V_SWING_MV": swing_mv, "T_LATCH_NS": sense[stored]["t_latch_ns"],
+            "SIGMA_SA_MV": offset_sigma_mv, "K_SIGMA": K_SIGMA,
+        }
+        figures[f"i_read_ua_{stored}"] = currents[stored]
+        figures[f"c_bl_ff_{stored}"] = capacitances[stored]
+        for split_mv, decision in zip(sense_splits_mv(supply), decisions):
+            figures[f"decide_{split_mv:.0f}mv_ns_{stored}"] = decision
+        figures[f"tau_ns_{stored}"] = tau
+        figures[f"t_0_ns_{stored}"] = t_0
+        figures[f"t_latch_ns_{stored}"] = sense[stored]["t_latch_ns"]
+    figures["sa_offset_mean_mv"] = offset_mean_mv
+    figures["sa_offset_sigma_mv"] = offset_sigma_mv
+    return parameters, figures
+
+
+def main(argv=None):
+    options = argparse.ArgumentParser()
+    options.add_argument("--read", action="store_true",
+                         help="read path alone: block runs and the model's split, no start-up or extracted read")
+    read_only = options.parse_args(argv).read
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
     netlist_path = os.environ["SIGNOFF_NETLIST"]
     supply = float(os.environ["SIGNOFF_VDD"])
     seed = int(os.environ.get("SIGNOFF_SEED") or 1)
 
+    startup = {}
+    extracted = far_error = None
     try:
         # extracted wire loads
         capacitors = coupling.capacitors(Path(netlist_path).read_text().lower())
         loads = {net: wire_capacitance(capacitors, net)
                  for net in ("wl15", f"bl{FAR_COLUMN}", f"blb{FAR_COLUMN}")}
 
-        # block runs
-        deck, vectors = control_deck(header, netlist_path, loads["wl15"])
-        cellsim.run_deck(folder, "control", deck.splitlines())
-        control = control_figures(waveform.read_table(folder / "control.data", len(vectors)), vectors, supply)
-        currents = read_currents(cellsim.run_deck(folder, "cell", cell_deck(header, netlist_path).splitlines()),
-                                 supply)
-        capacitances = bitline_capacitances(
-            cellsim.run_deck(folder, "bitline", bitline_deck(header, netlist_path, loads, supply).splitlines()))
-        deck, vectors = sense_deck(header, netlist_path, supply, control["sae_rise_ns"], capacitances)
-        cellsim.run_deck(folder, "sense", deck.splitlines())
-        sense = sense_times(waveform.read_table(folder / "sense.data", len(vectors)), vectors, supply)
-        swing_mv = supply * 1e3
-        for stored, figures in sense.items():
-            figures["tau_ns"], figures["t_0_ns"] = regeneration_fit(
-                list(zip(sense_splits_mv(supply), figures["decide_ns"])), swing_mv)
-        offset_mean_mv, offset_sigma_mv = sense_offset(folder, header, netlist_path, supply,
-                                                       control["sae_rise_ns"], min(capacitances.values()))
+        read, figures = read_parameters(folder, header, netlist_path, supply, loads)
 
-        # start-up
-        sigma_mv = cellsim.offset_sigma_mv(folder)
-        noise_mv = cellsim.noise_mv(folder)
-        couplings = nominal_coupling(capacitors, "q"), nominal_coupling(capacitors, "qb")
-        systematic = [cellsim.systematic_mv(folder, ramp, *couplings) for ramp in RAMP_ENDS_NS]
+        if not read_only:
+            # start-up
+            couplings = nominal_coupling(capacitors, "q"), nominal_coupling(capacitors, "qb")
+            startup = {"SIGMA_MV": cellsim.offset_sigma_mv(folder), "NOISE_MV": cellsim.noise_mv(folder),
+                       "SYSTEMATIC_20_MV": cellsim.systematic_mv(folder, RAMP_ENDS_NS[0], *couplings),
+                       "SYSTEMATIC_200_MV": cellsim.systematic_mv(folder, RAMP_ENDS_NS[1], *couplings)}
+            figures.update(offset_sigma_mv=startup["SIGMA_MV"], noise_mv=startup["NOISE_MV"],
+                           q_vdda_af=couplings[0] * 1e18, qb_vdda_af=couplings[1] * 1e18,
+                           systematic_20_mv=startup["SYSTEMATIC_20_MV"],
+                           systematic_200_mv=startup["SYSTEMATIC_200_MV"])
 
-        # extracted far-cell read, the reference
-        cellsim.run_deck(folder, "far_read", far_deck(header, netlist_path).splitlines())
-        time, data = post.load("far_rw", folder)
-        ramp_ns = far_ramp_ns(time, data, supply)
-        # A wrong far-cell bit leaves model_access without a figure, but the
-        # model's own figures are still printed.
-        try:
-            extracted, far_error = far_access(time, data, supply), None
-        except ModelError as error:
-            extracted, far_error = None, str(error)
+            # extracted far-cell read, the reference
+            cellsim.run_deck(folder, "far_read", far_deck(header, netlist_path).splitlines())
+            time, data = post.load("far_rw", folder)
+            startup["RAMP_NS"] = figures["ramp_extracted_ns"] = far_ramp_ns(time, data, supply)
+            # A wrong far-cell bit leaves model_access without a figure, but the
+            # model's own figures are still printed.
+            try:
+                extracted = far_access(time, data, supply)
+            except ModelError as error:
+                far_error = str(error)
 
         # model, once for each stored value
         results = {}
         for stored, _ in POLARITIES:
-            parameters = {
-                "SEED": seed, "SIGMA_MV": sigma_mv, "NOISE_MV": noise_mv,
-                "SYSTEMATIC_20_MV": systematic[0], "SYSTEMATIC_200_MV": systematic[1], "RAMP_NS": ramp_ns,
-                "VDD_MV": swing_mv, "T_WL_NS": control["t_wl_ns"], "T_SAE_NS": control["t_sae_ns"],
-                "I_READ_UA": currents[stored], "C_BL_FF": capacitances[stored],
-                "TAU_NS": sense[stored]["tau_ns"], "T_0_NS": sense[stored]["t_0_ns"], "V_SWING_MV": swing_mv,
-                "T_LATCH_NS": sense[stored]["t_latch_ns"], "SIGMA_SA_MV": offset_sigma_mv, "K_SIGMA": K_SIGMA,
-            }
+            parameters = {"SEED": seed, **startup, **read[stored]}
             results[stored] = run_model(folder, {key: f"{value:.6g}" if isinstance(value, float) else value
                                                  for key, value in parameters.items()})
+        model = model_figures(results, read[0]["SIGMA_SA_MV"])
     except (ModelError, netlist.NetlistError, waveform.WaveformError, icarus.IcarusError,
             cellsim.CellSimError) as error:
         sys.exit(f"model: {error}")
@@ -632,50 +661,28 @@ def main():
             sys.exit(f"model: model run with {result['violations']} violations, {result['wrong']} wrong"
                      f" and {result['reads']} reads")
 
-    # block figures
-    report("t_wl_ns", control["t_wl_ns"])
-    report("t_sae_ns", control["t_sae_ns"])
-    report("sae_rise_ns", control["sae_rise_ns"])
-    for stored, _ in POLARITIES:
-        report(f"i_read_ua_{stored}", currents[stored], 3)
-        report(f"c_bl_ff_{stored}", capacitances[stored], 3)
-        for index, split_mv in enumerate(sense_splits_mv(supply)):
-            report(f"decide_{split_mv:.0f}mv_ns_{stored}", sense[stored]["decide_ns"][index])
-        for name in ("tau_ns", "t_0_ns", "t_latch_ns"):
-            report(f"{name}_{stored}", sense[stored][name])
-    report("sa_offset_mean_mv", offset_mean_mv, 3)
-    report("sa_offset_sigma_mv", offset_sigma_mv, 3)
-    report("offset_sigma_mv", sigma_mv, 3)
-    report("noise_mv", noise_mv)
-    report("q_vdda_af", couplings[0] * 1e18, 3)
-    report("qb_vdda_af", couplings[1] * 1e18, 3)
-    report("systematic_20_mv", systematic[0], 3)
-    report("systematic_200_mv", systematic[1], 3)
-    report("ramp_extracted_ns", ramp_ns, 3)
-
-    # model figures
-    try:
-        figures = model_figures(results, offset_sigma_mv)
-    except ModelError as error:
-        sys.exit(f"model: {error}")
+    for name, value in figures.items():
+        report(name, value)
     for stored, result in results.items():
         report(f"split_mv_{stored}", result["split_uv"] * 1e-3, 3)
-    report("split_sigma", figures["split_sigma"], 3)
+    report("split_sigma", model["split_sigma"], 3)
     report("k_sigma", K_SIGMA, 1)
-    print(f"unknown_reads = {figures['unknown']}")
+    print(f"unknown_reads = {model['unknown']}")
+    if read_only:
+        return
     print(f"model_ones = {results[0]['ones']}")
 
     # Unknown reads are the model's answer to a small split, so the run ends
     # normally and the split row reads them. Access has no figure then.
-    if figures["access_ns"] is None:
+    if model["access_ns"] is None:
         print("model: the model reads Q unknown, so it gives no access", file=sys.stderr)
         return
     if extracted is None:
         print(f"model: {far_error}", file=sys.stderr)
         return
     report("access_extracted_ns", extracted)
-    report("access_ns", figures["access_ns"])
-    report("access_err_pct", 100.0 * abs(figures["access_ns"] - extracted) / extracted, 3)
+    report("access_ns", model["access_ns"])
+    report("access_err_pct", 100.0 * abs(model["access_ns"] - extracted) / extracted, 3)
 
 
 if __name__ == "__main__":

@@ -316,3 +316,11 @@ def test_far_ramp_known_answer_and_missing_vdda():
     assert model.far_ramp_ns(time, {"v(xdut.vdda)": vdda}, SUPPLY) == pytest.approx(80.0, abs=0.2)
     with pytest.raises(model.ModelError):
         model.far_ramp_ns(time, {"v(vdda)": vdda}, SUPPLY)
+
+
+def test_model_flags_a_first_read_before_done(tmp_path):
+    # the testbench's first three WLCLK rises come 642, 662 and 682 ns after EN
+    assert model.run_model(tmp_path, dict(MODEL_PARAMETERS, T_DONE_NS="600"))["violations"] == 0
+    result = model.run_model(tmp_path, dict(MODEL_PARAMETERS, T_DONE_NS="700"))
+    assert result["violations"] == 3
+    assert result["unknown"] == 3

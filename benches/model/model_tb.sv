@@ -11,6 +11,7 @@ module model_tb;
     parameter real SYSTEMATIC_20_MV  = 0.0;
     parameter real SYSTEMATIC_200_MV = 0.0;
     parameter real RAMP_NS           = 60.0;
+    parameter real T_DONE_NS         = 417.4;
     parameter real VDD_MV            = 1800.0;
     parameter real T_WL_NS           = 1.0;
     parameter real T_SAE_NS          = 2.5;
@@ -35,7 +36,8 @@ module model_tb;
     scrampkey_model #(
         .SEED(SEED), .SIGMA_MV(SIGMA_MV), .NOISE_MV(NOISE_MV),
         .SYSTEMATIC_20_MV(SYSTEMATIC_20_MV), .SYSTEMATIC_200_MV(SYSTEMATIC_200_MV), .RAMP_NS(RAMP_NS),
-        .VDD_MV(VDD_MV), .T_WL_NS(T_WL_NS), .T_SAE_NS(T_SAE_NS), .I_READ_UA(I_READ_UA), .C_BL_FF(C_BL_FF),
+        .T_DONE_NS(T_DONE_NS), .VDD_MV(VDD_MV), .T_WL_NS(T_WL_NS), .T_SAE_NS(T_SAE_NS),
+        .I_READ_UA(I_READ_UA), .C_BL_FF(C_BL_FF),
         .TAU_NS(TAU_NS), .T_0_NS(T_0_NS), .V_SWING_MV(V_SWING_MV), .T_LATCH_NS(T_LATCH_NS),
         .SIGMA_SA_MV(SIGMA_SA_MV), .K_SIGMA(K_SIGMA)
     ) macro (
