@@ -394,10 +394,10 @@ def regeneration_fit(points, swing_mv):
     (split in mV, decision time in ns) points, in either order."""
     if len(points) != 2:
         raise ModelError(f"{len(points)} sense points, two expected")
-    (small, slow), (large, fast) = sorted(points)
-    values = (small, slow, large, fast, swing_mv)
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    values = [value for point in points for value in point] + [swing_mv]
+    if len(values) != 5 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise ModelError(f"sense points {points} or swing {swing_mv} not finite numbers")
+    (small, slow), (large, fast) = sorted(points)
     if small <= 0.0 or swing_mv <= 0.0 or large == small:
         raise ModelError(f"sense splits {small} and {large} mV, swing {swing_mv} mV")
     tau = (slow - fast) / math.log(large / small)
@@ -592,8 +592,7 @@ def read_parameters(folder, header, netlist_path, supply, loads):
         }
         figures[f"i_read_ua_{stored}"] = currents[stored]
         figures[f"c_bl_ff_{stored}"] = capacitances[stored]
-        for split_mv, decision in zip(sense_splits_mv(supply), decisions):
-            figures[f"decide_{split_mv:.0f}mv_ns_{stored}"] = decision
+        figures[f"decide_budget_ns_{stored}"], figures[f"decide_full_ns_{stored}"] = decisions
         figures[f"tau_ns_{stored}"] = tau
         figures[f"t_0_ns_{stored}"] = t_0
         figures[f"t_latch_ns_{stored}"] = sense[stored]["t_latch_ns"]
