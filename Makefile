@@ -68,7 +68,7 @@ energy-slow:
 	$(CHECKS) energy_slow --corner tt --samples 2
 
 ramp-200: gds
-	$(CHECKS) ramp_200 --corner tt
+	$(CHECKS) ramp_200 --corner tt,ss_cold,ss_hot -j 2
 
 offset-planted: gds
 	$(CHECKS) offset_base --corner tt

@@ -32,10 +32,27 @@ STAND_IN_SIGMA_MV = 40.0
 STAND_IN_SEED = 20261224
 ENABLE_RISE_NS = 2.0
 
+# Ramp as a + b / islew at each corner, in ns, through the islews at
+# which the sign-off run of d892d12 settled at both ends of the window
+RAMP_FITS = {
+    "tt":      (7.99, 61.54),
+    "ss_cold": (10.61, 103.0),
+    "ss_hot":  (10.34, 99.15),
+    "fs_cold": (7.23, 116.4),
+    "sf_hot":  (8.70, 36.22),
+}
+
 SPICE_INIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
+
+
+def fitted_islew(target_ns, corner="tt"):
+    """islew that the corner's ramp fit, or the typical one for a corner not in
+    RAMP_FITS, gives for the target ramp."""
+    delay_ns, slope_ns = RAMP_FITS.get(corner, RAMP_FITS["tt"])
+    return slope_ns / max(target_ns - delay_ns, 0.1 * target_ns)
 
 
 def ring():

@@ -2,18 +2,11 @@
 # =====================================================================
 # ramp.py   Array supply ramp from the EN rise, core as load
 # =====================================================================
-"""Run one power-up of the core and print the ramp figures.
+"""One power-up of the extracted core with the array as load, and its ramp figures.
 
 A command bench, because the pull-ups that get the stand-in threshold
 spread are found by their nets in $SIGNOFF_NETLIST, which is flat and
-renumbered once the core is extracted. Prints the 10-90 % ramp, the dip
-below the running peak, the lowest VDDA, t_ready, NB at the clamp
-release as a fraction of its value at the 90 % point, and the time of
-DONE. The run ends 150 ns after DONE.
-
---islew sets the mirror's islew for a run outside sign-off, such as the
-typical corner at the 200 ns end of the ramp window; the run may then
-last up to 700 ns / islew.
+renumbered once the core is extracted.
 """
 
 import argparse
@@ -106,8 +99,15 @@ def figures(table, supply):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--islew", type=float, default=1.0)
+    parser.add_argument("--islew", type=float, help="mirror islew for a run outside sign-off")
+    parser.add_argument("--ramp-ns", type=float,
+                        help="take islew from the corner's ramp fit for this ramp, outside sign-off")
     options = parser.parse_args(argv)
+    islew = options.islew or 1.0
+    if options.ramp_ns:
+        if options.islew:
+            sys.exit("ramp: give --islew or --ramp-ns, not both")
+        islew = core_deck.fitted_islew(options.ramp_ns, os.environ.get("SIGNOFF_CORNER", "tt"))
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
     netlist_path = os.environ["SIGNOFF_NETLIST"]
@@ -118,8 +118,7 @@ def main(argv=None):
         sys.exit(f"ramp: {error}")
     shifts = core_deck.stand_in_shifts(data, ring_paths)
     core_deck.write_init(folder)
-    (folder / "ramp.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist_path, shifts, flat, supply,
-                                            options.islew))
+    (folder / "ramp.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], netlist_path, shifts, flat, supply, islew))
     done = subprocess.run(["ngspice", "-b", "ramp.sp", "-o", "ramp.log"], cwd=folder,
                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
     if done.returncode != 0:
@@ -128,6 +127,8 @@ def main(argv=None):
         values = figures(waveform.read_table(folder / "ramp.data", 4), supply)
     except waveform.WaveformError as error:
         sys.exit(f"ramp: {error}")
+    if islew != 1.0:
+        values["islew"] = islew
     for name, value in values.items():
         print(f"{name} = {value:.6g}")
 

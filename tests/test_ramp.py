@@ -80,3 +80,29 @@ def test_garbled_data_fails(tmp_path):
     (tmp_path / "ramp.data").write_text("0 0 0 0\n1e-9 x 0 0\n")
     with pytest.raises(waveform.WaveformError):
         waveform.read_table(tmp_path / "ramp.data", 4)
+
+
+def test_done_twice_as_late():
+    early = ramp_bench.figures(run_table(done_ns=120.0), SUPPLY)["done_ns"]
+    late = ramp_bench.figures(run_table(done_ns=240.0), SUPPLY)["done_ns"]
+    assert early == pytest.approx(120.0, abs=0.05)
+    assert late == pytest.approx(2 * early, rel=1e-3)
+
+
+def test_missing_done_edge_fails():
+    with pytest.raises(waveform.WaveformError):
+        ramp_bench.figures(run_table(done_ns=1000.0), SUPPLY)
+
+
+def test_done_high_from_the_start_fails():
+    table = run_table()
+    table[:, 4] = SUPPLY
+    with pytest.raises(waveform.WaveformError):
+        ramp_bench.figures(table, SUPPLY)
+
+
+def test_islew_from_the_corner_fit():
+    fitted = ramp_bench.core_deck.fitted_islew
+    assert fitted(200.0, "ss_cold") == pytest.approx(103.0 / (200.0 - 10.61))
+    assert fitted(200.0, "ss_cold") > fitted(200.0, "tt")
+    assert fitted(20.0, "unknown") == fitted(20.0, "tt")
