@@ -2,60 +2,14 @@
 # =====================================================================
 # offset.py   Systematic start-up offset of the nominal cell
 # =====================================================================
-"""Find the pull-up threshold shift at which the nominal cell flips.
+"""Systematic start-up offset of the nominal cell (xc15_14) on the extracted core.
 
-The nominal cell is xc15_14 of the core, with its row and column driven
-by the real periphery; the other cells carry the seeded stand-in spread
-of the ramp bench. Its Q-side pull-up is found in $SIGNOFF_NETLIST by
-its nets, and its own delvto, which already holds the corner shift, is
-raised by the trial shift.
-
-islew starts from the fit of the corner's own earlier runs, and then comes from
-the ramp taken as a fixed delay plus a slope set by the mirror,
-a + b / islew, through the last two runs (the inverse law after one),
-until the ramp is within 5 % of the target. A ramp run stops at the
-VDDA 90 % point. Where the fit puts the fixed part a at or above the
-target, or asks for a mirror diode longer than the kit's models, the target is
-out of reach and the bench fails.
-The last ramp run is itself the trial at shift 0: its deck is the
-trial deck, run further.
-
-Each trial stops once the cell has decided, with Q and QB apart by 60 %
-of VDDA, and gives the cell's final state and a figure, Q - QB at the
-VDDA crossing of half the supply. The search holds the flip within the
-+-20 mV bracket but runs its ends only as far as needed: from shift 0
-(the calibration's last run, or a trial of its own) it runs +2 mV,
-the side where the sign-off runs of the drawn core put every flip,
-then the +20 mV end, then the -20 mV end, and stops at the first whose
-state differs from shift 0's; it fails if none does. The figure's own
-level at the flip differs from point to point (-0.6 to +9 mV in the
-sign-off run of the drawn core), so a secant on it does no better than
-halving; the search therefore goes by the states. From shift 0 it
-probes 2, 4, 8 and 16 mV towards the flip until the state changes, then
-halves the bracket until it is 0.5 mV wide, so that the final states
-at the figure plus and minus 0.25 mV differ. The figure is printed for
-each trial. The result is the offset that the cell itself carries,
-referred to the Q-side pull-up: minus the shift at which it flips.
-
-Options, for runs outside sign-off: --ramp-ns sets the target ramp
-where $SIGNOFF_RAMP_NS is not set, --couple-af adds a capacitor from
-the nominal cell's Q to VDDA, and --other-mv shifts the QB-side
-pull-up as well. --negate-spread gives every other cell the opposite
-stand-in shift, so that the neighbours of the nominal cell decide the
-other way. --bracket-mv widens the first bracket for a run whose flip
-lies past 20 mV. --resolution-mv narrows the final bracket for a run
-that compares two offsets more finely than the 0.5 mV of the row.
-
---neighbours-sigma (CORNER=MV pairs) with --neighbours-sign forces the
-four nearest neighbours: each gets one sigma of the cell's offset
-spread at the corner, in place of its stand-in shift, on the pull-up of
-its storage node that lifts the nominal Q against QB through the
-extracted capacitance, favouring that node high (sign +1) or low
-(sign -1). Their pull-ups and lifts are printed.
+The result is minus the threshold shift on the cell's Q-side pull-up
+at which its start-up state flips, with every other cell given the
+seeded stand-in spread of the ramp bench.
 """
 
 import argparse
-import math
 import os
 import subprocess
 import sys
@@ -73,32 +27,25 @@ BRACKET_MV = 20.0
 RESOLUTION_MV = 0.5
 RAMP_TOLERANCE = 0.05
 CALIBRATION_RUNS = 5
-SEARCH_ROUNDS = 12
-FIRST_PROBE_MV = 2.0
+SEARCH_TRIALS = 24
 # hdr_bias draws the mirror diode's fingers 0.42 um wide and 0.84 islew um
 # long past islew 2.4; the kit's nfet_01v8 model bins end at a length of
 # 20.2 um (lmax in models_fet.spice), where ngspice finds no model
 DIODE_L_PER_ISLEW = 0.84
 MAX_DIODE_L_UM = 20.2
 MAX_ISLEW = MAX_DIODE_L_UM / DIODE_L_PER_ISLEW
-# Ramp as a + b / islew at each corner, in ns, through the islews at
-# which the sign-off run of d892d12 settled at both ends of the window.
-# A calibration that starts there ends in one run where the core is as
-# it was; at tt alone it took one run, elsewhere two or three.
-RAMP_FITS = {
-    "tt":      (7.99, 61.54),
-    "ss_cold": (10.61, 103.0),
-    "ss_hot":  (10.34, 99.15),
-    "fs_cold": (7.23, 116.4),
-    "sf_hot":  (8.70, 36.22),
-}
 FIGURE_LEVEL = 0.5
 DECIDED_SPLIT = 0.6
 RAMP_END_LEVEL = 0.905
 TIME_STEP_NS = 0.05
 # The decision near balance is lost in step noise unless the step is a
-# small share of the ramp, so the largest step scales with it.
+# small share of the ramp. At the 200 ns end a 400th of the ramp (0.5 ns)
+# still let the cell's decision follow the step at ss_cold, so the step
+# is also capped at MAX_STEP_NS, and the two final bracket ends are run
+# again at half the step.
 STEPS_PER_RAMP = 400
+MAX_STEP_NS = 0.1
+CHECK_STEP_SCALE = 0.5
 
 
 class SearchError(RuntimeError):
@@ -119,7 +66,7 @@ class Trials:
                        core_deck.stand_in_shifts(data, ring_paths, skip={core_deck.NOMINAL}).items()}
         self.shifts.update(forced or {})
         self.flat = flat
-        self.max_step_ns = target_ns / STEPS_PER_RAMP
+        self.max_step_ns = min(target_ns / STEPS_PER_RAMP, MAX_STEP_NS)
         self.couple_af = couple_af
         self.count = 0
         self.release_fraction = None
@@ -130,7 +77,7 @@ class Trials:
         cell = core_deck.NOMINAL
         return f"xcore.{cell}_{name}" if self.flat else f"xcore.{cell}.{name}"
 
-    def deck(self, islew, shift_mv, stop_ns, early):
+    def deck(self, islew, shift_mv, stop_ns, early, step_scale=1.0):
         q, qb = self.net("q"), self.net("qb")
         cl = core_deck.header_net(self.flat, "cl")
         vectors = f"v(vdda) v({q}) v({qb}) v(nb) v({cl})"
@@ -150,18 +97,27 @@ class Trials:
                       f"Ccouple {q} vdda {self.couple_af:.3f}a"]
         lines += ["", ".control", f"save {saved}"]
         lines += core_deck.alters({**self.shifts, self.nominal: shift_mv, **self.other})
+        step_ns = self.max_step_ns * step_scale
+        tran = f"tran {min(TIME_STEP_NS, step_ns):.4f}n {stop_ns:.1f}n 0 {step_ns:.4f}n"
         if early:
-            lines.append("stop when v(decided) > 0")
+            lines += ["stop when v(decided) > 0", tran]
         else:
-            lines.append(f"stop when v(vdda) > {RAMP_END_LEVEL * self.supply:.4f}")
-        lines += [f"tran {min(TIME_STEP_NS, self.max_step_ns):.4f}n {stop_ns:.1f}n 0 {self.max_step_ns:.4f}n",
-                  "set wr_singlescale", f"wrdata trial.data {vectors}", "quit", ".endc", ".end"]
+            # A ramp run that reaches the 90 % point undecided goes on until the
+            # cell decides, so that it still serves as the trial at shift 0.
+            lines += [f"stop when v(vdda) > {RAMP_END_LEVEL * self.supply:.4f}", tran,
+                      "let last = v(decided)",
+                      f"if time[length(time) - 1] < {stop_ns * 1e-9:.4e} and last[length(last) - 1] <= 0",
+                      "  delete all",
+                      "  stop when v(decided) > 0",
+                      "  resume",
+                      "end"]
+        lines += ["set wr_singlescale", f"wrdata trial.data {vectors}", "quit", ".endc", ".end"]
         return "\n".join(lines) + "\n"
 
-    def simulate(self, islew, shift_mv, stop_ns, early):
+    def simulate(self, islew, shift_mv, stop_ns, early, step_scale=1.0):
         self.count += 1
         path = self.folder / "trial.sp"
-        path.write_text(self.deck(islew, shift_mv, stop_ns, early))
+        path.write_text(self.deck(islew, shift_mv, stop_ns, early, step_scale))
         (self.folder / "trial.data").unlink(missing_ok=True)
         log = self.folder / f"trial{self.count}.log"
         done = subprocess.run(["ngspice", "-b", path.name, "-o", log.name], cwd=self.folder,
@@ -199,11 +155,12 @@ class Trials:
                                start=core_deck.ENABLE_RISE_NS * 1e-9)
         return float(np.interp(at, time, q - qb)), split > 0
 
-    def run(self, islew, shift_mv, stop_ns):
+    def run(self, islew, shift_mv, stop_ns, step_scale=1.0):
         """Q - QB at the VDDA crossing of FIGURE_LEVEL, and whether Q ends high."""
-        table = self.simulate(islew, shift_mv, stop_ns, early=True)
+        table = self.simulate(islew, shift_mv, stop_ns, True, step_scale)
         figure, state = self.outcome(table)
-        print(f"trial {self.count}: shift {shift_mv:+.4f} mV, figure {figure * 1e3:+.3f} mV,"
+        step = f", step {self.max_step_ns * step_scale:.4f} ns" if step_scale != 1.0 else ""
+        print(f"trial {self.count}: shift {shift_mv:+.4f} mV{step}, figure {figure * 1e3:+.3f} mV,"
               f" Q {'high' if state else 'low'}", file=sys.stderr)
         return figure, state
 
@@ -273,14 +230,17 @@ def next_islew(points, target_ns):
 
 
 def first_islew(target_ns, corner="tt"):
-    """Starting islew: the corner's ramp fit, or the typical one for a corner
-    not in RAMP_FITS, solved for the target."""
-    delay_ns, slope_ns = RAMP_FITS.get(corner, RAMP_FITS["tt"])
-    return slope_ns / max(target_ns - delay_ns, 0.1 * target_ns)
+    return core_deck.fitted_islew(target_ns, corner)
 
 
 def calibrate(trials, target_ns, corner="tt"):
-    """islew for the target ramp, within RAMP_TOLERANCE, and the ramp seen there."""
+    """islew for the target ramp, within RAMP_TOLERANCE, and the ramp seen there.
+
+    The first run takes islew from the corner's ramp fit. Each later one
+    fits the last two runs to a + b / islew, or takes the ramp as inverse
+    to islew after a single run. A fit whose fixed part a reaches the
+    target, or an islew past the longest mirror diode, fails.
+    """
     points = []
     islew = first_islew(target_ns, corner)
     for _ in range(CALIBRATION_RUNS):
@@ -301,66 +261,84 @@ def calibrate(trials, target_ns, corner="tt"):
     raise SearchError(f"ramp {ramp_ns:.1f} ns after {CALIBRATION_RUNS} runs, target {target_ns:.0f} ns")
 
 
-def next_shift(below, above, resolution_mv=RESOLUTION_MV):
-    """Next trial shift in the bracket (below, above), which holds the flip.
-
-    Shift 0 first where it lies inside; then probes that go out from the
-    bracket end nearer 0 by 2 mV, then by its own distance from 0 (2, 4,
-    8, 16 mV), and halving once the bracket is no wider than twice that
-    step.
-    """
-    if below < 0.0 < above and min(-below, above) > resolution_mv / 2:
-        return 0.0
-    near, far = (below, above) if abs(below) <= abs(above) else (above, below)
-    step = max(FIRST_PROBE_MV, abs(near))
-    if abs(far - near) <= 2.0 * step:
-        return 0.5 * (below + above)
-    return near + math.copysign(step, far - near)
+def probes(side, bracket_mv, resolution_mv):
+    """Shifts out from 0 on one side: the resolution, doubled up to the bracket end."""
+    shift = resolution_mv
+    while shift < bracket_mv:
+        yield side * shift
+        shift *= 2.0
+    yield side * bracket_mv
 
 
 def search(trials, islew, stop_ns, bracket_mv=BRACKET_MV, known=(), resolution_mv=RESOLUTION_MV):
-    """Shift at the flip, the bracket that holds it, and the state above it.
+    """Bracket (below, above) no wider than resolution_mv that holds the flip, and
+    the state above it.
 
     known holds trials already run at this islew, (shift, figure, state);
-    shift 0 is run where it is not among them. The ends of the bracket
-    are run only as far as the flip is not yet held: +FIRST_PROBE_MV
-    first, then +bracket_mv, then -bracket_mv.
+    shift 0 is run where it is not among them.
     """
-    points = [point for point in known if -bracket_mv < point[0] < bracket_mv]
-    if not any(shift == 0.0 for shift, _, _ in points):
-        points.append((0.0, *trials.run(islew, 0.0, stop_ns)))
-    zero_state = next(state for shift, _, state in points if shift == 0.0)
-    for shift in (FIRST_PROBE_MV, bracket_mv, -bracket_mv):
-        if any(state != zero_state for _, _, state in points):
-            break
-        if not any(point[0] == shift for point in points):
-            points.append((shift, *trials.run(islew, shift, stop_ns)))
-    if all(state == zero_state for _, _, state in points):
-        raise SearchError(f"+-{bracket_mv:.0f} mV does not bracket the flip"
-                          f" (both ends and shift 0 give Q = {int(zero_state)})")
-    flip_above = any(state != zero_state for shift, _, state in points if shift > 0.0)
-    high_state = (not zero_state) if flip_above else zero_state
-    low_state = not high_state
-    for _ in range(SEARCH_ROUNDS + 1):
-        below = max(shift for shift, _, state in points if state == low_state)
-        above = min(shift for shift, _, state in points if state == high_state and shift > below)
-        if above - below <= resolution_mv:
-            return 0.5 * (below + above), above - below, int(high_state)
-        shift = next_shift(below, above, resolution_mv)
-        points.append((shift, *trials.run(islew, shift, stop_ns)))
-    raise SearchError(f"no flip within {resolution_mv} mV after {SEARCH_ROUNDS} rounds")
+    states = {shift: state for shift, _, state in known if -bracket_mv <= shift <= bracket_mv}
+    if 0.0 not in states:
+        states[0.0] = trials.run(islew, 0.0, stop_ns)[1]
+    zero_state = states[0.0]
+
+    def state_at(shift):
+        if shift not in states:
+            if len(states) >= SEARCH_TRIALS:
+                raise SearchError(f"no flip within {resolution_mv} mV after {SEARCH_TRIALS} trials")
+            states[shift] = trials.run(islew, shift, stop_ns)[1]
+        return states[shift]
+
+    # A positive shift strengthens the Q-side pull-up (delvto moves a PMOS
+    # threshold towards zero), so the flip lies below 0 where Q ends high
+    # at 0. That side is searched first and the other only where it fails.
+    expected = -1.0 if zero_state else 1.0
+    for side in (expected, -expected):
+        inner = 0.0
+        for shift in probes(side, bracket_mv, resolution_mv):
+            if state_at(shift) != zero_state:
+                break
+            inner = shift
+        else:
+            continue
+
+        # halve the bracket
+        while abs(shift - inner) > resolution_mv:
+            middle = 0.5 * (inner + shift)
+            if state_at(middle) == zero_state:
+                inner = middle
+            else:
+                shift = middle
+        below, above = sorted((inner, shift))
+        return below, above, int(states[above])
+    raise SearchError(f"+-{bracket_mv:.0f} mV does not bracket the flip"
+                      f" (both ends and shift 0 give Q = {int(zero_state)})")
+
+
+def check_ends(trials, islew, stop_ns, below, above, high_state):
+    """Run both bracket ends again at CHECK_STEP_SCALE of the step, and fail where
+    either decides otherwise."""
+    for shift, state in ((below, not high_state), (above, bool(high_state))):
+        _, fine_state = trials.run(islew, shift, stop_ns, CHECK_STEP_SCALE)
+        if fine_state != state:
+            raise SearchError(f"the decision at shift {shift:+.4f} mV changes at {CHECK_STEP_SCALE:g} of the"
+                              f" step (Q {'high' if state else 'low'}, then {'high' if fine_state else 'low'}),"
+                              f" so the step still decides the cell")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--ramp-ns", type=float)
-    parser.add_argument("--couple-af", type=float, default=0.0)
-    parser.add_argument("--other-mv", type=float, default=0.0)
-    parser.add_argument("--negate-spread", action="store_true")
-    parser.add_argument("--bracket-mv", type=float, default=BRACKET_MV)
-    parser.add_argument("--resolution-mv", type=float, default=RESOLUTION_MV)
-    parser.add_argument("--neighbours-sigma")
-    parser.add_argument("--neighbours-sign", type=float, choices=(-1.0, 1.0))
+    parser.add_argument("--ramp-ns", type=float, help="target ramp where SIGNOFF_RAMP_NS is not set")
+    parser.add_argument("--couple-af", type=float, default=0.0, help="added capacitance from Q to VDDA")
+    parser.add_argument("--other-mv", type=float, default=0.0, help="shift on the QB-side pull-up")
+    parser.add_argument("--negate-spread", action="store_true",
+                        help="give every other cell the opposite stand-in shift")
+    parser.add_argument("--bracket-mv", type=float, default=BRACKET_MV, help="widest shift searched")
+    parser.add_argument("--resolution-mv", type=float, default=RESOLUTION_MV, help="width of the final bracket")
+    parser.add_argument("--neighbours-sigma", metavar="CORNER=MV,...",
+                        help="one sigma of the cell's offset spread, forced on the four nearest neighbours")
+    parser.add_argument("--neighbours-sign", type=float, choices=(-1.0, 1.0),
+                        help="+1 favours the neighbour node that lifts the nominal Q high, -1 low")
     options = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -385,16 +363,18 @@ def main(argv=None):
     try:
         islew, ramp_ns = calibrate(trials, target_ns, os.environ.get("SIGNOFF_CORNER", "tt"))
         known = [(0.0, *trials.zero_point)] if trials.zero_point else []
-        offset, width, high_state = search(trials, islew, stop_time(ramp_ns), options.bracket_mv, known,
-                                           options.resolution_mv)
+        below, above, high_state = search(trials, islew, stop_time(ramp_ns), options.bracket_mv, known,
+                                          options.resolution_mv)
+        check_ends(trials, islew, stop_time(ramp_ns), below, above, high_state)
     except (SearchError, waveform.WaveformError, netlist.NetlistError) as error:
         sys.exit(f"offset search failed: {error}")
-    print(f"offset_mv = {-offset:.4f}")
-    print(f"bracket_mv = {width:.4f}")
+    print(f"offset_mv = {-0.5 * (below + above):.4f}")
+    print(f"bracket_mv = {above - below:.4f}")
     print(f"islew = {islew:.5f}")
     print(f"ramp_seen_ns = {ramp_ns:.3f}")
     print(f"nb_release_fraction = {trials.release_fraction:.4f}")
     print(f"state_above = {high_state}")
+    print(f"max_step_ns = {trials.max_step_ns:.4f}")
     print(f"trials = {trials.count}")
 
 

@@ -14,51 +14,60 @@ SPEC.loader.exec_module(offset)
 
 
 class StandIn:
-    """Answers like Trials: ramp 64 ns / islew^0.9, and a figure that crosses zero at the flip."""
+    """Answers like Trials: ramp 64 ns / islew^0.9, and a figure that crosses zero at the flip.
+    The flip moves by step_shift_mv in a run at a reduced step."""
 
-    def __init__(self, flip_mv, exponent=0.9, rising=True, saturation_mv=None):
+    def __init__(self, flip_mv, exponent=0.9, rising=True, saturation_mv=None, step_shift_mv=0.0):
         self.flip_mv = flip_mv
         self.exponent = exponent
         self.rising = rising
         self.saturation_mv = saturation_mv
+        self.step_shift_mv = step_shift_mv
         self.count = 0
+        self.fine = []
 
     def ramp(self, islew, stop_ns):
         self.count += 1
         return 64.0 / islew ** self.exponent
 
-    def run(self, islew, shift_mv, stop_ns):
+    def run(self, islew, shift_mv, stop_ns, step_scale=1.0):
         self.count += 1
         distance = shift_mv - self.flip_mv
+        if step_scale != 1.0:
+            self.fine.append((shift_mv, step_scale))
+            distance -= self.step_shift_mv
         if self.saturation_mv:
             distance = self.saturation_mv * math.tanh(distance / self.saturation_mv)
         figure = (distance if self.rising else -distance) * 1e-3
         return figure, (distance > 0) == self.rising
 
 
+def calibrated(flip, **options):
+    """Stand-in and the shift-0 trial that its calibration run leaves."""
+    return StandIn(flip, **options), [(0.0, *StandIn(flip, **options).run(1.0, 0.0, 100.0))]
+
+
 # known answers
 
-@pytest.mark.parametrize("flip", [3.3, -7.9, 0.04])
+@pytest.mark.parametrize("flip", [3.3, -7.9, 0.04, -0.3])
 def test_search_finds_the_flip(flip):
-    trials = StandIn(flip)
-    found, width, state = offset.search(trials, 1.0, 100.0)
-    assert abs(found - flip) <= width / 2
-    assert width <= offset.RESOLUTION_MV
+    below, above, state = offset.search(StandIn(flip), 1.0, 100.0)
+    assert below < flip < above
+    assert above - below <= offset.RESOLUTION_MV
     assert state == 1
 
 
 def test_search_with_the_other_sense():
-    found, width, state = offset.search(StandIn(-2.0, rising=False), 1.0, 100.0)
-    assert abs(found + 2.0) <= width / 2
+    below, above, state = offset.search(StandIn(-2.2, rising=False), 1.0, 100.0)
+    assert below < -2.2 < above
     assert state == 0
 
 
 @pytest.mark.parametrize("flip", [1.7, -12.2])
 def test_search_with_a_saturated_figure(flip):
-    trials = StandIn(flip, saturation_mv=2.0)
-    found, width, state = offset.search(trials, 1.0, 100.0)
-    assert abs(found - flip) <= width / 2
-    assert width <= offset.RESOLUTION_MV
+    below, above, state = offset.search(StandIn(flip, saturation_mv=2.0), 1.0, 100.0)
+    assert below < flip < above
+    assert above - below <= offset.RESOLUTION_MV
 
 
 def test_figure_offset_from_the_flip_is_found():
@@ -66,75 +75,112 @@ def test_figure_offset_from_the_flip_is_found():
     trials = StandIn(4.4)
     trials.run = lambda islew, shift, stop, base=trials.run: (base(islew, shift, stop)[0] + 2.5e-3,
                                                               shift > 4.4)
-    found, width, state = offset.search(trials, 1.0, 100.0)
-    assert abs(found - 4.4) <= width / 2
+    below, above, state = offset.search(trials, 1.0, 100.0)
+    assert below < 4.4 < above
 
 
-def test_linear_figure_needs_at_most_ten_trials():
-    trials = StandIn(4.4)
-    offset.search(trials, 1.0, 100.0)
-    assert trials.count <= 10
+def test_flip_next_to_zero_takes_one_trial_after_the_calibration():
+    trials, known = calibrated(0.3)
+    assert offset.search(trials, 1.0, 100.0, known=known) == (0.0, 0.5, 1)
+    assert trials.count == 1
 
 
-def test_search_uses_the_shift_0_trial_of_the_calibration():
-    trials = StandIn(1.4)
-    known = [(0.0, *StandIn(1.4).run(1.0, 0.0, 100.0))]
-    found, width, state = offset.search(trials, 1.0, 100.0, known=known)
-    assert abs(found - 1.4) <= width / 2
-    # 2 mV, which holds the flip, then 1 and 1.5 mV: neither end is run
-    assert trials.count == 3
+def test_flip_below_zero_is_searched_first_where_q_ends_high():
+    trials, known = calibrated(-1.75)
+    assert known[0][2]
+    assert offset.search(trials, 1.0, 100.0, known=known) == (-2.0, -1.5, 1)
+    # -0.5, -1 and -2 mV, then -1.5 mV: the side above zero is never run
+    assert trials.count == 4
 
 
-def test_flip_below_the_shift_0_trial_runs_both_ends():
-    trials = StandIn(-1.4)
-    known = [(0.0, *StandIn(-1.4).run(1.0, 0.0, 100.0))]
-    found, width, state = offset.search(trials, 1.0, 100.0, known=known)
-    assert abs(found + 1.4) <= width / 2
-    # 2 mV and both ends, then -2, -1 and -1.5 mV
-    assert trials.count == 6
-
-
-def test_flip_past_the_first_probe_runs_the_upper_end_only():
-    trials = StandIn(2.3)
-    known = [(0.0, *StandIn(2.3).run(1.0, 0.0, 100.0))]
-    found, width, state = offset.search(trials, 1.0, 100.0, known=known)
-    assert abs(found - 2.3) <= width / 2
-    # 2 mV and the +20 mV end, then 4, 3 and 2.5 mV
-    assert trials.count == 5
+def test_flip_on_the_unexpected_side_is_still_found():
+    # Q high at shift 0 and a flip above it: the cell turns against the shift
+    trials, known = calibrated(2.3, rising=False)
+    below, above, state = offset.search(trials, 1.0, 100.0, known=known)
+    assert below < 2.3 < above
+    assert state == 0
+    # the whole side below zero out to its end, then 0.5, 1, 2, 4 and 3, 2.5 mV
+    assert trials.count == 7 + 6
 
 
 @pytest.mark.parametrize("flip", [25.0, -25.0])
 def test_flip_outside_bracket_fails_with_the_shift_0_trial(flip):
-    known = [(0.0, *StandIn(flip).run(1.0, 0.0, 100.0))]
+    trials, known = calibrated(flip)
     with pytest.raises(offset.SearchError):
-        offset.search(StandIn(flip), 1.0, 100.0, known=known)
+        offset.search(trials, 1.0, 100.0, known=known)
 
 
-def test_search_probes_out_from_zero_then_halves():
-    assert offset.next_shift(-20.0, 20.0) == 0.0
-    assert offset.next_shift(0.0, 20.0) == 2.0
-    assert offset.next_shift(2.0, 20.0) == 4.0
-    assert offset.next_shift(4.0, 20.0) == 8.0
-    assert offset.next_shift(-20.0, 0.0) == -2.0
-    assert offset.next_shift(-20.0, -4.0) == -8.0
-    assert offset.next_shift(0.0, 2.0) == 1.0
-    assert offset.next_shift(8.0, 20.0) == 14.0
+def test_probes_double_out_to_the_bracket_end():
+    assert list(offset.probes(1.0, 20.0, 0.5)) == [0.5, 1.0, 2.0, 4.0, 8.0, 16.0, 20.0]
+    assert list(offset.probes(-1.0, 2.0, 0.25)) == [-0.25, -0.5, -1.0, -2.0]
 
 
-def test_flip_far_below_zero_needs_at_most_twelve_trials():
+def test_flip_far_from_zero_needs_at_most_twelve_trials():
     trials = StandIn(-13.3)
-    found, width, state = offset.search(trials, 1.0, 100.0)
-    assert abs(found + 13.3) <= width / 2
-    # without a shift-0 trial from the calibration: shift 0, 2 mV and both
-    # ends, four probes out from zero and four halvings, for a flip on the
-    # side the search tries last and past the 3 mV limit
-    assert trials.count <= 12
+    below, above, state = offset.search(trials, 1.0, 100.0)
+    assert below < -13.3 < above
+    # shift 0, six probes out to -16 mV and four halvings
+    assert trials.count == 11
 
 
 def test_known_trial_outside_the_bracket_is_not_used():
     trials = StandIn(3.3)
-    found, width, state = offset.search(trials, 1.0, 100.0, known=[(25.0, 0.0, False)])
-    assert abs(found - 3.3) <= width / 2
+    below, above, state = offset.search(trials, 1.0, 100.0, known=[(25.0, 0.0, False)])
+    assert below < 3.3 < above
+
+
+def test_search_stops_at_its_trial_count():
+    # about thirty doublings from 1 nV reach a flip at 1 V
+    trials = StandIn(1000.0)
+    with pytest.raises(offset.SearchError, match="after 24 trials"):
+        offset.search(trials, 1.0, 100.0, bracket_mv=1e6, resolution_mv=1e-6)
+    assert trials.count == offset.SEARCH_TRIALS
+
+
+# bracket ends at half the step
+
+def test_steady_ends_pass_at_half_the_step():
+    trials, known = calibrated(-1.75)
+    below, above, state = offset.search(trials, 1.0, 100.0, known=known)
+    offset.check_ends(trials, 1.0, 100.0, below, above, state)
+    assert trials.fine == [(-2.0, 0.5), (-1.5, 0.5)]
+
+
+@pytest.mark.parametrize("moved", [0.4, -0.4])
+def test_an_end_that_changes_at_half_the_step_fails(moved):
+    # the flip moves 0.4 mV at half the step, past one end of the bracket
+    trials, known = calibrated(-1.75, step_shift_mv=moved)
+    below, above, state = offset.search(trials, 1.0, 100.0, known=known)
+    with pytest.raises(offset.SearchError, match="changes at 0.5 of the step"):
+        offset.check_ends(trials, 1.0, 100.0, below, above, state)
+
+
+def deck_trials(folder, target_ns, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    deck = offset.core_deck
+    data = {cell: f"{cell}_pu" for cell in deck.cells()}
+    ring = [f"ring{index}_pu" for index in range(len(deck.ring()))]
+    return offset.Trials(folder, 1.6, (data, ring, True), target_ns)
+
+
+def largest_step(text):
+    line = next(line for line in text.splitlines() if line.startswith("tran "))
+    return float(line.split()[-1].rstrip("n"))
+
+
+@pytest.mark.parametrize("target, step", [(20.0, 0.05), (200.0, 0.1)])
+def test_step_is_a_400th_of_the_ramp_up_to_the_cap(tmp_path, monkeypatch, target, step):
+    trials = deck_trials(tmp_path, target, monkeypatch)
+    assert largest_step(trials.deck(1.0, 0.0, 500.0, early=True)) == pytest.approx(step)
+    assert largest_step(trials.deck(1.0, 0.0, 500.0, early=True, step_scale=0.5)) == pytest.approx(step / 2)
+
+
+def test_ramp_run_goes_on_until_the_cell_decides(tmp_path, monkeypatch):
+    text = deck_trials(tmp_path, 200.0, monkeypatch).deck(1.0, 0.0, 500.0, early=False)
+    lines = text.splitlines()
+    assert lines.index("stop when v(vdda) > 1.4480") < lines.index("  stop when v(decided) > 0")
+    assert "  resume" in lines
 
 
 def test_calibration_reaches_both_ends():
@@ -184,7 +230,7 @@ def test_calibration_with_a_delay_needs_three_runs():
 @pytest.mark.parametrize("corner", ["ss_cold", "sf_hot"])
 @pytest.mark.parametrize("target", [20.0, 200.0])
 def test_calibration_from_the_corner_fit_takes_one_run(corner, target):
-    trials = Delayed(*offset.RAMP_FITS[corner])
+    trials = Delayed(*offset.core_deck.RAMP_FITS[corner])
     islew, ramp = offset.calibrate(trials, target, corner)
     assert ramp == pytest.approx(target)
     assert trials.count == 1
