@@ -40,9 +40,10 @@ RAMP_END_LEVEL = 0.905
 TIME_STEP_NS = 0.05
 # The decision near balance is lost in step noise unless the step is a
 # small share of the ramp. At the 200 ns end a 400th of the ramp (0.5 ns)
-# still let the cell's decision follow the step at ss_cold, so the step
-# is also capped at MAX_STEP_NS, and the two final bracket ends are run
-# again at half the step.
+# still let the step sequence decide the cell at ss_cold (+1.75 mV there
+# at 29fbbb4, -0.25 mV at 0.1 ns in the run of b5152cc, extracted core),
+# so the step is also capped at MAX_STEP_NS, and the two final bracket
+# ends are run again at half the step.
 STEPS_PER_RAMP = 400
 MAX_STEP_NS = 0.1
 CHECK_STEP_SCALE = 0.5
@@ -137,8 +138,12 @@ class Trials:
         late = waveform.crossing(time, vdda, 0.9 * self.supply, start=release)
         self.release_fraction = float(np.interp(release, time, nb) / np.interp(late, time, nb))
         self.zero_point = self.outcome(table, required=False)
+        decision = "undecided"
+        if self.zero_point:
+            figure, state = self.zero_point
+            decision = f"figure {figure * 1e3:+.3f} mV, Q {'high' if state else 'low'}"
         print(f"trial {self.count}: islew {islew:.5f}, ramp {rise * 1e9:.2f} ns,"
-              f" NB at release {self.release_fraction:.4f} of final", file=sys.stderr)
+              f" NB at release {self.release_fraction:.4f} of final, shift 0 {decision}", file=sys.stderr)
         return rise * 1e9
 
     def outcome(self, table, required=True):
