@@ -6,6 +6,7 @@ import importlib.util
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 SPEC = importlib.util.spec_from_file_location("offset", Path(__file__).parents[1] / "benches" / "offset.py")
@@ -181,6 +182,29 @@ def test_ramp_run_goes_on_until_the_cell_decides(tmp_path, monkeypatch):
     lines = text.splitlines()
     assert lines.index("stop when v(vdda) > 1.4480") < lines.index("  stop when v(decided) > 0")
     assert "  resume" in lines
+
+
+def trial_table(final_split, sign=1.0):
+    """VDDA from 0 to 1.6 V over 100 ns; Q - QB 1 mV at half the supply, then final_split."""
+    time = np.linspace(0.0, 100e-9, 1001)
+    vdda = np.linspace(0.0, 1.6, 1001)
+    split = sign * np.where(vdda <= 0.8, 1.25e-3 * vdda, 1e-3 + (final_split - 1e-3) * (vdda - 0.8) / 0.8)
+    return np.column_stack([time, vdda, 0.5 * (vdda + split), 0.5 * (vdda - split), vdda, vdda])
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_outcome_known(tmp_path, monkeypatch, sign):
+    trials = deck_trials(tmp_path, 200.0, monkeypatch)
+    figure, state = trials.outcome(trial_table(1.2, sign))
+    assert figure == pytest.approx(sign * 1e-3, rel=1e-3)
+    assert state == (sign > 0)
+
+
+def test_undecided_trial_fails(tmp_path, monkeypatch):
+    trials = deck_trials(tmp_path, 200.0, monkeypatch)
+    with pytest.raises(offset.SearchError, match="undecided"):
+        trials.outcome(trial_table(0.1))
+    assert trials.outcome(trial_table(0.1), required=False) is None
 
 
 def test_calibration_reaches_both_ends():
