@@ -25,6 +25,14 @@ BITLINE_WIRE_FF = 10.3
 WORDLINE_WIRE_FF = 26.8
 RING_WORDLINE_WIRE_FF = 60.1
 
+# Part of each wire that the extraction puts on VDDA. Every row wordline
+# has 6.4 to 6.5 fF there and every bitline, ring columns included, 2.7 to
+# 2.9 fF. Wordline and bitline edges reach VDDA through them, so the
+# schematic array carries them as well.
+BITLINE_VDDA_FF = 2.72
+WORDLINE_VDDA_FF = 6.5
+RING_WORDLINE_VDDA_FF = 13.4
+
 # Wire estimates of the periphery nets that cross all 16 columns
 # (about 45 um each) and of the short data-line runs
 PERIPHERY_WIRE_FF = {
@@ -66,21 +74,25 @@ def array_netlist():
     lines += ring("dummycell")
 
     lines.append("* bitline wire, as drawn")
-    for column in range(COLUMNS):
-        lines.append(f"CBL{column}  BL{column}  VSS {BITLINE_WIRE_FF:.1f}f")
-        lines.append(f"CBLB{column} BLB{column} VSS {BITLINE_WIRE_FF:.1f}f")
-    for net in RING_BITLINES.split():
-        lines.append(f"C{net} {net} VSS {BITLINE_WIRE_FF:.1f}f")
+    bitlines = [f"BL{column}" for column in range(COLUMNS)] + [f"BLB{column}" for column in range(COLUMNS)]
+    for net in bitlines + RING_BITLINES.split():
+        lines += wire(net, BITLINE_WIRE_FF, BITLINE_VDDA_FF)
     lines.append("")
 
     lines.append("* wordline wire, as drawn")
     for row in range(ROWS):
-        lines.append(f"CWL{row} WL{row} VSS {WORDLINE_WIRE_FF:.1f}f")
-    lines.append(f"CWLR WLR VSS {RING_WORDLINE_WIRE_FF:.1f}f")
+        lines += wire(f"WL{row}", WORDLINE_WIRE_FF, WORDLINE_VDDA_FF)
+    lines += wire("WLR", RING_WORDLINE_WIRE_FF, RING_WORDLINE_VDDA_FF)
     lines.append("")
 
     lines.append(".ends array")
     return "\n".join(lines) + "\n"
+
+
+def wire(net, total, to_vdda):
+    """Capacitors of one drawn wire, split between VDDA and VSS."""
+    return [f"{'C' + net:<9} {net:<6} VSS  {total - to_vdda:.2f}f",
+            f"{'C' + net + '_A':<9} {net:<6} VDDA {to_vdda:.2f}f"]
 
 
 def ring(cell):
