@@ -70,6 +70,14 @@ GRID_STEP = 0.2e-9
 GRID_WINDOW = stimulus.READY_CYCLES * stimulus.CYCLE
 AFTER_DONE = "bypass=1"
 
+# Every cell has decided by the first access, so the loosened decks set
+# wider tolerances there, which about halves the rest of a macro run. They
+# step over a write's VDDA dip and the DL split at SAE, so the macro deck
+# goes back to the defaults around each access (stimulus.fine_windows),
+# and post.py fails a run whose dip or SAE rise falls outside them.
+LOOSE = "reltol=2e-3 chgtol=1e-13 trtol=10"
+DEFAULT = "reltol=1e-3 chgtol=1e-14 trtol=7"
+
 
 def options(name):
     """The .options line of a deck: Gear with KLU, and device bypass where it is kept."""
@@ -146,13 +154,15 @@ def deck(name):
     for bit in range(stimulus.BITS):
         lines.append(f"XQLOAD{bit} q{bit} qload{bit} vbench 0 bench_inverter")
     tran = f"tran {TIME_STEP} {stop * 1e9:.1f}n 0 {MAX_STEPS.get(name, MAX_STEP)}"
-    if name in stimulus.GRIDDED:
+    if name in stimulus.GRIDDED or name in stimulus.LOOSENED:
         lines += ["", "." + tran]
     lines += ["", ".control"]
     if name == "reenable":
-        lines += state_comparison(sequence, vectors, tran)
+        lines += state_comparison(sequence, vectors)
     elif name in stimulus.STATES:
-        lines += [f"save {vectors}"] + gridded_run(sequence, tran, name in stimulus.GRIDDED)
+        windows = stimulus.fine_windows(sequence) if name in stimulus.WINDOWED else ()
+        lines += [f"save {vectors}"] + gridded_run(sequence, tran, name in stimulus.GRIDDED,
+                                                   name in stimulus.LOOSENED, windows)
     else:
         lines += [f"save {vectors}", tran]
     lines += [
@@ -226,22 +236,40 @@ def grid_source(start):
     return stimulus.wrapped_pwl("Vgrid grid 0", items)
 
 
-def gridded_run(sequence, tran, gridded):
+def gridded_run(sequence, tran, gridded, loosen=False, windows=()):
     """Control lines of a run that takes the cell states at the first access and, where
     gridded, drops the grid's corners left and sets device bypass once DONE rises."""
+    after = after_first_access(sequence, loosen, windows)
     if not gridded:
-        return first_access_states(sequence, tran)
+        return first_access_states(sequence, tran) + after
 
     # An option set while the run is stopped holds after the resume only for a run
     # started by `run` from the deck's .tran line, not for one started by `tran`.
     lines = [f"stop when v(xdut.done) > {stimulus.DONE_LEVEL}", "run",
              "alter @vgrid[pwl] = [ 0 0 1e-9 0 ]", f"option {AFTER_DONE}", "delete all"]
-    return lines + first_access_states(sequence, "resume")
+    return lines + first_access_states(sequence, "resume") + after
+
+
+def after_first_access(sequence, loosen, windows):
+    """Control lines that run on from the first access to the end, at the loose
+    tolerances where `loosen` and back at the defaults within `windows`."""
+    if not loosen:
+        return ["resume"]
+
+    lines = []
+    now = sequence.first_clock - stimulus.EDGE
+    for start, end in windows:
+        if start > now:
+            lines += [f"option {LOOSE}", f"stop when time > {start * 1e9:.3f}n", "resume",
+                      f"option {DEFAULT}", "delete all"]
+        lines += [f"stop when time > {end * 1e9:.3f}n", "resume", "delete all"]
+        now = end
+    return lines + [f"option {LOOSE}", "resume"]
 
 
 def first_access_states(sequence, run):
-    """Control lines that run on with `run` to just before the first WLCLK edge, write
-    Q - QB of every cell to stimulus.STATES_FILE and resume."""
+    """Control lines that run on with `run` to just before the first WLCLK edge and
+    write Q - QB of every cell to stimulus.STATES_FILE."""
     lines = [f"stop when time > {(sequence.first_clock - stimulus.EDGE) * 1e9:.3f}n", run]
 
     # The storage nodes are not saved, so each cell is read from its Q-side pull-down,
@@ -254,7 +282,7 @@ def first_access_states(sequence, run):
     for number, cell in enumerate(CELLS):
         device = f"@m.xdut.xarray.{cell}.{PULL_DOWN}"
         lines.append(f"let split[{number}] = {device}[vds] - {device}[vgs]")
-    lines += [f"wrdata {stimulus.STATES_FILE} split", "setplot $transient", "delete all", "resume"]
+    lines += [f"wrdata {stimulus.STATES_FILE} split", "setplot $transient", "delete all"]
     return lines
 
 
@@ -278,7 +306,7 @@ def complement_data(writes):
     return lines
 
 
-def state_comparison(sequence, vectors, tran):
+def state_comparison(sequence, vectors):
     """Control lines that take Q - QB of every cell after each EN rise and count the cells
     whose sign differs between the two power-ups. Where the writes carry no word, the deck
     writes the complement of the first states and counts the cells that do not hold it
@@ -288,19 +316,23 @@ def state_comparison(sequence, vectors, tran):
     falls = [edge for kind, edge in sequence.enable_edges if kind == "fall"]
     writes = [write for write in sequence.writes if write.word is None]
     lines = [f"save {vectors} v(vdd)", f"save {nodes}",
-             f"stop when time > {(rises[0] + STATE_DELAY) * 1e9:.1f}n", tran]
+             f"stop when time > {(rises[0] + STATE_DELAY) * 1e9:.1f}n", "run"]
     lines += take_states("state1")
     lines += take_half_point("half1", rises[0])
     if writes:
         lines += complement_data(writes)
-        lines += ["delete all", f"stop when time > {(falls[0] - WRITTEN_BEFORE_FALL) * 1e9:.1f}n", "resume"]
+        lines += [f"option {LOOSE}", "delete all",
+                  f"stop when time > {(falls[0] - WRITTEN_BEFORE_FALL) * 1e9:.1f}n", "resume"]
         lines += take_states("written")
         lines += [
             "let kept = ((written * state1) ge 0) + (abs(written) lt 0.5) gt 0",
             f"let complement_errors = mean(kept) * {len(CELLS)}",
             'echo "complement_errors = $&complement_errors"',
         ]
-    lines += ["delete all", f"stop when time > {(rises[1] + STATE_DELAY) * 1e9:.1f}n", "resume"]
+
+    # The second power-up must decide as the first did, at the default tolerances
+    lines += [f"option {DEFAULT}", "delete all",
+              f"stop when time > {(rises[1] + STATE_DELAY) * 1e9:.1f}n", "resume"]
     lines += take_states("state2")
     lines += take_half_point("half2", rises[1])
     lines += [

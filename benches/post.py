@@ -58,6 +58,25 @@ def droop(time, data, sequence, supply):
     return (supply - np.min(data["v(xdut.vdda)"][window])) * 1e3
 
 
+def fine_steps(time, data, sequence, supply):
+    """Fail a loosened run whose VDDA dip or any SAE rise lies outside the spans that
+    the deck steps at the default tolerances, since those figures would be missed."""
+    windows = stimulus.fine_windows(sequence)
+
+    def inside(moment):
+        return any(start <= moment <= end for start, end in windows)
+
+    first = min(cycle[0] for cycle in sequence.cycles)
+    after = time >= first
+    lowest = time[after][np.argmin(data["v(xdut.vdda)"][after])]
+    if not inside(lowest):
+        raise waveform.WaveformError(f"the lowest VDDA at {lowest * 1e9:.3f} ns lies outside the fine spans")
+    for read in sequence.reads:
+        fire = waveform.crossing(time, data["v(xdut.sae)"], supply / 2, start=read.clock - 1e-9)
+        if not inside(fire):
+            raise waveform.WaveformError(f"SAE rises at {fire * 1e9:.3f} ns, outside the fine spans")
+
+
 def moving_access(time, output, reads, bits, supply):
     """Access in seconds of every read whose bit differs from the read before,
     timed from its WLCLK rise to the edge of `output` through VDD/2."""
@@ -200,6 +219,8 @@ def whole_macro(measure, bench=None):
         time, data = load(name, folder)
         sequence = stimulus.SEQUENCES[name]()
         measure(time, data, sequence, supply)
+        if name in stimulus.WINDOWED:
+            fine_steps(time, data, sequence, supply)
         if name in stimulus.GRIDDED:
             ramp_step(time, data, sequence, supply)
         if name in stimulus.STATES:

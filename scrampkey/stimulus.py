@@ -257,6 +257,24 @@ STEPS_PER_RAMP = 400
 # DONE is taken as risen at half the lowest VDD
 DONE_LEVEL = 0.8
 
+# Decks that loosen the tolerances once every cell has decided, and those
+# that return to the default tolerances around each access
+LOOSENED = {"macro", "energy", "energy_slow", "reenable"}
+WINDOWED = {"macro"}
+
+# A write's VDDA dip peaks within 1.6 ns of the WLCLK rise and SAE rises
+# within 4.2 ns at every corner, so these spans hold both with margin.
+FINE_WRITE = 2.5e-9
+FINE_READ = 4.5e-9
+
+
+def fine_windows(sequence):
+    """Start and end of every span stepped at the default tolerances, from one edge
+    time before each access's WLCLK rise, in time order."""
+    windows = [(write.clock - EDGE, write.clock + FINE_WRITE) for write in sequence.writes]
+    windows += [(read.clock - EDGE, read.clock + FINE_READ) for read in sequence.reads]
+    return sorted(windows)
+
 # Nodes each testbench writes beside Q0 to Q7. far_rw runs on the
 # extracted core, whose storage nodes are named xc15_14_q and so on.
 PROBES = {

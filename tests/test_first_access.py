@@ -33,7 +33,7 @@ def split_of(index):
     return (-1) ** index * (0.01 + 0.005 * index)
 
 
-def run_deck(folder, gridded):
+def run_deck(folder, gridded, loosen=False):
     """Stand-in cells whose Q - QB is split_of(index) until CHANGE_AFTER past the first
     WLCLK rise and 1.5 V after it, each read through a level-1 pull-down named as the
     kit's; DONE rises at DONE_AT."""
@@ -59,10 +59,11 @@ def run_deck(folder, gridded):
     if gridded:
         lines += [make_benches.grid_source(stimulus.ENABLE_START), "Rgrid grid 0 1k"]
     tran = f"tran 0.1n {(sequence.first_clock + 20e-9) * 1e9:.1f}n 0 1n"
-    if gridded:
+    if gridded or loosen:
         lines.append("." + tran)
     lines += ["", ".control", "save v(xdut.done)"]
-    lines += make_benches.gridded_run(sequence, tran, gridded)
+    windows = stimulus.fine_windows(sequence) if loosen else ()
+    lines += make_benches.gridded_run(sequence, tran, gridded, loosen, windows)
     lines += ["set wr_singlescale", "wrdata run.data v(xdut.done)", "quit", ".endc", ".end"]
     (folder / "states.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "states.sp"], cwd=folder, capture_output=True, text=True,
@@ -71,9 +72,9 @@ def run_deck(folder, gridded):
     return np.loadtxt(folder / "run.data")[:, 0]
 
 
-@pytest.mark.parametrize("gridded", [False, True])
-def test_states_taken_before_the_first_access(tmp_path, gridded):
-    time = run_deck(tmp_path, gridded)
+@pytest.mark.parametrize("gridded, loosen", [(False, False), (True, False), (True, True)])
+def test_states_taken_before_the_first_access(tmp_path, gridded, loosen):
+    time = run_deck(tmp_path, gridded, loosen)
     states = readout.read_cell_states(tmp_path / stimulus.STATES_FILE, len(make_benches.CELLS))
     expected = [split_of(index) for index in range(len(make_benches.CELLS))]
     assert states == pytest.approx(expected, abs=1e-6)

@@ -169,3 +169,48 @@ def test_ones_garbled_data_fails(tmp_path):
     (tmp_path / "ones.data").write_text("0 0.1 0.2\n1e-9 nan x\n")
     with pytest.raises(waveform.WaveformError):
         post.ones(tmp_path, SUPPLY)
+
+
+# ---------------------------------------------------------------------
+# Fine spans of the loosened macro deck
+# ---------------------------------------------------------------------
+
+def macro_run(dip_after=1.0e-9, sae_after=2.6e-9, late_read=None):
+    """A macro run with one VDDA dip in the tenth write and SAE pulses in every read."""
+    sequence = stimulus.SEQUENCES["macro"]()
+    time = np.arange(0, sequence.time + sequence.cycle, 0.05e-9)
+    vdda = np.full_like(time, SUPPLY)
+    dip = sequence.writes[9].clock + dip_after
+    vdda -= 0.015 * np.exp(-((time - dip) / 0.2e-9) ** 2)
+    sae = np.zeros_like(time)
+    for index, read in enumerate(sequence.reads):
+        fire = read.clock + (5.5e-9 if index == late_read else sae_after)
+        sae[(time >= fire) & (time < read.clock + 10e-9)] = SUPPLY
+    return time, {"v(xdut.vdda)": vdda, "v(xdut.sae)": sae}, sequence
+
+
+def test_fine_spans_hold_dip_and_sae():
+    post.fine_steps(*macro_run(), SUPPLY)
+
+
+@pytest.mark.parametrize("dip_after", [-1.0e-9, 6.0e-9])
+def test_dip_outside_fine_spans_fails(dip_after):
+    with pytest.raises(waveform.WaveformError):
+        post.fine_steps(*macro_run(dip_after=dip_after), SUPPLY)
+
+
+@pytest.mark.parametrize("late_read", [0, 63])
+def test_late_sae_fails(late_read):
+    with pytest.raises(waveform.WaveformError):
+        post.fine_steps(*macro_run(late_read=late_read), SUPPLY)
+
+
+def test_fine_spans_cover_every_access():
+    sequence = stimulus.SEQUENCES["macro"]()
+    windows = stimulus.fine_windows(sequence)
+    assert len(windows) == len(sequence.reads) + len(sequence.writes)
+    assert windows[0][0] == pytest.approx(sequence.first_clock - stimulus.EDGE)
+    ends = {round(end * 1e12) for _, end in windows}
+    assert all(round((read.clock + stimulus.FINE_READ) * 1e12) in ends for read in sequence.reads)
+    assert all(round((write.clock + stimulus.FINE_WRITE) * 1e12) in ends for write in sequence.writes)
+    assert windows == sorted(windows)

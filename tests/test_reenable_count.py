@@ -54,11 +54,11 @@ def run_deck(folder, states, sequence=None, names=("differ_bits", "undecided_cel
     lines.append(".subckt array vdda")
     lines += [f"xc{index // 16}_{index % 16} vdda cell{index}" for index in range(256)]
     lines += ["Rload vdda 0 1k", ".ends", ".subckt top vdda", "xarray vdda array", ".ends",
-              "xdut vdda top", "Vdda vdda 0 1.8", "Vdd vdd 0 1.8"]
+              "xdut vdda top", "Vdda vdda 0 1.8", "Vdd vdd 0 1.8", ".tran 1n 1200n 0 1n"]
     lines += [f"VD{bit} d{bit} 0 pwl(0 0)\nRD{bit} d{bit} 0 1k" for bit in range(8)]
     data = " ".join(f"v(d{bit})" for bit in range(8))
     lines += ["", ".control"]
-    lines += make_benches.state_comparison(sequence, f"v(vdda) {data}", "tran 1n 1200n 0 1n")
+    lines += make_benches.state_comparison(sequence, f"v(vdda) {data}")
     lines += ["set wr_singlescale", f"wrdata d.data {data}", "quit", ".endc", ".end"]
     (folder / "count.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "count.sp"], cwd=folder, capture_output=True, text=True,
