@@ -108,6 +108,27 @@ def macro(time, data, sequence, supply):
            vdda_droop_mv=droop(time, data, sequence, supply))
 
 
+SENSE_NODES = ["v(xdut.xsa7.outa)", "v(xdut.xsa7.outb)", "v(xdut.xsa7.xa)", "v(xdut.xsa7.xb)"]
+SAE_START = 0.1
+
+
+def sense_reset(time, data, reads, supply):
+    """Largest distance from VDD of the bit-7 sense amplifier's outputs and inner nodes
+    as SAE starts to rise (10 % of VDD), over the reads whose bit 7 differs from the
+    read before, in mV."""
+    residues = []
+    for previous, read in zip(reads, reads[1:]):
+        if (previous.expected >> 7) & 1 == (read.expected >> 7) & 1:
+            continue
+        start = waveform.crossing(time, data["v(xdut.sae)"], SAE_START * supply, start=read.clock - 1e-9)
+        if start > read.clock + stimulus.CLOCK_HIGH:
+            raise waveform.WaveformError(f"SAE did not fire in the read at {read.clock:.4g} s")
+        residues.append(max(supply - np.interp(start, time, data[node]) for node in SENSE_NODES))
+    if not residues:
+        raise waveform.WaveformError("no read follows opposite data, so the sense reset was not measured")
+    return max(residues) * 1e3
+
+
 def far_rw(time, data, sequence, supply):
     bits = sampled(time, data, sequence.reads, supply)
     errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
@@ -134,7 +155,7 @@ def far_rw(time, data, sequence, supply):
         raise waveform.WaveformError("no write flipped a far cell, so write slack was not measured")
 
     report(errors=errors, dl_pre_mv=dl_pre, split_mv=split, access_ns=max(access) * 1e9,
-           write_slack_ns=min(slack) * 1e9)
+           write_slack_ns=min(slack) * 1e9, sense_reset_mv=sense_reset(time, data, sequence.reads, supply))
 
 
 def energy(time, data, sequence, supply):
