@@ -214,3 +214,60 @@ def test_fine_spans_cover_every_access():
     assert all(round((read.clock + stimulus.FINE_READ) * 1e12) in ends for read in sequence.reads)
     assert all(round((write.clock + stimulus.FINE_WRITE) * 1e12) in ends for write in sequence.writes)
     assert windows == sorted(windows)
+
+
+# ---------------------------------------------------------------------
+# Sense-amplifier reset before a read of opposite data
+# ---------------------------------------------------------------------
+
+def sense_run(words, residues_mv, node="v(xdut.xsa7.outa)", sae_delay=3e-9):
+    """Reads of `words` with SAE pulses; `node` sits residues_mv[i] below VDD from the
+    WLCLK rise of read i until SAE has risen, and every other node at VDD."""
+    reads = [stimulus.Read(100e-9 + index * stimulus.CYCLE + stimulus.SAMPLE,
+                           100e-9 + index * stimulus.CYCLE + stimulus.CLOCK_RISE, 0, word, "")
+             for index, word in enumerate(words)]
+    time = np.linspace(0, reads[-1].clock + 20e-9, 100001)
+    data = {name: np.full_like(time, SUPPLY) for name in post.SENSE_NODES}
+    sae = np.zeros_like(time)
+    for read, residue in zip(reads, residues_mv):
+        fire = read.clock + sae_delay
+        sae[(time >= fire) & (time < read.clock + 10e-9)] = SUPPLY
+        data[node][(time >= read.clock) & (time < fire + 0.5e-9)] -= residue * 1e-3
+    data["v(xdut.sae)"] = sae
+    return time, data, reads
+
+
+def test_sense_reset_known():
+    time, data, reads = sense_run([0xFF, 0x00, 0xFF], [0, 30, 5], node="v(xdut.xsa7.xb)")
+    assert post.sense_reset(time, data, reads, SUPPLY) == pytest.approx(30, abs=0.1)
+
+
+def test_sense_reset_worst_in_either_order():
+    forward = post.sense_reset(*sense_run([0x00, 0x80, 0x00], [0, 10, 40]), SUPPLY)
+    backward = post.sense_reset(*sense_run([0x00, 0x80, 0x00], [0, 40, 10]), SUPPLY)
+    assert forward == pytest.approx(40, abs=0.1)
+    assert backward == pytest.approx(40, abs=0.1)
+
+
+def test_sense_reset_skips_reads_of_the_same_data():
+    # bit 7 repeats between the second and third read, whose residue is not counted
+    time, data, reads = sense_run([0x00, 0xFF, 0xFF], [0, 10, 90])
+    assert post.sense_reset(time, data, reads, SUPPLY) == pytest.approx(10, abs=0.1)
+
+
+def test_sense_reset_without_opposite_data_fails():
+    with pytest.raises(waveform.WaveformError):
+        post.sense_reset(*sense_run([0x80, 0xFF, 0x80], [0, 10, 10]), SUPPLY)
+
+
+def test_sense_reset_without_sae_fails():
+    time, data, reads = sense_run([0x00, 0xFF], [0, 10])
+    data["v(xdut.sae)"][:] = 0.0
+    with pytest.raises(waveform.WaveformError):
+        post.sense_reset(time, data, reads, SUPPLY)
+
+
+def test_far_rw_garbled_data_fails(tmp_path):
+    (tmp_path / "far_rw.data").write_text("0 1.8 1.8\n1e-9 1.8 oops\n")
+    with pytest.raises(waveform.WaveformError):
+        post.load("far_rw", tmp_path)
