@@ -262,17 +262,23 @@ DONE_LEVEL = 0.8
 LOOSENED = {"macro", "energy", "energy_slow", "reenable"}
 WINDOWED = {"macro"}
 
-# A write's VDDA dip peaks within 1.6 ns of the WLCLK rise and SAE rises
+# A write's VDDA dip peaks within 1.9 ns of the WLCLK rise and SAE rises
 # within 4.2 ns at every corner, so these spans hold both with margin.
-FINE_WRITE = 2.5e-9
+FINE_WRITE = 2.2e-9
 FINE_READ = 4.5e-9
+
+
+def fine_reads(sequence):
+    """The first read of each pass (a change of tag), whose split at SAE is measured."""
+    return [read for index, read in enumerate(sequence.reads)
+            if index == 0 or read.tag != sequence.reads[index - 1].tag]
 
 
 def fine_windows(sequence):
     """Start and end of every span stepped at the default tolerances, from one edge
-    time before each access's WLCLK rise, in time order."""
+    time before the WLCLK rise of every write and of the first read of each pass."""
     windows = [(write.clock - EDGE, write.clock + FINE_WRITE) for write in sequence.writes]
-    windows += [(read.clock - EDGE, read.clock + FINE_READ) for read in sequence.reads]
+    windows += [(read.clock - EDGE, read.clock + FINE_READ) for read in fine_reads(sequence)]
     return sorted(windows)
 
 # Nodes each testbench writes beside Q0 to Q7. far_rw runs on the
