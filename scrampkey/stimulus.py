@@ -258,8 +258,10 @@ STEPS_PER_RAMP = 400
 DONE_LEVEL = 0.8
 
 # Decks that loosen the tolerances once every cell has decided, and those
-# that return to the default tolerances around each access
-LOOSENED = {"macro", "energy", "energy_slow", "reenable"}
+# that return to the default tolerances around each access. The energy
+# decks keep the defaults. Loosened (deck of 0784593, schematic, tt, both
+# samples) each read drew 0.1 pJ more and the readout 2.7 pJ (1.6 %) more.
+LOOSENED = {"macro", "reenable"}
 WINDOWED = {"macro"}
 
 # A write's VDDA dip peaks within 1.9 ns of the WLCLK rise and SAE rises
