@@ -264,8 +264,9 @@ DONE_LEVEL = 0.8
 LOOSENED = {"macro", "reenable"}
 WINDOWED = {"macro"}
 
-# A write's VDDA dip peaks within 1.9 ns of the WLCLK rise and SAE rises
-# within 4.2 ns at every corner, so these spans hold both with margin.
+# Spans after the WLCLK rise. A write's VDDA dip peaked 1.5 to 1.8 ns after
+# it at ss_cold (macro, deck of 29fbbb4, schematic) and SAE rises up to
+# 4.2 ns after it (ss_hot, extracted core), and post.py checks every run.
 FINE_WRITE = 2.2e-9
 FINE_READ = 4.5e-9
 
