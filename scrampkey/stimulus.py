@@ -266,7 +266,8 @@ WINDOWED = {"macro"}
 
 # Spans after the WLCLK rise. A write's VDDA dip peaked 1.5 to 1.8 ns after
 # it at ss_cold (macro, deck of 29fbbb4, schematic) and SAE rises up to
-# 4.2 ns after it (ss_hot, extracted core), and post.py checks every run.
+# 4.2 ns after it (t_sae at ss_hot in the datasheet), and post.py checks
+# every run.
 FINE_WRITE = 2.2e-9
 FINE_READ = 4.5e-9
 
