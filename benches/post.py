@@ -58,6 +58,25 @@ def droop(time, data, sequence, supply):
     return (supply - np.min(data["v(xdut.vdda)"][window])) * 1e3
 
 
+def fine_steps(time, data, sequence, supply):
+    """Fail a loosened run whose VDDA dip or any SAE rise lies outside the spans that
+    the deck steps at the default tolerances, since those figures would be missed."""
+    windows = stimulus.fine_windows(sequence)
+
+    def inside(moment):
+        return any(start <= moment <= end for start, end in windows)
+
+    first = min(cycle[0] for cycle in sequence.cycles)
+    after = time >= first
+    lowest = time[after][np.argmin(data["v(xdut.vdda)"][after])]
+    if not inside(lowest):
+        raise waveform.WaveformError(f"the lowest VDDA at {lowest * 1e9:.3f} ns lies outside the fine spans")
+    for read in stimulus.fine_reads(sequence):
+        fire = waveform.crossing(time, data["v(xdut.sae)"], supply / 2, start=read.clock - 1e-9)
+        if not inside(fire):
+            raise waveform.WaveformError(f"SAE rises at {fire * 1e9:.3f} ns, outside the fine spans")
+
+
 def moving_access(time, output, reads, bits, supply):
     """Access in seconds of every read whose bit differs from the read before,
     timed from its WLCLK rise to the edge of `output` through VDD/2."""
@@ -84,9 +103,33 @@ def first_access(folder):
 def macro(time, data, sequence, supply):
     bits = sampled(time, data, sequence.reads, supply)
     errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
-    dl_pre, split = data_lines(time, data, sequence.reads, supply)
+
+    # The split is taken in the reads stepped at the default tolerances
+    dl_pre, _ = data_lines(time, data, sequence.reads, supply)
+    _, split = data_lines(time, data, stimulus.fine_reads(sequence), supply)
     report(errors=errors, dl_pre_mv=dl_pre, split_mv=split,
            vdda_droop_mv=droop(time, data, sequence, supply))
+
+
+SENSE_NODES = ["v(xdut.xsa7.outa)", "v(xdut.xsa7.outb)", "v(xdut.xsa7.xa)", "v(xdut.xsa7.xb)"]
+SAE_START = 0.1
+
+
+def sense_reset(time, data, reads, supply):
+    """Largest distance from VDD of the bit-7 sense amplifier's outputs and inner nodes
+    as SAE starts to rise (10 % of VDD), over the reads whose bit 7 differs from the
+    read before, in mV."""
+    residues = []
+    for previous, read in zip(reads, reads[1:]):
+        if (previous.expected >> 7) & 1 == (read.expected >> 7) & 1:
+            continue
+        start = waveform.crossing(time, data["v(xdut.sae)"], SAE_START * supply, start=read.clock - 1e-9)
+        if start > read.clock + stimulus.CLOCK_HIGH:
+            raise waveform.WaveformError(f"SAE did not fire in the read at {read.clock:.4g} s")
+        residues.append(max(supply - np.interp(start, time, data[node]) for node in SENSE_NODES))
+    if not residues:
+        raise waveform.WaveformError("no read follows opposite data, so the sense reset was not measured")
+    return max(residues) * 1e3
 
 
 def far_rw(time, data, sequence, supply):
@@ -115,7 +158,7 @@ def far_rw(time, data, sequence, supply):
         raise waveform.WaveformError("no write flipped a far cell, so write slack was not measured")
 
     report(errors=errors, dl_pre_mv=dl_pre, split_mv=split, access_ns=max(access) * 1e9,
-           write_slack_ns=min(slack) * 1e9)
+           write_slack_ns=min(slack) * 1e9, sense_reset_mv=sense_reset(time, data, sequence.reads, supply))
 
 
 def energy(time, data, sequence, supply):
@@ -200,6 +243,8 @@ def whole_macro(measure, bench=None):
         time, data = load(name, folder)
         sequence = stimulus.SEQUENCES[name]()
         measure(time, data, sequence, supply)
+        if name in stimulus.WINDOWED:
+            fine_steps(time, data, sequence, supply)
         if name in stimulus.GRIDDED:
             ramp_step(time, data, sequence, supply)
         if name in stimulus.STATES:

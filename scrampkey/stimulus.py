@@ -257,13 +257,42 @@ STEPS_PER_RAMP = 400
 # DONE is taken as risen at half the lowest VDD
 DONE_LEVEL = 0.8
 
+# Decks that loosen the tolerances once every cell has decided, and those
+# that return to the default tolerances around each access. The energy
+# decks keep the defaults. Loosened (deck of 0784593, schematic, tt, both
+# samples) each read drew 0.1 pJ more and the readout 2.7 pJ (1.6 %) more.
+LOOSENED = {"macro", "reenable"}
+WINDOWED = {"macro"}
+
+# Spans after the WLCLK rise. A write's VDDA dip peaked 1.5 to 1.8 ns after
+# it at ss_cold (macro, deck of 29fbbb4, schematic) and SAE rises up to
+# 4.2 ns after it (t_sae at ss_hot in the datasheet), and post.py checks
+# every run.
+FINE_WRITE = 2.2e-9
+FINE_READ = 4.5e-9
+
+
+def fine_reads(sequence):
+    """The first read of each pass (a change of tag), whose split at SAE is measured."""
+    return [read for index, read in enumerate(sequence.reads)
+            if index == 0 or read.tag != sequence.reads[index - 1].tag]
+
+
+def fine_windows(sequence):
+    """Start and end of every span stepped at the default tolerances, from one edge
+    time before the WLCLK rise of every write and of the first read of each pass."""
+    windows = [(write.clock - EDGE, write.clock + FINE_WRITE) for write in sequence.writes]
+    windows += [(read.clock - EDGE, read.clock + FINE_READ) for read in fine_reads(sequence)]
+    return sorted(windows)
+
 # Nodes each testbench writes beside Q0 to Q7. far_rw runs on the
 # extracted core, whose storage nodes are named xc15_14_q and so on.
 PROBES = {
     "macro": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)", "v(xdut.done)"],
     "far_rw": ["v(xdut.vdda)", "v(xdut.sae)", "v(xdut.dl7)", "v(xdut.dlb7)", "v(xdut.wl15)",
                "v(xdut.xcore.xc15_14_q)", "v(xdut.xcore.xc15_14_qb)",
-               "v(xdut.xcore.xc15_15_q)", "v(xdut.xcore.xc15_15_qb)"],
+               "v(xdut.xcore.xc15_15_q)", "v(xdut.xcore.xc15_15_qb)",
+               "v(xdut.xsa7.outa)", "v(xdut.xsa7.outb)", "v(xdut.xsa7.xa)", "v(xdut.xsa7.xb)"],
     "energy": ["v(xdut.vdda)", "i(vdd)", "v(xdut.done)"],
     "energy_slow": ["v(xdut.vdda)", "i(vdd)", "v(xdut.done)"],
     "reenable": ["v(xdut.vdda)", "v(xdut.xarray.xkl1.qb)", "v(xdut.xhdr.g)", "v(xdut.nb)",

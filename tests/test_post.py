@@ -169,3 +169,107 @@ def test_ones_garbled_data_fails(tmp_path):
     (tmp_path / "ones.data").write_text("0 0.1 0.2\n1e-9 nan x\n")
     with pytest.raises(waveform.WaveformError):
         post.ones(tmp_path, SUPPLY)
+
+
+# ---------------------------------------------------------------------
+# Fine spans of the loosened macro deck
+# ---------------------------------------------------------------------
+
+def macro_run(dip_after=1.0e-9, sae_after=2.6e-9, late_read=None):
+    """A macro run with one VDDA dip in the tenth write and SAE pulses in every read."""
+    sequence = stimulus.SEQUENCES["macro"]()
+    time = np.arange(0, sequence.time + sequence.cycle, 0.05e-9)
+    vdda = np.full_like(time, SUPPLY)
+    dip = sequence.writes[9].clock + dip_after
+    vdda -= 0.015 * np.exp(-((time - dip) / 0.2e-9) ** 2)
+    sae = np.zeros_like(time)
+    for index, read in enumerate(sequence.reads):
+        fire = read.clock + (5.5e-9 if index == late_read else sae_after)
+        sae[(time >= fire) & (time < read.clock + 10e-9)] = SUPPLY
+    return time, {"v(xdut.vdda)": vdda, "v(xdut.sae)": sae}, sequence
+
+
+def test_fine_spans_hold_dip_and_sae():
+    post.fine_steps(*macro_run(), SUPPLY)
+
+
+@pytest.mark.parametrize("dip_after", [-1.0e-9, 6.0e-9])
+def test_dip_outside_fine_spans_fails(dip_after):
+    with pytest.raises(waveform.WaveformError):
+        post.fine_steps(*macro_run(dip_after=dip_after), SUPPLY)
+
+
+@pytest.mark.parametrize("late_read", [0, 32])
+def test_late_sae_fails(late_read):
+    with pytest.raises(waveform.WaveformError):
+        post.fine_steps(*macro_run(late_read=late_read), SUPPLY)
+
+
+def test_fine_spans_cover_every_access():
+    sequence = stimulus.SEQUENCES["macro"]()
+    windows = stimulus.fine_windows(sequence)
+    assert windows[0][0] == pytest.approx(sequence.first_clock - stimulus.EDGE)
+    fine = stimulus.fine_reads(sequence)
+    assert [sequence.reads.index(read) for read in fine] == [0, 32]
+    assert len(windows) == len(sequence.writes) + len(fine)
+    ends = {round(end * 1e12) for _, end in windows}
+    assert all(round((read.clock + stimulus.FINE_READ) * 1e12) in ends for read in fine)
+    assert all(round((write.clock + stimulus.FINE_WRITE) * 1e12) in ends for write in sequence.writes)
+    assert windows == sorted(windows)
+
+
+# ---------------------------------------------------------------------
+# Sense-amplifier reset before a read of opposite data
+# ---------------------------------------------------------------------
+
+def sense_run(words, residues_mv, node="v(xdut.xsa7.outa)", sae_delay=3e-9):
+    """Reads of `words` with SAE pulses; `node` sits residues_mv[i] below VDD from the
+    WLCLK rise of read i until SAE has risen, and every other node at VDD."""
+    reads = [stimulus.Read(100e-9 + index * stimulus.CYCLE + stimulus.SAMPLE,
+                           100e-9 + index * stimulus.CYCLE + stimulus.CLOCK_RISE, 0, word, "")
+             for index, word in enumerate(words)]
+    time = np.linspace(0, reads[-1].clock + 20e-9, 100001)
+    data = {name: np.full_like(time, SUPPLY) for name in post.SENSE_NODES}
+    sae = np.zeros_like(time)
+    for read, residue in zip(reads, residues_mv):
+        fire = read.clock + sae_delay
+        sae[(time >= fire) & (time < read.clock + 10e-9)] = SUPPLY
+        data[node][(time >= read.clock) & (time < fire + 0.5e-9)] -= residue * 1e-3
+    data["v(xdut.sae)"] = sae
+    return time, data, reads
+
+
+def test_sense_reset_known():
+    time, data, reads = sense_run([0xFF, 0x00, 0xFF], [0, 30, 5], node="v(xdut.xsa7.xb)")
+    assert post.sense_reset(time, data, reads, SUPPLY) == pytest.approx(30, abs=0.1)
+
+
+def test_sense_reset_worst_in_either_order():
+    forward = post.sense_reset(*sense_run([0x00, 0x80, 0x00], [0, 10, 40]), SUPPLY)
+    backward = post.sense_reset(*sense_run([0x00, 0x80, 0x00], [0, 40, 10]), SUPPLY)
+    assert forward == pytest.approx(40, abs=0.1)
+    assert backward == pytest.approx(40, abs=0.1)
+
+
+def test_sense_reset_skips_reads_of_the_same_data():
+    # bit 7 repeats between the second and third read, whose residue is not counted
+    time, data, reads = sense_run([0x00, 0xFF, 0xFF], [0, 10, 90])
+    assert post.sense_reset(time, data, reads, SUPPLY) == pytest.approx(10, abs=0.1)
+
+
+def test_sense_reset_without_opposite_data_fails():
+    with pytest.raises(waveform.WaveformError):
+        post.sense_reset(*sense_run([0x80, 0xFF, 0x80], [0, 10, 10]), SUPPLY)
+
+
+def test_sense_reset_without_sae_fails():
+    time, data, reads = sense_run([0x00, 0xFF], [0, 10])
+    data["v(xdut.sae)"][:] = 0.0
+    with pytest.raises(waveform.WaveformError):
+        post.sense_reset(time, data, reads, SUPPLY)
+
+
+def test_far_rw_garbled_data_fails(tmp_path):
+    (tmp_path / "far_rw.data").write_text("0 1.8 1.8\n1e-9 1.8 oops\n")
+    with pytest.raises(waveform.WaveformError):
+        post.load("far_rw", tmp_path)
