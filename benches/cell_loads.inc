@@ -29,10 +29,13 @@ XDEC a1 a2 a3 a4 wlen erase vdd 0 dec0 dec1 dec2 dec3 dec4 dec5 dec6 dec7 dec8 d
 XWL15 dec15 wl wls vdd 0 wldrv
 XWL0 dec0 wl_other wls vdd 0 wldrv
 XWLR en wlr wls vdd 0 wldrv
-* wordline wires as drawn (spice/array.sp)
-CWL wl 0 26.8f
-CWLO wl_other 0 26.8f
-CWLR wlr 0 60.1f
+* wordline wires as drawn, split between VSS and VDDA (spice/array.sp)
+CWL wl 0 20.3f
+CWLV wl vdda 6.5f
+CWLO wl_other 0 20.3f
+CWLOV wl_other vdda 6.5f
+CWLR wlr 0 46.7f
+CWLRV wlr vdda 13.4f
 
 * array supply
 XBIAS vdd 0 ben nb hdr_bias islew={islew}
@@ -60,8 +63,10 @@ XROW13 blr blbr wl vdda 0 bitcell
 XROW14 blr blbr wl vdda 0 bitcell
 XROW15 blr blbr wl vdda 0 bitcell
 XPRER blr blbr pre_n blclr vdd 0 precharge
-CBLR blr 0 10.3f
-CBLBR blbr 0 10.3f
+CBLR blr 0 7.58f
+CBLRV blr vdda 2.72f
+CBLBR blbr 0 7.58f
+CBLBRV blbr vdda 2.72f
 
 * column loads, the other rows on one driven wordline
 XCOL1 bl blb wl_other vdda 0 bitcell
@@ -81,8 +86,10 @@ XCOL14 bl blb wl_other vdda 0 bitcell
 XCOL15 bl blb wl_other vdda 0 bitcell
 XRING1 bl blb wlr vdda 0 dummycell
 XRING2 bl blb wlr vdda 0 dummycell
-CBL bl 0 10.3f
-CBLB blb 0 10.3f
+CBL bl 0 7.58f
+CBLV bl vdda 2.72f
+CBLB blb 0 7.58f
+CBLBV blb vdda 2.72f
 
 * column periphery
 XPRE bl blb pre_n blclr vdd 0 precharge

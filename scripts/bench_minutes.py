@@ -12,8 +12,8 @@ written to the last log line, so it counts one core for each run.
 import sys
 from pathlib import Path
 
-# the plan's budget for the whole run with the model, the logic and the planted faults
-BUDGET_MIN = 380
+# the whole run's budget, new rows and planted faults included
+BUDGET_MIN = 220
 
 
 def run_seconds(folder):
