@@ -71,10 +71,12 @@ GRID_WINDOW = stimulus.READY_CYCLES * stimulus.CYCLE
 AFTER_DONE = "bypass=1"
 
 # Every cell has decided by the first access, so the loosened decks set
-# wider tolerances there. They step over a write's VDDA dip and read the DL
-# split at SAE about 175 mV low, so the macro deck goes back to the defaults
-# around every write and the first read of each pass (stimulus.fine_windows),
-# and post.py fails a run whose dip or SAE rise falls outside those spans.
+# wider tolerances there. They step over a write's VDDA dip, read the DL
+# split at SAE about 175 mV low, and once stepped a held cell of the
+# wordline being read into its other state across the SAE rise (failures
+# 8.7), so the macro deck goes back to the defaults around every access
+# (stimulus.fine_windows), and post.py fails a run whose dip or SAE rise
+# falls outside those spans.
 LOOSE = "reltol=2e-3 chgtol=1e-13 trtol=10"
 DEFAULT = "reltol=1e-3 chgtol=1e-14 trtol=7"
 

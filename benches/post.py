@@ -71,7 +71,7 @@ def fine_steps(time, data, sequence, supply):
     lowest = time[after][np.argmin(data["v(xdut.vdda)"][after])]
     if not inside(lowest):
         raise waveform.WaveformError(f"the lowest VDDA at {lowest * 1e9:.3f} ns lies outside the fine spans")
-    for read in stimulus.fine_reads(sequence):
+    for read in sequence.reads:
         fire = waveform.crossing(time, data["v(xdut.sae)"], supply / 2, start=read.clock - 1e-9)
         if not inside(fire):
             raise waveform.WaveformError(f"SAE rises at {fire * 1e9:.3f} ns, outside the fine spans")
@@ -104,9 +104,7 @@ def macro(time, data, sequence, supply):
     bits = sampled(time, data, sequence.reads, supply)
     errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
 
-    # The split is taken in the reads stepped at the default tolerances
-    dl_pre, _ = data_lines(time, data, sequence.reads, supply)
-    _, split = data_lines(time, data, stimulus.fine_reads(sequence), supply)
+    dl_pre, split = data_lines(time, data, sequence.reads, supply)
     report(errors=errors, dl_pre_mv=dl_pre, split_mv=split,
            vdda_droop_mv=droop(time, data, sequence, supply))
 

@@ -13,9 +13,10 @@ module scrampkey_model #(
     parameter real SYSTEMATIC_200_MV = 0.0,
     parameter real RAMP_NS           = 60.0,
 
-    // pin timing. T_DONE_NS is the latest DONE at the 200 ns end of the
-    // ramp window (ss_hot, extracted core, make ramp-200 on 2a8c498).
-    parameter real T_DONE_NS         = 463.2,
+    // pin timing. T_DONE_NS is the datasheet's wait for DONE, above the
+    // latest DONE at the 200 ns end of the ramp window (463.2 ns, ss_hot,
+    // extracted core, make ramp-200 on 2a8c498).
+    parameter real T_DONE_NS         = 500.0,
     parameter real T_OFF_NS          = 200.0,
     parameter real SETUP_NS          = 2.0,
     parameter real HOLD_NS           = 8.0,

@@ -272,17 +272,11 @@ FINE_WRITE = 2.2e-9
 FINE_READ = 4.5e-9
 
 
-def fine_reads(sequence):
-    """The first read of each pass (a change of tag), whose split at SAE is measured."""
-    return [read for index, read in enumerate(sequence.reads)
-            if index == 0 or read.tag != sequence.reads[index - 1].tag]
-
-
 def fine_windows(sequence):
     """Start and end of every span stepped at the default tolerances, from one edge
-    time before the WLCLK rise of every write and of the first read of each pass."""
+    time before the WLCLK rise of every access."""
     windows = [(write.clock - EDGE, write.clock + FINE_WRITE) for write in sequence.writes]
-    windows += [(read.clock - EDGE, read.clock + FINE_READ) for read in fine_reads(sequence)]
+    windows += [(read.clock - EDGE, read.clock + FINE_READ) for read in sequence.reads]
     return sorted(windows)
 
 # Nodes each testbench writes beside Q0 to Q7. far_rw runs on the

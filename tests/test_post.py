@@ -199,7 +199,7 @@ def test_dip_outside_fine_spans_fails(dip_after):
         post.fine_steps(*macro_run(dip_after=dip_after), SUPPLY)
 
 
-@pytest.mark.parametrize("late_read", [0, 32])
+@pytest.mark.parametrize("late_read", [0, 17, 63])
 def test_late_sae_fails(late_read):
     with pytest.raises(waveform.WaveformError):
         post.fine_steps(*macro_run(late_read=late_read), SUPPLY)
@@ -209,11 +209,9 @@ def test_fine_spans_cover_every_access():
     sequence = stimulus.SEQUENCES["macro"]()
     windows = stimulus.fine_windows(sequence)
     assert windows[0][0] == pytest.approx(sequence.first_clock - stimulus.EDGE)
-    fine = stimulus.fine_reads(sequence)
-    assert [sequence.reads.index(read) for read in fine] == [0, 32]
-    assert len(windows) == len(sequence.writes) + len(fine)
+    assert len(windows) == len(sequence.writes) + len(sequence.reads)
     ends = {round(end * 1e12) for _, end in windows}
-    assert all(round((read.clock + stimulus.FINE_READ) * 1e12) in ends for read in fine)
+    assert all(round((read.clock + stimulus.FINE_READ) * 1e12) in ends for read in sequence.reads)
     assert all(round((write.clock + stimulus.FINE_WRITE) * 1e12) in ends for write in sequence.writes)
     assert windows == sorted(windows)
 

@@ -11,7 +11,7 @@ module model_tb;
     parameter real SYSTEMATIC_20_MV  = 0.0;
     parameter real SYSTEMATIC_200_MV = 0.0;
     parameter real RAMP_NS           = 60.0;
-    parameter real T_DONE_NS         = 463.2;
+    parameter real T_DONE_NS         = 500.0;
     parameter real VDD_MV            = 1800.0;
     parameter real T_WL_NS           = 1.0;
     parameter real T_SAE_NS          = 2.5;
