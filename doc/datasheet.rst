@@ -22,8 +22,9 @@ logic simulation.
 Every figure below names the run that made it and whether it comes
 from the schematic, from the extracted core or from the model. Unless
 a figure names another run, it comes from the sign-off run of commit
-ae6a829 (``.ci/run`` on a clean clone, ``signoff run
-signoff/scrampkey.toml``, SIGNOFF OPEN).
+2b67957 (``.ci/run`` on a clean clone, ``signoff run
+signoff/scrampkey.toml``, SIGNOFF OPEN). The plots are drawn by
+``scripts/plot_curves.py`` from the same run.
 
 2. Block diagram
 ================
@@ -108,8 +109,13 @@ holds its gate at VSS and cuts the bias branch.
 4.2 Readout
 -----------
 
-The first WLCLK may rise t_ready after EN, the time until VDDA is within
-1 % of VDD. A read is one WLCLK pulse with WE low. The wordline opens
+The first WLCLK may rise only after the header's ramp-done signal
+(DONE inside the macro), t_done after the EN rise, because the bitline
+precharge runs at full strength only from then on. VDDA is within 1 %
+of VDD earlier, at t_ready, but a read between t_ready and t_done
+starts from a weak precharge that no testbench covers. DONE is not a
+pin, so the user waits t_done's maximum of 500 ns, as the sequencer
+does with its 32 clocks. A read is one WLCLK pulse with WE low. The wordline opens
 while WLCLK is high, the self-timed SAE fires the sense amplifiers once
 the bitlines have split, and Q follows and holds until the next read.
 A write is the same pulse with WE high. The bitlines are precharged
@@ -136,6 +142,8 @@ A, WE, D setup before the WLCLK rise   2 ns min     model violation check
 A, WE, D hold after the WLCLK fall     8 ns min     model violation check
 Access, WLCLK rise to Q, ss_cold       8 ns max     access row: 4.75 ns, extracted core
 t_ready, EN rise to VDDA within 1 %    500 ns max   ramp bench: 81.3 to 185.0 ns, extracted core
+t_done, EN rise to the first WLCLK     500 ns min   make ramp-200: 463.2 ns at ss_hot, extracted core
+START hold after the clock edge        2.5 ns min   seq_flow minimum input delay
 t_off, EN low before the next EN rise  200 ns min   reenable bench
 =====================================  ===========  =============================================
 
@@ -170,13 +178,13 @@ range.
      - Status
    * - function_tt
      - 0 bits
-     - 0 bits, VDDA droop 15.5 and 15.8 mV
+     - 0 bits, VDDA droop 33.9 and 34.4 mV
      - tt, 2
      - schematic
      - met
    * - function
      - 0 bits
-     - 0 bits, droop 10.2 to 17.6 mV, no cell within 0.2 V of balance
+     - 0 bits, droop 25.6 to 40.3 mV, no cell within 0.2 V of balance
      - 5 corners, 2 each
      - schematic
      - met
@@ -206,7 +214,7 @@ range.
      - met
    * - offset
      - -3 to 3 mV
-     - -0.25 to +1.75 mV
+     - -0.25 mV at every point
      - 5 corners, 20 and 200 ns ramps
      - extracted
      - met
@@ -218,13 +226,13 @@ range.
      - met
    * - ones_fraction
      - 0.3 to 0.7
-     - 0.453 (ss_hot) to 0.516 (sf_hot)
+     - 0.453 (ss_cold, ss_hot) to 0.516 (sf_hot)
      - 5 corners, 64 each
      - schematic
      - met
    * - energy
      - 400 pJ max
-     - 171.6 and 172.0 pJ, 30.8 and 29.4 nA after the ramp
+     - 172.4 and 172.8 pJ, 30.6 and 29.4 nA after the ramp
      - tt, 2
      - schematic
      - met
@@ -248,13 +256,25 @@ range.
      - not met
    * - model_access
      - 15 % max
-     - 0.02 to 1.08 %
+     - 0.82 (ss_hot) to 2.18 % (tt)
      - 5 corners
      - model
      - met
+   * - model_split (project)
+     - 7 min
+     - 219.3 (ss_cold) and 226.1 (fs_cold)
+     - ss_cold, fs_cold
+     - model
+     - met
+   * - sense_reset (project)
+     - 14 mV max
+     - 0.78 and 1.59 mV
+     - ss_cold, 2
+     - extracted
+     - met
    * - seq_bench
      - 0 failures
-     - 0 of 910 checks
+     - 0 of 1455 checks
      - 5 model seeds
      - model, RTL
      - met
@@ -272,7 +292,7 @@ range.
      - met
    * - seq_hold
      - 0 ns min
-     - 0.195 ns (fast corner)
+     - 0.194 ns (fast corner)
      - slow and fast, 5 % derate
      - routed layout
      - met
@@ -284,7 +304,7 @@ range.
      - met
    * - reenable (project)
      - 0 bits
-     - 2 and 1 bits at tt, 1 and 0 at ss_cold
+     - 1 and 1 bits at tt, 1 and 0 at ss_cold
      - tt and ss_cold, 2 each
      - schematic
      - not met
@@ -307,21 +327,23 @@ simulation: the macro droop is a write's, and the supply current after
 the ramp is the leakage of the array and periphery.
 
 The figures of the whole read path at each corner come from the model
-bench, which reads the far cell of each mux half on the extracted core
-and builds the model's parameters from the blocks. They are listed
-below. The access column is the extracted read of the model bench,
-which stops after the first two reads that move Q7; the access row
-runs the whole far-cell sequence and gives 4.75 ns at ss_cold.
+bench, whose parameters come from block runs of their own (section
+8.1), beside the far-cell read on the extracted core that it is
+compared with. They are listed below. The extracted column is the
+model bench's own far-cell read, which stops after the first two
+reads that move Q7; the access row runs the whole far-cell sequence and
+gives 4.75 ns at ss_cold. The predicted split is clamped at VDD at
+every corner, because the read current would develop 5 to 8 V by SAE.
 
-=========  ========  =========  ===========  ============  ===========  ==========
-Corner     t_wl      t_sae      I_read       C_BL          Model        Extracted
-=========  ========  =========  ===========  ============  ===========  ==========
-tt         0.78 ns   2.66 ns    89.0 uA      45.4 fF       3.11 ns      3.08 ns
-ss_cold    1.15 ns   4.02 ns    59.0 uA      46.4 fF       4.77 ns      4.73 ns
-ss_hot     1.12 ns   4.17 ns    52.8 uA      43.1 fF       4.89 ns      4.89 ns
-fs_cold    0.95 ns   3.19 ns    64.5 uA      43.3 fF       3.81 ns      3.77 ns
-sf_hot     0.72 ns   2.51 ns    102.8 uA     46.3 fF       2.90 ns      2.89 ns
-=========  ========  =========  ===========  ============  ===========  ==========
+=========  =======  =======  ========  =======  =======  ========  =======  =========
+Corner     t_wl     t_sae    I_read    C_BL     tau      sigma_SA  Model    Extracted
+=========  =======  =======  ========  =======  =======  ========  =======  =========
+tt         0.80 ns  2.66 ns  130.7 uA  31.1 fF  9.7 ps   8.19 mV   3.14 ns  3.08 ns
+ss_cold    1.17 ns  4.02 ns  80.9 uA   31.8 fF  13.6 ps  7.30 mV   4.82 ns  4.73 ns
+ss_hot     1.14 ns  4.17 ns  68.2 uA   32.0 fF  14.3 ps  7.41 mV   4.93 ns  4.89 ns
+fs_cold    0.97 ns  3.19 ns  84.1 uA   32.0 fF  12.8 ps  7.08 mV   3.84 ns  3.77 ns
+sf_hot     0.73 ns  2.51 ns  163.9 uA  30.5 fF  9.1 ps   9.15 mV   2.93 ns  2.89 ns
+=========  =======  =======  ========  =======  =======  ========  =======  =========
 
 .. image:: access.png
    :alt: Far-cell read access by corner, model beside the extracted core
@@ -339,16 +361,16 @@ and 0.516 at the five corners.
 
 The systematic offset of the nominal cell (row 15, column 14), the
 pull-up threshold shift at which it flips with its extracted row and
-column loads, lies between -0.25 and +1.75 mV at the five corners and both
-ends of the ramp window (offset bench, extracted core). Rows are placed
-by translation, so no storage node faces another cell's storage node:
-the four nearest neighbours lift the nominal Q against QB by 0, 0, 1.47
-and 1.47 aF. With those neighbours forced to one sigma of the offset
-spread either way, the offset moves by no more than 0.25 mV at tt and at
-the 20 ns end at ss_cold, against +9.4 and -5.4 mV on the mirrored rows
-that the core had before (make offset-neighbours, section 10); at
-the 200 ns end at ss_cold the forced runs lie 0.5 and 2.0 mV from the
-seeded one, a point still open (section 9).
+column loads, is -0.25 mV at the five corners and both ends of the ramp
+window (offset bench, extracted core). The search steps at most
+0.1 ns until the cell has decided and reruns both final bracket ends
+at half the step, and fails if either decides otherwise. Rows are
+placed by translation, so no storage node faces another cell's
+storage node: the four nearest neighbours lift the nominal Q against
+QB by 0, 0, 1.47 and 1.47 aF. With those neighbours forced to one
+sigma of the offset spread either way, the offset moves by no more
+than 0.25 mV, against +9.4 and -5.4 mV on the mirrored rows that the
+core had before (make offset-neighbours, section 10.2).
 
 Over 16 mismatch power-ups of the whole extracted core at tt (make
 array-powerup) the keys hold 44.1 to 57.8 % ones, adjacent bits
@@ -435,35 +457,53 @@ systematic offset and a fresh noise draw of NOISE_MV to each cell, and
 the cell powers up to 1 where the sum is positive. The systematic
 offset is a fixed part plus a part in proportion to the slew of VDDA,
 fitted through its values at the 20 ns and 200 ns ramp ends and taken
-at RAMP_NS. A read gives Q after
+at RAMP_NS. A read is a prediction from the blocks' own parameters:
 
-   access = max(t_wl + C_BL V_SENSE / I_READ, t_sae) + t_sense + t_latch
+   split   = min(VDD, I_READ (t_sae - t_wl) / C_BL)
+   access  = t_sae + tau ln(VDD / split) + t_0 + t_latch
 
-where t_wl is the wordline delay, C_BL V_SENSE / I_READ the bitline's
-development to a 100 mV sense threshold, t_sae the self-timed SAE
-delay, and t_sense and t_latch the StrongARM and output latch delays.
-It counts a violation, prints it and drives Q unknown for a WLCLK rise
-before t_ready or while EN is low, for EN low for less than t_off
-(the stored values are then kept), and for a change of A, WE or D
-inside 2 ns before a WLCLK rise, while it is high or inside 8 ns after
+where t_wl is the wordline delay and t_sae the self-timed SAE delay,
+both from the WLCLK rise, I_READ the cell's read current, C_BL the
+bitline's capacitance, tau the StrongARM's regeneration time constant
+and t_0 its delay at a full split, and t_latch the output latch's delay
+for each data value. Q is unknown when the split is under K_SIGMA (5)
+times the sense amplifier's offset sigma, where about one amplifier in
+1.7 million would decide against its input. The model counts a
+violation, prints it and drives Q unknown for a WLCLK rise before
+T_DONE_NS (500 ns) after the EN rise or while EN is low, for EN low for
+less than t_off (the stored values are then kept), and for a change of
+A, WE or D inside 2 ns before a WLCLK rise, while it is high or with
 its fall.
 
-The model bench sets every parameter at its corner from block
-simulations. A read of row 15 on the blocks' own netlists (ctrl,
-rowdec, wordline drivers, two column pairs with precharge, mux, sense
-amplifier and write driver) carries the extracted wire capacitance of
-WL15 and of the two columns' bitlines and gives t_wl, t_sae, I_READ,
-C_BL, t_sense and t_latch for both data values. The cell simulations
-give SIGMA_MV and NOISE_MV as for the undecided estimate, and the
-systematic offset at both ramp ends from a row of nominal cells with
-the nominal cell's extracted coupling to VDDA (255.91 aF from Q,
-256.40 aF from QB), each at its own threshold shift. RAMP_NS is the
-ramp of the extracted read. The model then runs in Icarus, reads every
-word, and times Q on its own pins. Its worst access is compared with
-the worst extracted access of the same corner (section 5). The model's
-systematic offset counts the nominal cell's own coupling to VDDA; the
-neighbours' coupling, at most 1.47 aF on the translated rows, is left
-out.
+The model bench sets every parameter at its corner from a block run of
+its own, and none of them from a run that holds a bitline, the sense
+amplifier and the control together:
+
+=============  ===============================================================
+Parameter      Block run
+=============  ===============================================================
+t_wl, t_sae    ctrl, rowdec and the 16 wordline drivers, with the extracted
+               WL15 wire and the gate loads of the eight column pairs
+I_READ         DC run of the cell, wordline and bitlines at VDD, each data value
+C_BL           AC run at VDD - 50 mV of column 14: extracted wire, 16 cells,
+               precharge, mux, sense amplifier and write driver
+tau, t_0       sense amplifier alone at forced splits of 100 mV and VDD
+t_latch        the same run, SAE to Q for each data value
+sigma_SA       48 mismatch copies of the sense amplifier, each bisected to 0.5 mV
+SIGMA_MV,      cell simulations as for the undecided estimate, and the nominal
+NOISE_MV,      cell's extracted coupling to VDDA (255.91 aF from Q, 256.40 aF
+systematic     from QB) at both ramp ends
+=============  ===============================================================
+
+The model then runs in Icarus, reads every word, and times Q on its
+own pins. Its worst access is compared with the worst far-cell access
+of the extracted core at the same corner (model_access, section 5).
+model_read is the same bench without the start-up and extracted runs.
+It prints the predicted split over sigma_SA, held to at least 7 at
+ss_cold and fs_cold by the project's model_split row, the budget of
+100 mV over the 14 mV offset budget. The model's systematic offset
+counts the nominal cell's own coupling to VDDA. The neighbours'
+coupling, at most 1.47 aF on the translated rows, is left out.
 
 8.2 Sequencer
 -------------
@@ -476,27 +516,33 @@ sequencer only reads, so WE and D are held low.
 The self-checking testbench (seq_bench) runs the sequencer around the
 model with five model seeds. It checks the 256 bits on SOUT against
 the model's key in order, 32 WLCLK pulses a readout in address order,
-the first pulse at least 500 ns after EN, EN low for at least 200 ns
-after every fall, DONE, and the model's violation count. A reset in
-the middle of a readout is followed at once by START. The reset test
-(seq_reset, Icarus) starts with every input unknown and fails on any
-unknown output after reset.
+the first pulse no earlier than DONE's 500 ns ceiling after EN, EN low
+for at least 200 ns after every fall, DONE, and the model's violation
+count. It resets the sequencer twice in the middle of a readout, once
+between reads and once 3 ns after a WLCLK rise, checks that EN and
+WLCLK are low 1 ns later, and follows each reset at once with START.
+The reset test (seq_reset, Icarus) starts with every input unknown and
+fails on any unknown output after reset.
 
 8.3 Planted faults
 ------------------
 
 Each planted fault is a patch that sign-off applies to a copy of the
-project before it reruns the row named. The four below were all
-caught in the sign-off run.
+project before it reruns the row named. Every fault is aimed at a row
+that holds a figure of its own block, so none is caught by the
+agreement between the model and the transistors alone. The five below
+were all caught in the sign-off run.
 
-========================  =====================================  =========================================
-Fault                     Slip                                   Result
-========================  =====================================  =========================================
-bias_resistor_short       starve reference typed 19 um for 190   ramp row missed
-wlr_via_missing           via of the ring wordline left out      LVS of the core fails
-sense_reset_long          sense amplifier reset PMOS 4 um long   model_access 17.2 to 27.4 % at 5 corners
-seq_reset_skips_off       reset skips the t_off wait             seq_bench 25 failures
-========================  =====================================  =========================================
+========================  =======================================  ============================================
+Fault                     Slip                                     Result
+========================  =======================================  ============================================
+bias_resistor_short       starve reference typed 19 um for 190     ramp 12.0 ns (sf_hot), 15.6 ns (tt)
+wlr_via_missing           via of the ring wordline left out        LVS of the core fails
+sense_reset_long          sense amplifier reset PMOS 4 um long     sense_reset 850 and 872 mV at ss_cold
+sae_tap_early             SAE taken from the delay line's first    model_split -65.3 (ss_cold), -59.4 (fs_cold)
+                          tap, before the wordline rises
+seq_reset_skips_off       reset skips the t_off wait               seq_bench 35 failures
+========================  =======================================  ============================================
 
 9. What stays open
 ==================
@@ -507,15 +553,16 @@ The rows and budgets below are not met. Each stands in
 =========================  =====================================================
 Item                       State
 =========================  =====================================================
-reenable (project row)     2 and 1 bits differ at tt, 1 and 0 at ss_cold, against
+reenable (project row)     1 and 1 bits differ at tt, 1 and 0 at ss_cold, against
                            0; the differing cells keep their sign at half the
                            supply and are turned later in the ramp (F3)
-offset_neighbours          at ss_cold, 200 ns end, the forced-neighbour runs lie
-                           0.5 and 2.0 mV from the seeded one, cause not traced
 undecided (stretch)        5.14 to 6.45 % against 5 %, an estimate
 header bias budget         8.62 uA at tt against 6 uA
+VDDA droop budget          25.6 to 40.3 mV during a write against 20 mV, once
+                           the wires couple to VDDA (failures 8.3)
+ramp dip budget            3.72 to 4.97 mV against 1 mV, limit 5 mV met
 crossing sense offset      undecided search trials at sf 1.6 V, reads correct
-CI budget                  within 380 core-minutes, five benches over their lines
+CI budget                  237.3 core-minutes against 220
 =========================  =====================================================
 
 10. Runs outside the sign-off
@@ -530,11 +577,23 @@ sign-off on the version they name.
 The readout at the lowest clock, 10 MHz, takes 166.3 pJ in both
 mismatch samples of ``make energy-slow`` (tt, schematic, run on the
 decks of b2d6953, before the bias change of failures 5.8 and the
-breakpoint grid), with 25 to 27 nA drawn once the ramp is done. At the
-200 ns end of the ramp window (islew 0.3213, tt, extracted core,
-``make ramp-200`` run before the rows were translated) the ramp is
-199.6 ns, t_ready 284.8 ns against the 500 ns budget, the dip 3.57 mV,
-and DONE comes at 417.4 ns, inside the sequencer's 640 ns wait.
+breakpoint grid), with 25 to 27 nA drawn once the ramp is done.
+
+``make ramp-200`` runs the ramp bench at the 200 ns end of the ramp
+window (islew from each corner's ramp fit) at tt, ss_cold and ss_hot,
+and holds DONE within 500 ns of the EN rise. The table gives its run on
+2a8c498 (extracted core).
+
+=========  ======  ========  ========  ========  =======
+Corner     islew   Ramp      t_ready   t_done    Dip
+=========  ======  ========  ========  ========  =======
+tt         0.3205  200.6 ns  288.0 ns  418.6 ns  4.97 mV
+ss_cold    0.5439  200.0 ns  308.3 ns  426.7 ns  3.72 mV
+ss_hot     0.5228  200.6 ns  306.2 ns  463.2 ns  4.03 mV
+=========  ======  ========  ========  ========  =======
+
+The dip at this end comes before the clamp releases, and lies over
+the 1 mV budget (section 9).
 
 10.2 Offset with planted shifts and forced neighbours
 -----------------------------------------------------
@@ -545,19 +604,20 @@ the translated rows. On the mirrored rows the planted +5 mV on the
 QB-side pull-up moved the offset by -4.94 mV, and the schematic gave
 0.25 mV per aF of extra coupling from Q to VDDA.
 
-``make offset-neighbours`` runs the offset search at 0.25 mV
-resolution with the seeded stand-in spread, and with the four nearest
-neighbours forced to one sigma of the cell's offset spread (90.7 mV at
-tt, 85.1 mV at ss_cold, from the undecided bench of the sign-off run of
-d892d12). Each neighbour is forced on the pull-up whose node lifts the
-nominal Q against QB through the extracted capacitance, favouring that
-node high (+) or low (-). The table gives the offsets in mV on the core
-of 1501cfb (mirrored rows, before) and of 8549c30 (translated rows,
-after), extracted core with the periphery on the schematic.
+``make offset-neighbours`` runs the offset search with the seeded
+stand-in spread, and with the four nearest neighbours forced to one
+sigma of the cell's offset spread (90.7 mV at tt, 85.1 mV at ss_cold,
+from the undecided bench of the sign-off run of d892d12). Each
+neighbour is forced on the pull-up whose node lifts the nominal Q
+against QB through the extracted capacitance, favouring that node high
+(+) or low (-). The table gives the offsets in mV on the core of
+1501cfb (mirrored rows) and of 8549c30 (translated rows), extracted
+core with the periphery on the schematic, at 0.25 mV resolution and a
+largest step of a 400th of the ramp.
 
 =================  ======  ========  ========  ======  ========  ========
 Corner, ramp end   Seeded  +1 sigma  -1 sigma  Seeded  +1 sigma  -1 sigma
-                   before  before    before    after   after     after
+                   mirror  mirror    mirror    transl  transl    transl
 =================  ======  ========  ========  ======  ========  ========
 tt, 20 ns          -0.63   +9.41     -4.63     -0.13   +0.13     -0.13
 tt, 200 ns         -0.88   +8.09     -4.38     +0.13   +0.38     -0.13
@@ -565,9 +625,17 @@ ss_cold, 20 ns     -1.38   +9.59     -5.38     -0.13   +0.13     -0.13
 ss_cold, 200 ns    -0.88   +7.88     -1.63     -2.13   -1.63     -0.13
 =================  ======  ========  ========  ======  ========  ========
 
-Before the change the neighbours lifted the nominal Q by 43.7 aF (the
-cell below and the ring cell above) and 13.9 aF (each x neighbour),
-after it by 0, 0, 1.47 and 1.47 aF.
+Before the translation the neighbours lifted the nominal Q by 43.7 aF
+(the cell below and the ring cell above) and 13.9 aF (each x
+neighbour), after it by 0, 0, 1.47 and 1.47 aF. At ss_cold, 200 ns
+end, the translated rows still gave figures 0.5 and 2.0 mV apart, in
+the order against the neighbours' push, because a 0.5 ns step decided
+a cell that stays near balance until VDDA reaches 1.35 V (failures
+8.5). With the step capped at 0.1 ns and the bracket ends rerun at
+half the step, that point gives a seeded -0.125 mV, +0.125 mV at +1
+sigma and -0.125 mV at -1 sigma (b5152cc, against +1.875, +1.375 and
+-1.625 mV with the step of 29fbbb4 in the same session), and the offset
+row there went from +1.75 to -0.25 mV.
 
 10.3 Keys of the whole core
 ---------------------------
@@ -615,3 +683,54 @@ Condition       BER, mean of 16  Worst sample  BER, worst
 Over the four conditions 2 to 10 cells a sample flip at least once,
 97 of the 4096 cells in all (2.37 %). The script prints each one by
 row and column.
+
+11. Sign-off run and its cost
+=============================
+
+``make check`` runs the unit tests and ``signoff run`` on every
+configuration, then prints the minutes that each bench's runs took,
+one core a run. The table gives them for the sign-off run of 2b67957 on
+8 cores (32 minutes 52 seconds of wall time). The budget is 220 core-minutes, so that
+the run fits the 120-minute limit on a 2-core machine. This run is
+17.3 core-minutes over it, and the budget stands in the pending list.
+Against the run of a31d970 (290.5 core-minutes), macro fell from 143.2
+to 99.1, reenable from 27.6 to 19.3 and the planted faults from 11.5
+to 9.4, while offset rose from 32.0 to 41.4.
+
+===================================  =====  ========
+Bench or fault                       Runs   Core-min
+===================================  =====  ========
+access                               1      1.4
+energy                               2      10.7
+far_rw                               10     16.3
+macro                                10     99.1
+model                                5      7.9
+model_read                           2      0.4
+offset                               10     41.4
+ones                                 320    23.1
+psnm                                 40     0.3
+ramp                                 5      3.9
+reenable                             4      19.3
+seq_bench                            1      0.0
+seq_flow                             1      1.7
+seq_reset                            1      0.0
+standby                              1      1.1
+undecided                            5      1.3
+fault:bias_resistor_short/ramp       5      4.5
+fault:sae_tap_early/model_read       2      0.5
+fault:sense_reset_long/far_rw        2      4.4
+fault:seq_reset_skips_off/seq_bench  1      0.0
+total                                       237.3
+===================================  =====  ========
+
+The whole-macro decks step at about a 400th of the fastest ramp from
+the EN rise until DONE, without device bypass until DONE. From the
+first access on, the macro deck runs at reltol 2e-3, chgtol 1e-13 and
+trtol 10 between accesses, and at the default tolerances from 0.2 ns
+before every WLCLK rise until 2.2 ns after a write's and 4.5 ns after
+a read's, where the droop and the split at SAE are taken (failures 8.7).
+The reenable deck runs its complement writes at the loose tolerances
+and both power-ups at the defaults. The energy decks keep the defaults.
+The offset bench's cap of 0.1 ns on its step and its half-step reruns
+raised its cost from 29.1 to 46.9 core-minutes (failures 8.5). No
+check, corner or sample was dropped to lower the cost.

@@ -550,3 +550,107 @@ runs that cover them.
        60.1 fF WLR, 10.3 fF a bitline on the translated rows.
      - rowctrl_tb at ss_cold (wordline path 1.110 ns before, 1.167 ns
        after, against the 1.5 ns budget), the access row.
+
+8. Review of the model, sequencer and translated rows
+=====================================================
+
+A reviewer with no part in them read the real-number model, the
+undecided estimate, the sequencer with its flow, the planted faults,
+the datasheet, the translated rows and the whole-macro step grid, and
+ran the model bench and the ramp bench in a clone. The project's table
+already uses F1 to F5, so these findings are G1 to G5. The rows below
+give the repairs and the runs that cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - The model's access repeated a transistor delay: t_sense and
+       t_latch came from the same read-path run that gave the bitline,
+       and the bitline term hid behind t_sae, so the model returned
+       that run's own delay (3.11 against 3.1102 ns at tt) and no read
+       failure could show in it.
+     - high
+     - The model predicts the read: split at SAE = min(VDD, I_read
+       (t_sae - t_wl) / C_BL), access = t_sae + tau ln(V_swing / split)
+       + t_0 + t_latch, Q unknown under 5 sigma_SA. t_wl and t_sae come
+       from ctrl, rowdec and the wordline drivers alone, I_read from a
+       DC run of the cell, C_BL from an AC run of the column's loads,
+       tau and t_0 from the sense amplifier at two forced splits,
+       sigma_SA from 48 mismatch copies of it.
+     - model_access at the five corners: 0.82 (ss_hot) to 2.18 % (tt) in
+       the sign-off run of 2b67957, against 0.02 to 1.08 % when it
+       repeated the transistor delay.
+   * - G2
+     - The planted model fault (sense reset PMOS 4 um long) was caught
+       only because the model could not see reset recovery, and no
+       transistor row guarded the reset margin.
+     - high
+     - A model figure of its own, model_split (split at SAE over
+       sigma_SA, at least 7 at ss_cold and fs_cold), with the planted
+       fault sae_tap_early (SAE taken from the delay line's first tap,
+       before the wordline). The sense reset margin is a transistor
+       row, sense_reset: the far bit's reset residue below VDD as SAE
+       rises in a read after opposite data, at most 14 mV at ss_cold,
+       and sense_reset_long is aimed at it.
+     - model_split 219.3 (ss_cold) and 226.1 (fs_cold); with
+       sae_tap_early -65.3 and -59.4, caught. sense_reset 0.78 and 1.59
+       mV; with sense_reset_long 850 and 872 mV, caught (sign-off run of
+       2b67957). sense_reset_long also still fails model_access, 26.5 % at
+       tt and 34.0 % at ss_cold (signoff sim on the model bench of
+       276b0a9).
+   * - G3
+     - The offset bench stepped at ramp/400, 0.5 ns at the 200 ns end,
+       and at ss_cold there the figure moved from -2.13 to +1.75 mV
+       between runs with no change near the cell.
+     - high
+     - The largest step is min(ramp/400, 0.1 ns), and the search reruns
+       both final bracket ends at half the step and fails if either
+       decides otherwise.
+     - offset at ss_cold, 200 ns end: +1.75 mV before, -0.25 mV after;
+       make offset-neighbours there: +1.875, +1.375 and -1.625 mV
+       before, -0.125, +0.125 and -0.125 mV after (signoff sim on
+       29fbbb4 and b5152cc, extracted core). The offset row gives -0.25
+       mV at all ten points in the sign-off run of 2b67957.
+   * - G4
+     - The datasheet let the first WLCLK rise at t_ready, before DONE,
+       while the first precharge is weak.
+     - medium
+     - The first WLCLK may rise only after DONE. The model counts a
+       WLCLK rise before T_DONE_NS (463.2 ns) as a violation and drives
+       Q unknown, seq_tb checks its first pulse against DONE's 500 ns
+       ceiling, and the datasheet's timing table gives t_done.
+     - ramp prints done_ns at every corner; make ramp-200: 418.6 (tt),
+       426.7 (ss_cold) and 463.2 ns (ss_hot) against 500 ns (2a8c498,
+       extracted core); model_tb test of a first read before DONE;
+       seq_bench 0 failures in 1455 checks.
+   * - G5
+     - The schematic array put each drawn wire load wholly on VSS,
+       leaving out about 200 fF of coupling to VDDA.
+     - medium
+     - spice/make_array.py splits each wire at the extracted values:
+       6.5 of 26.8 fF of a wordline, 13.4 of 60.1 fF of WLR and 2.72 of
+       10.3 fF of a bitline to VDDA.
+     - macro droop 15.5 and 15.8 mV at tt before, 33.9 and 34.4 mV after
+       (signoff sim, decks of aa2cc6f), 0 bits, droop 25.6 to 40.3 mV, no cell within 0.2 V of balance in the sign-off run of
+       2b67957, over the 20 mV budget and listed (failures 8.3); reenable
+       2 and 1 bits at tt before, 1 and 1 after, 1 and 0 at ss_cold;
+       ramp_monotonic on the extracted core unchanged, 3.72 to 4.75 mV.
+   * - G6
+     - Lower findings: two access figures in the datasheet, a seq_tb
+       reset that fell while WLCLK was low, and 60 hold buffers from a
+       zero minimum input delay on Q and START.
+     - low
+     - One access figure; seq_tb also resets 3 ns after a WLCLK rise
+       and the model flags the change of A with the WLCLK fall
+       (failures 8.6); the flow's minimum input delay on Q and START
+       is 2.5 ns, the macro's shortest access.
+     - seq_bench and seq_reset (29fbbb4: 1455 checks, 0 failures; 0
+       unknown outputs); seq_flow: 41 hold buffers against 60, hold
+       slack 0.194 ns at the fast corner.

@@ -759,3 +759,150 @@ Fix
    (signoff sim, extracted core, all five corners); the 4.75 mV at
    sf_hot is a dip after DONE, where the bias is cut. rowctrl_tb at
    ss_cold: 0 errors, BLCLR 11.7 ns after the EN rise instead of 8.9.
+
+8. Model and review repairs
+===========================
+
+8.1 The model's access repeated the read-path run
+-------------------------------------------------
+
+Symptom
+   The model's access at tt, 3.11 ns, was the read-path run's own
+   delay, 3.1102 ns, and the planted long reset devices moved the
+   model by 0.28 ns against 1.13 ns on the extracted core.
+Cause
+   t_sense and t_latch were timed from SAE on the same run that gave
+   the bitline, and the bitline term (0.834 ns) hid behind t_sae
+   (2.657 ns), so the model copied a transistor delay and no read
+   failure could show in it.
+Fix
+   Every parameter comes from its own block run: t_wl and t_sae from
+   ctrl, rowdec and the wordline drivers, I_read from a DC run of the
+   cell (130.7 uA at tt, against 89 uA at the old run's sense
+   threshold, when the wordline was not yet fully up), C_BL from an AC
+   run of the column (31.1 fF, against 45 fF from the old transient
+   slope), tau and t_0 from the sense amplifier at 100 mV and full
+   splits (tau 9.7 ps at tt, 13.6 ps at ss_cold) and sigma_SA from 48
+   mismatch copies (7.1 to 9.2 mV). model_access is 0.8 to 2.2 % at the
+   five corners (signoff sim on ea5636a to 276b0a9).
+
+8.2 One stage short did not move the split
+------------------------------------------
+
+Symptom
+   A planted SAE delay line two stages short still gave a full split
+   at ss_cold (t_sae 2.94 ns against t_wl 1.17 ns), and one stage
+   short inverts SAE.
+Cause
+   The bitline develops 3.7 to 7 V worth of split by SAE at every
+   corner, so the split is clamped at VDD and the row is blind to a
+   small shift of SAE.
+Fix
+   The planted fault takes SAE from the first tap (0.98 ns, before
+   the wordline rises), which gives a predicted split of -477 mV and a
+   split over sigma of -65.3 at ss_cold and -59.4 at fs_cold against
+   at least 7. A delay line two stages short still reads with a full
+   split, so no row needs to catch it.
+
+8.3 VDDA droop over its budget once the wires couple to VDDA
+-------------------------------------------------------------
+
+Symptom
+   With the array's wordline and bitline wires split between VSS and
+   VDDA at their extracted values, the macro's VDDA droop during a
+   write rose from 15.5 and 15.8 mV to 34.4 and 33.9 mV at tt and from
+   10.6 and 10.0 mV to 26.1 and 25.6 mV at ss_cold, against the 20 mV
+   budget. Errors stayed at 0.
+Cause
+   About 200 fF of wire now couples into VDDA. Every access pulls VDDA
+   down by about 17 mV through the wordline and bitline edges, and the
+   cells that flip in a write add to it.
+Fix
+   Not made. It needs more VDDA reservoir or a faster recovery of the
+   header, which changes the drawn core. Listed as vdda_droop_budget.
+
+8.4 Loose tolerances moved the readout energy
+----------------------------------------------
+
+Symptom
+   With reltol 2e-3, chgtol 1e-13 and trtol 10 after the first access,
+   the energy readout read 174.4 and 174.6 pJ against 171.6 and
+   172.0 pJ at the default tolerances (tt, schematic).
+Cause
+   The supply current is integrated over every read, and each read
+   drew about 0.1 pJ more at the wider steps.
+Fix
+   The energy decks keep the default tolerances after the first
+   access. The macro deck keeps them around every write and every read
+   (8.7), where the droop and the split at SAE are taken, and post.py
+   fails a run whose lowest VDDA or SAE rise falls outside those spans.
+
+8.5 The offset at the 200 ns end followed the step sequence
+------------------------------------------------------------
+
+Symptom
+   At ss_cold, 200 ns end, the offset moved between runs with no
+   change near the cell: +1.75 mV on the row, +1.875, +1.375 and
+   -1.625 mV in the neighbour runs (earlier -2.13, -1.63 and
+   -0.13 mV), in the order against the neighbours' push. tt at the
+   200 ns end read +0.25 against -0.25 mV.
+Cause
+   At a 400th of the ramp, 0.5 ns at the 200 ns end, the step sequence
+   decides a cell that stays near balance until late in the ramp; at
+   ss_cold it decides only once VDDA reaches 1.35 V.
+Fix
+   The largest step is min(ramp/400, 0.1 ns), and both final bracket
+   ends are rerun at half the step. Every point then gives -0.25 mV,
+   unchanged at half the step, and the forced-neighbour runs lie within
+   0.125 mV of the seeded one (signoff sim on b5152cc and 894749a,
+   extracted core). The bench's cost rose from 29.1 to 46.9
+   core-minutes, about 60 % of the rise in the half-step reruns.
+
+8.6 A reset while WLCLK was high passed the model unflagged
+------------------------------------------------------------
+
+Symptom
+   With seq_tb resetting the sequencer 3 ns after a WLCLK rise, the
+   model counted no violation, although the reset clears A in the
+   same time step as it pulls WLCLK and EN low.
+Cause
+   The model checked a change of A, WE and D in one process and the
+   WLCLK fall in another, so a change in the time step of the fall was
+   seen as a change after it or before it, depending on process order.
+   A check on the fall alone then flagged the sequencer's every last
+   pulse (EN falling with WLCLK) and WLCLK's first move from unknown to
+   0 at 5 ns.
+Fix
+   The model checks A, WE and D only while a cycle is open (EN high and
+   not falling in this time step), counts a WLCLK fall only after a
+   rise, and flags a change of A, WE or D in the time step of the fall;
+   a read cut short by an EN fall drives Q unknown. Clearing A
+   synchronously in the sequencer was tried first and dropped, because
+   A was then unknown through reset while the clock was unknown (5
+   unknown outputs in seq_reset). seq_bench gave 1455 checks and 0
+   failures, seq_reset 0 unknown outputs in 497 samples, and the
+   seq_reset_skips_off fault 35 failures (signoff sim at tt on 29fbbb4).
+
+8.7 A held cell flipped across a loosened read
+----------------------------------------------
+
+Symptom
+   The sign-off run of 51eab61 failed function at fs_cold, sample 2:
+   bit 2 of address 11 read 0 after a 1 was written. The run on the
+   same decks with the array of a31d970 gave 0 errors, and so did the
+   deck of 89a64e0 (default tolerances throughout) with the split
+   array, with the same droop (28.3 and 28.7 mV against 28.3 mV).
+Cause
+   The cell (row 5, column 5) flipped at 2464.7 ns, during the read of
+   address 10, the other half of its own row. It was held at full
+   levels (Q 1.590 V, QB -0.009 V at 2464.1 ns), and the next time
+   point, about 0.6 ns later and across the SAE rise, put it in its
+   other state. With reltol 2e-3, chgtol 1e-13 and trtol 10 the step
+   across that read was not controlled, and Newton settled the latch on
+   the wrong side. A latch at full levels cannot flip in 0.6 ns through
+   the disturb that its wordline gives, so the flip is numerical.
+Fix
+   The macro deck returns to the default tolerances around every read,
+   not only the first of each pass, as it does around every write, and
+   the split at SAE is taken over every read again. post.py checks
+   every read's SAE rise against those spans.
