@@ -234,10 +234,6 @@ def next_islew(points, target_ns):
     return guess
 
 
-def first_islew(target_ns, corner="tt"):
-    return core_deck.fitted_islew(target_ns, corner)
-
-
 def calibrate(trials, target_ns, corner="tt"):
     """islew for the target ramp, within RAMP_TOLERANCE, and the ramp seen there.
 
@@ -247,7 +243,7 @@ def calibrate(trials, target_ns, corner="tt"):
     target, or an islew past the longest mirror diode, fails.
     """
     points = []
-    islew = first_islew(target_ns, corner)
+    islew = core_deck.fitted_islew(target_ns, corner)
     for _ in range(CALIBRATION_RUNS):
         ramp_ns = trials.ramp(islew, stop_time(1.5 * max(target_ns, 100.0)))
         if abs(ramp_ns / target_ns - 1.0) <= RAMP_TOLERANCE:

@@ -39,15 +39,21 @@ def sampled(time, data, reads, supply):
     return readout.sample_bits(time, outputs, [read.time for read in reads], supply)
 
 
+def sae_rise(time, data, read, level):
+    """Time at which SAE rises through `level` in `read`, which must come while WLCLK is high."""
+    fire = waveform.crossing(time, data["v(xdut.sae)"], level, start=read.clock - 1e-9)
+    if fire > read.clock + stimulus.CLOCK_HIGH:
+        raise waveform.WaveformError(f"SAE did not fire in the read at {read.clock:.4g} s")
+    return fire
+
+
 def data_lines(time, data, reads, supply):
     """Largest DL/DLB distance from VDD before the wordline, and the smallest split at SAE, bit 7."""
     dl, dlb = data["v(xdut.dl7)"], data["v(xdut.dlb7)"]
     before = [max(abs(np.interp(read.clock, time, line) - supply) for line in (dl, dlb)) for read in reads]
     splits = []
     for read in reads:
-        fire = waveform.crossing(time, data["v(xdut.sae)"], supply / 2, start=read.clock - 1e-9)
-        if fire > read.clock + stimulus.CLOCK_HIGH:
-            raise waveform.WaveformError(f"SAE did not fire in the read at {read.clock:.4g} s")
+        fire = sae_rise(time, data, read, supply / 2)
         splits.append(abs(np.interp(fire, time, dl) - np.interp(fire, time, dlb)))
     return max(before) * 1e3, min(splits) * 1e3
 
@@ -72,7 +78,7 @@ def fine_steps(time, data, sequence, supply):
     if not inside(lowest):
         raise waveform.WaveformError(f"the lowest VDDA at {lowest * 1e9:.3f} ns lies outside the fine spans")
     for read in sequence.reads:
-        fire = waveform.crossing(time, data["v(xdut.sae)"], supply / 2, start=read.clock - 1e-9)
+        fire = sae_rise(time, data, read, supply / 2)
         if not inside(fire):
             raise waveform.WaveformError(f"SAE rises at {fire * 1e9:.3f} ns, outside the fine spans")
 
@@ -121,9 +127,7 @@ def sense_reset(time, data, reads, supply):
     for previous, read in zip(reads, reads[1:]):
         if (previous.expected >> 7) & 1 == (read.expected >> 7) & 1:
             continue
-        start = waveform.crossing(time, data["v(xdut.sae)"], SAE_START * supply, start=read.clock - 1e-9)
-        if start > read.clock + stimulus.CLOCK_HIGH:
-            raise waveform.WaveformError(f"SAE did not fire in the read at {read.clock:.4g} s")
+        start = sae_rise(time, data, read, SAE_START * supply)
         residues.append(max(supply - np.interp(start, time, data[node]) for node in SENSE_NODES))
     if not residues:
         raise waveform.WaveformError("no read follows opposite data, so the sense reset was not measured")

@@ -243,7 +243,7 @@ class Delayed(StandIn):
 def test_calibration_with_a_delay_needs_three_runs():
     # a delay that the tt start and the inverse law both miss by more
     # than the 5 % tolerance, so that only the fit of run 3 lands
-    start_ramp = Delayed(14.0, 12.0).ramp(offset.first_islew(20.0), 0.0)
+    start_ramp = Delayed(14.0, 12.0).ramp(offset.core_deck.fitted_islew(20.0), 0.0)
     assert abs(start_ramp / 20.0 - 1.0) > offset.RAMP_TOLERANCE
     trials = Delayed(14.0, 12.0)
     islew, ramp = offset.calibrate(trials, 20.0)
@@ -261,8 +261,8 @@ def test_calibration_from_the_corner_fit_takes_one_run(corner, target):
 
 
 def test_an_unknown_corner_starts_from_the_typical_fit():
-    assert offset.first_islew(20.0, "fs_hot") == offset.first_islew(20.0, "tt")
-    assert offset.first_islew(20.0, "ss_cold") == pytest.approx(103.0 / (20.0 - 10.61))
+    assert offset.core_deck.fitted_islew(20.0, "fs_hot") == offset.core_deck.fitted_islew(20.0, "tt")
+    assert offset.core_deck.fitted_islew(20.0, "ss_cold") == pytest.approx(103.0 / (20.0 - 10.61))
 
 
 # failures
