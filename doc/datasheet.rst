@@ -668,8 +668,10 @@ at -20 C and 85 C, each at 1.6 V and 1.95 V. The seed gives a sample
 the same mismatch at every condition, so each sample stands for one
 chip. The simulation has no noise, so a flip comes from the move of a
 cell's balance point with temperature and supply alone. The table
-gives the bit error rate against each sample's enrolled key (run on
-771a688, extracted core with the periphery on the schematic).
+gives the bit error rate against each sample's enrolled key (the
+enrolment run on 29fbbb4 and the range on 771a688, whose core and
+periphery are the same; extracted core with the periphery on the
+schematic).
 
 ==============  ===============  ============  ==========
 Condition       BER, mean of 16  Worst sample  BER, worst
