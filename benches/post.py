@@ -134,9 +134,26 @@ def sense_reset(time, data, reads, supply):
     return max(residues) * 1e3
 
 
+def done_delay(time, data, sequence):
+    """EN rise to DONE, which must come before the first access."""
+    rise = sequence.enable_edges[0][1]
+    try:
+        done = waveform.crossing(time, data["v(xdut.done)"], stimulus.DONE_LEVEL, start=rise)
+    except waveform.WaveformError:
+        raise waveform.WaveformError(f"DONE does not rise in the {(time[-1] - rise) * 1e9:.0f} ns"
+                                     " after the EN rise") from None
+    if done > sequence.first_clock:
+        raise waveform.WaveformError(f"DONE rises {(done - rise) * 1e9:.1f} ns after the EN rise, after"
+                                     f" the first WLCLK at {(sequence.first_clock - rise) * 1e9:.1f} ns")
+    return done - rise
+
+
 def far_rw(time, data, sequence, supply):
     bits = sampled(time, data, sequence.reads, supply)
     errors = readout.bit_errors(bits, [read.expected for read in sequence.reads])
+    # printed first, so that a run whose DONE does not rise still shows its reads
+    report(errors=errors)
+    report(done_ns=done_delay(time, data, sequence) * 1e9)
     dl_pre, split = data_lines(time, data, sequence.reads, supply)
 
     access = moving_access(time, data["v(q7)"], sequence.reads, [row[7] for row in bits], supply)
@@ -159,7 +176,7 @@ def far_rw(time, data, sequence, supply):
     if not slack:
         raise waveform.WaveformError("no write flipped a far cell, so write slack was not measured")
 
-    report(errors=errors, dl_pre_mv=dl_pre, split_mv=split, access_ns=max(access) * 1e9,
+    report(dl_pre_mv=dl_pre, split_mv=split, access_ns=max(access) * 1e9,
            write_slack_ns=min(slack) * 1e9, sense_reset_mv=sense_reset(time, data, sequence.reads, supply))
 
 

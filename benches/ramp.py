@@ -86,6 +86,7 @@ def figures(table, supply):
     start = core_deck.ENABLE_RISE_NS * 1e-9
     result = waveform.ramp(time, vdda, start, supply)
     fraction, release = clamp_release_fraction(time, nb, cl, vdda, supply, start)
+    done_s = waveform.crossing(time, done, supply / 2, start=start) - start
     return {
         "ramp_ns": result.rise_s * 1e9,
         "dip_mv": result.dip_v * 1e3,
@@ -93,7 +94,9 @@ def figures(table, supply):
         "tready_ns": result.ready_s * 1e9,
         "nb_release_fraction": fraction,
         "release_ns": (release - start) * 1e9,
-        "done_ns": (waveform.crossing(time, done, supply / 2, start=start) - start) * 1e9,
+        "done_ns": done_s * 1e9,
+        # DONE after VDDA is within 1 % of VDD, negative where it comes before
+        "done_after_ready_ns": (done_s - result.ready_s) * 1e9,
     }
 
 

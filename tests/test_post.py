@@ -122,6 +122,25 @@ def test_no_done_fails():
         post.ramp_step(time, data, stimulus.energy_sequence(), SUPPLY)
 
 
+def test_done_delay_known():
+    time, data = gridded_run(done_at=150e-9)
+    assert post.done_delay(time, data, stimulus.far_sequence()) == pytest.approx(130e-9, abs=0.1e-9)
+
+
+def test_done_delay_without_done_fails():
+    time, data = gridded_run()
+    data["v(xdut.done)"][:] = 0.0
+    with pytest.raises(waveform.WaveformError):
+        post.done_delay(time, data, stimulus.far_sequence())
+
+
+def test_done_after_the_first_access_fails():
+    sequence = stimulus.far_sequence()
+    time, data = gridded_run(done_at=sequence.first_clock + 5e-9)
+    with pytest.raises(waveform.WaveformError):
+        post.done_delay(time, data, sequence)
+
+
 # ---------------------------------------------------------------------
 # ones
 # ---------------------------------------------------------------------

@@ -47,6 +47,21 @@ def test_figures_known():
     assert values["tready_ns"] == pytest.approx(20 + 75 * 0.99, abs=0.05)
 
 
+def test_done_after_ready_known_and_signed():
+    # t_ready is 20 + 74.25 ns after EN
+    late = ramp_bench.figures(run_table(done_ns=150.0), SUPPLY)["done_after_ready_ns"]
+    early = ramp_bench.figures(run_table(done_ns=60.0), SUPPLY)["done_after_ready_ns"]
+    assert late == pytest.approx(150 - 94.25, abs=0.05)
+    assert early == pytest.approx(60 - 94.25, abs=0.05)
+
+
+def test_done_never_rising_fails():
+    table = run_table()
+    table[:, 4] = 0.0
+    with pytest.raises(waveform.WaveformError):
+        ramp_bench.figures(table, SUPPLY)
+
+
 def test_ramp_twice_as_slow():
     fast = ramp_bench.figures(run_table(rise_ns=40.0), SUPPLY)["ramp_ns"]
     slow = ramp_bench.figures(run_table(rise_ns=80.0), SUPPLY)["ramp_ns"]
