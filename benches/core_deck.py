@@ -40,6 +40,9 @@ RAMP_FITS = {
     "ss_hot":  (10.34, 99.15),
     "fs_cold": (7.23, 116.4),
     "sf_hot":  (8.70, 36.22),
+    # crossings configuration, through runs at islew 1 and 3 of the
+    # ramp bench on the core with the mirror ramp-done detector
+    "ff_low_cold_hv": (9.90, 34.43),
 }
 
 SPICE_INIT = """set ngbehavior=hsa

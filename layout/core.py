@@ -27,7 +27,7 @@ MET3 = (70, 20)
 
 HEADER_GAP = 1.0      # array's east VSS strap to the header's VDDA strap
 VSS_RUN = (-3.0, -2.0)   # met2 VSS run under the header's south rail
-VSS_DROP = 40.0       # header x of the drop onto its VSS rail
+VSS_DROP = 1.0        # drop onto the header's VSS rail, east of its west end
 VIA_CUT = 0.15
 
 
@@ -72,9 +72,9 @@ def core(library):
 
     # VSS run on met2 under the header, up to its south rail
     box(cell, MET2, strap_x0, VSS_RUN[0], strap_x1, strap_y1)
-    drop = origin[0] + VSS_DROP
+    (rail_x0, rail_y0), (_, rail_y1) = moved(header_pins["VSS"][2], *origin).bounding_box()
+    drop = rail_x0 + VSS_DROP
     box(cell, MET2, strap_x0, VSS_RUN[0], drop + 0.5, VSS_RUN[1])
-    (_, rail_y0), (_, rail_y1) = moved(header_pins["VSS"][2], *origin).bounding_box()
     box(cell, MET2, drop - 0.5, VSS_RUN[0], drop + 0.5, rail_y1)
     middle = (rail_y0 + rail_y1) / 2
     for offset in (-0.33, 0.0, 0.33):

@@ -48,26 +48,32 @@ PLATE_GAP   = 1.3    # met3 bottom plate to unrelated met3, 1.2 and 1.34 apart
 # name, pmos, w, l, nf, drain, gate, source
 ROW = [
     [("XCLP",  False, 12.0, 0.15, 6, "VDDA", "CL",   "VSS")],
+    # the ramp-done devices sit at the east end of the PMOS group and the
+    # west end of the NMOS group, so that the tracks of Y and YM stay short
     [("XSW",   True,  8.0,  0.18, 4, "VDDA", "G",    "VDD"),
      ("XRPD",  True,  8.0,  0.18, 4, "G",    "G",    "RS"),
      ("XRPS",  True,  8.0,  0.18, 4, "RS",   "REL",  "VDD"),
      ("XDTP",  True,  8.0,  0.18, 4, "X",    "G",    "VDD"),
-     ("XDRP",  True,  0.42, 2.0,  1, "Y",    "G",    "VDD"),
      ("XGUP",  True,  0.42, 0.15, 1, "G",    "ENI",  "VDD"),
-     ("XCLDP", True,  0.84, 0.15, 1, "CL",   "REL",  "VDD")],
-    [("XSTV",  False, 2.0,  2.0,  4, "G",    "NB",   "VSS"),
+     ("XCLDP", True,  0.84, 0.15, 1, "CL",   "REL",  "VDD"),
+     ("XDRF",  True,  0.42, 2.0,  1, "YM",   "ENB",  "VDD"),
+     ("XDRP",  True,  0.42, 2.0,  1, "Y",    "G",    "VDD")],
+    [("XDMO1", False, 0.84, 2.0,  1, "Y",    "YM",   "YS"),
+     ("XDRR",  False, 0.42, 0.15, 1, "Y",    "ENB",  "VSS"),
+     ("XDMD1", False, 0.84, 2.0,  1, "YM",   "YM",   "YS"),
+     ("XDMD2", False, 0.84, 2.0,  1, "YM",   "YM",   "YS"),
+     ("XDRN",  False, 0.84, 0.15, 1, "YS",   "BEN",  "VSS"),
+     ("XSTV",  False, 2.0,  2.0,  4, "G",    "NB",   "VSS"),
      ("XGDS",  False, 0.42, 0.15, 1, "GD",   "DONE", "VSS"),
      ("XPS1",  False, 0.42, 0.15, 1, "PA",   "PRE",  "PB"),
      ("XPS2",  False, 0.42, 0.15, 1, "PB",   "ENI",  "VSS"),
      ("XDTS",  False, 0.42, 0.15, 1, "XA",   "PRE",  "VSS"),
-     ("XDRN",  False, 0.42, 0.15, 1, "YR",   "BEN",  "VSS"),
-     ("XDRR",  False, 0.42, 0.15, 1, "Y",    "ENB",  "VSS"),
      ("XCLDN", False, 0.42, 0.15, 1, "CS",   "REL",  "VSS")],
 ]
 
 # west end, east end, length; w is 0.35 throughout
 RESISTORS = [("G", "GD", 150), ("G", "PA", 200), ("X", "XA", 300),
-             ("Y", "YR", 300), ("CL", "CS", 120)]
+             ("CL", "CS", 120)]
 
 PINS_EAST = ["NB", "ENI", "ENB", "REL", "PRE", "DONE", "BEN", "X", "Y"]
 PORTS = ["VDD", "VSS", "NB", "VDDA", "ENI", "ENB", "REL", "PRE", "DONE", "BEN", "X", "Y"]

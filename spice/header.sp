@@ -87,13 +87,36 @@ XDTS XA  PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 *---------------------------------------------------------------------
 * ramp done
 *---------------------------------------------------------------------
-* weak replica of the switch, about 400 times weaker, so Y rises only
-* once G is well below the plateau of the fastest ramp
+* The replica on G and a matched reference with its gate at VSS (ENB
+* while EN is high) compare their currents through a 2:1 NMOS mirror.
+* Y rises once the replica carries half the reference's full-drive
+* current. Both sides move with the PMOS corner, supply and temperature
+* alike, so G trips at 0.17 to 0.25 V at 1.6 V and 0.27 to 0.35 V at
+* 1.95 V over the corners, mismatch sigma 15 mV: above the tail where
+* the starve device leaves G, and below G at t_ready of the 20 ns ramp
+* at 1.95 V. A resistor in place of the mirror set a fixed trip current
+* that slow PMOS at 1.6 V never reached (doc/failures.rst 9.1).
+* The replica is as drawn before, 0.42/2, for G's load; the reference
+* matches it, and draws 3 to 8 uA until DONE.
 XDRP Y   G   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
-XRDN Y   YR  VSS sky130_fd_pr__res_high_po w=0.35 l=300
-XDRN YR  BEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
+XDRF YM  ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
+* mirror of 0.84/2 units, two in the diode and one at Y, as single
+* devices so that the schematic and the extraction agree; the units'
+* area holds the trip's mismatch to the 15 mV sigma
+XDMD1 YM  YM  YS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.0 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDMD2 YM  YM  YS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.0 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+XDMO1 Y   YM  YS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.0 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* the mirror's common source, cut through BEN once Y has risen, so that
+* Y then holds high on the replica alone and the reference stops; twice
+* minimum, for a drop of a few mV that both sides share
+XDRN YS  BEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1
++ ad=0.244 as=0.244 pd=2.26 ps=2.26
+* Y held low while EN is low, minimum size
 XDRR Y   ENB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 

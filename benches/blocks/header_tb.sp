@@ -51,7 +51,7 @@ CSK3 xc3.qb 0 2f
 * Gear integration, because the trapezoidal rule rings on the supply
 * currents of this deck. The device probes need the schematic netlist.
 option method=gear
-save v(vdd) v(vdda) v(en) v(ben) i(vsup) i(vbias) @m.xhdr.xstv.msky130_fd_pr__nfet_01v8[id] @m.xhdr.xdrp.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(vdda) v(en) v(ben) i(vsup) i(vbias) @m.xhdr.xstv.msky130_fd_pr__nfet_01v8[id] @m.xhdr.xdrp.msky130_fd_pr__pfet_01v8[id] @m.xhdr.xdrf.msky130_fd_pr__pfet_01v8[id]
 tran 50p 3.5u 0 0.2n
 
 * thresholds from the corner supply
@@ -104,13 +104,16 @@ let t_mid = (t_10 + t_90)/2
 meas tran iref  find i(vbias) at=$&t_mid
 meas tran istv  find @m.xhdr.xstv.msky130_fd_pr__nfet_01v8[id] at=$&t_mid
 meas tran idet  find @m.xhdr.xdrp.msky130_fd_pr__pfet_01v8[id] at=$&t_mid
+meas tran idref find @m.xhdr.xdrf.msky130_fd_pr__pfet_01v8[id] at=$&t_mid
 meas tran ioff  avg isup     from=1.8u to=2.1u
 meas tran istb  avg isup     from=3.2u to=3.5u
 let t_end = t_en + 2u
 meas tran qtot  integ isup   from=$&t_en to=$&t_end
 let iref_ua    = -iref*1e6
 let istarve_ua = istv*1e6
-let i_bias_ua  = iref_ua + istarve_ua + abs(idet)*1e6
+* the ramp-done replica and its reference draw from VDD until DONE
+let idone_ua   = (abs(idet) + abs(idref))*1e6
+let i_bias_ua  = iref_ua + istarve_ua + idone_ua
 let i_done_na  = ioff*1e9
 let standby_na = istb*1e9
 let energy_pj  = qtot*vsup*1e12
@@ -127,6 +130,7 @@ echo "tready_ns = $&tready_ns"
 echo "done_ns = $&done_ns"
 echo "iref_ua = $&iref_ua"
 echo "istarve_ua = $&istarve_ua"
+echo "idone_ua = $&idone_ua"
 echo "i_bias_ua = $&i_bias_ua"
 echo "i_done_na = $&i_done_na"
 echo "energy_pj = $&energy_pj"
