@@ -13,7 +13,7 @@ JOBS    ?= 2
 
 .PHONY: all netlists benches gds tables test signoff check readout clean \
         board-ramp energy-slow ramp-200 offset-planted offset-complement coupling-sensitivity \
-        offset-neighbours array-powerup key-reliability
+        offset-neighbours array-powerup key-reliability done-crossings
 
 all: netlists benches gds
 
@@ -104,6 +104,22 @@ key-reliability: gds
 	$(CHECKS) array_powerup --corner tt --samples 16 -j $(JOBS) --at temp=27 --at vdd=1.8 --out $(KEYS)/enrol
 	$(CHECKS) array_powerup --corner tt --samples 16 -j $(JOBS) --at temp=-20,85 --at vdd=1.6,1.95 --out $(KEYS)/range
 	$(PYTHON) scripts/key_reliability.py $(KEYS)/enrol $(KEYS)/range --samples 16
+
+# DONE at every crossing of tt, ss and ff with 1.6 and 1.95 V, -20 and
+# 85 C and low and high passives: the extracted core's ramp at islew 1,
+# the header block at each crossing, 40 mismatch samples of it with slow
+# PMOS at 1.6 V, and 40 at the 20 ns end (islew 3) at 1.95 V, -20 C.
+DONEX    := signoff sim benches/checks/done_crossings.toml
+DONEOUT  := build/done-crossings
+CROSSED  := $(shell sed -n 's/^name = "\([a-z]*_1v[0-9]*_[a-z]*_[a-z]*\)"/\1/p' benches/checks/done_crossings.toml | paste -sd,)
+
+done-crossings: gds
+	$(DONEX) ramp --corner $(CROSSED) -j $(JOBS) --out $(DONEOUT)/ramp
+	$(DONEX) header_tb --corner $(CROSSED) -j $(JOBS) --out $(DONEOUT)/header
+	$(DONEX) header_tb --corner ss_1v6_cold_low,ss_1v6_cold_high,ss_1v6_hot_low,ss_1v6_hot_high \
+	    --samples 40 -j $(JOBS) --out $(DONEOUT)/slow
+	$(DONEX) header_tb --corner ff_1v95_cold_low,ff_1v95_cold_high,tt_1v95_cold_low \
+	    --samples 40 --at islew=3 -j $(JOBS) --out $(DONEOUT)/fast
 
 clean:
 	rm -rf build

@@ -104,7 +104,11 @@ edge of conduction while the clamp still holds VDDA, and only then
 does the clamp release and the starve current start the Miller ramp.
 VDDA rises in 46 to 113 ns (10 to 90 %) at the five corners and the
 cells decide during the ramp. The header then latches "ramp done",
-holds its gate at VSS and cuts the bias branch.
+holds its gate at VSS and cuts the bias branch. Ramp done is a replica
+of the header switch on its gate that must carry half the current of
+a matched PMOS at full drive, so it follows the transistor corner, the
+supply and the temperature, and comes after VDDA is within 1 % of VDD
+at every crossing of the specification's ranges (section 10.5).
 
 4.2 Readout
 -----------
@@ -142,7 +146,7 @@ A, WE, D setup before the WLCLK rise   2 ns min     model violation check
 A, WE, D hold after the WLCLK fall     8 ns min     model violation check
 Access, WLCLK rise to Q, ss_cold       8 ns max     access row: 4.75 ns, extracted core
 t_ready, EN rise to VDDA within 1 %    500 ns max   ramp bench: 81.3 to 185.0 ns, extracted core
-t_done, EN rise to the first WLCLK     500 ns min   make ramp-200: 463.2 ns at ss_hot, extracted core
+t_done, EN rise to the first WLCLK     500 ns min   make ramp-200: 447.4 ns at ss_hot, extracted core
 START hold after the clock edge        2.5 ns min   seq_flow minimum input delay
 t_off, EN low before the next EN rise  200 ns min   reenable bench
 =====================================  ===========  =============================================
@@ -557,10 +561,12 @@ reenable (project row)     1 and 1 bits differ at tt, 1 and 0 at ss_cold, agains
                            0; the differing cells keep their sign at half the
                            supply and are turned later in the ramp (F3)
 undecided (stretch)        5.14 to 6.45 % against 5 %, an estimate
-header bias budget         8.62 uA at tt against 6 uA
+header bias budget         14.29 uA at tt against 6 uA, until DONE
 VDDA droop budget          25.6 to 40.3 mV during a write against 20 mV, once
                            the wires couple to VDDA (failures 8.3)
 ramp dip budget            3.72 to 4.97 mV against 1 mV, limit 5 mV met
+crossing ramp dip          5.29 to 5.88 mV at 10 of the 12 crossings at 1.95 V,
+                           over the 5 mV limit of the corners
 crossing sense offset      undecided search trials at sf 1.6 V, reads correct
 CI budget                  237.3 core-minutes against 220
 =========================  =====================================================
@@ -582,14 +588,14 @@ breakpoint grid), with 25 to 27 nA drawn once the ramp is done.
 ``make ramp-200`` runs the ramp bench at the 200 ns end of the ramp
 window (islew from each corner's ramp fit) at tt, ss_cold and ss_hot,
 and holds DONE within 500 ns of the EN rise. The table gives its run on
-2a8c498 (extracted core).
+939e26a (extracted core).
 
 =========  ======  ========  ========  ========  =======
 Corner     islew   Ramp      t_ready   t_done    Dip
 =========  ======  ========  ========  ========  =======
-tt         0.3205  200.6 ns  288.0 ns  418.6 ns  4.97 mV
-ss_cold    0.5439  200.0 ns  308.3 ns  426.7 ns  3.72 mV
-ss_hot     0.5228  200.6 ns  306.2 ns  463.2 ns  4.03 mV
+tt         0.3205  201.2 ns  287.8 ns  437.8 ns  4.95 mV
+ss_cold    0.5439  200.8 ns  309.9 ns  413.1 ns  3.73 mV
+ss_hot     0.5228  201.3 ns  306.7 ns  447.4 ns  4.06 mV
 =========  ======  ========  ========  ========  =======
 
 The dip at this end comes before the clamp releases, and lies over
@@ -685,6 +691,31 @@ Condition       BER, mean of 16  Worst sample  BER, worst
 Over the four conditions 2 to 10 cells a sample flip at least once,
 97 of the 4096 cells in all (2.37 %). The script prints each one by
 row and column.
+
+10.5 Ramp done at every crossing
+--------------------------------
+
+``make done-crossings`` runs the ramp bench on the extracted core at
+islew 1 and header_tb on the header block at every crossing of tt, ss
+and ff transistors with 1.6 and 1.95 V, -20 and 85 C and low and high
+passives, and header_tb with 40 mismatch samples where the replica has
+the least drive and at the 20 ns end. The table gives its run on the
+header and core of 939e26a.
+
+======================================================  ==================  ==================
+Run                                                     EN rise to DONE     DONE after t_ready
+======================================================  ==================  ==================
+ramp, extracted core, 24 crossings                      101.9 to 252.5 ns   24.8 to 67.0 ns
+header_tb, 24 crossings                                 97.2 to 212.5 ns    20.0 to 51.2 ns
+header_tb, ss, 1.6 V, 4 crossings, 40 samples each      113.4 to 222.6 ns   17.7 ns or more
+header_tb, islew 3, tt and ff, 1.95 V, -20 C, 3 x 40    45.3 to 78.3 ns     5.0 ns or more
+======================================================  ==================  ==================
+
+The header gate is at 79 to 270 mV as BEN falls (header_tb, 24
+crossings). The same ramp runs put the dip below the running peak of
+VDDA at 5.29 to 5.88 mV at 10 of the 12 crossings at 1.95 V, over the
+5 mV of the ramp_monotonic row, which holds at the five corners; the
+dip comes before the clamp releases (section 9).
 
 11. Sign-off run and its cost
 =============================

@@ -372,6 +372,32 @@ samples at each of the seven crossings. The table gives the second run.
 The board-ramp run (make board-ramp, VDD over 1 ms with EN low, tt,
 schematic) keeps VDDA under 28.4 mV against 50 mV.
 
+The plan's passive crossings ran at 1.8 V and 27 C alone, and ss with
+low passives was not run at 1.6 V, where the ramp-done detector of the
+first cut did not trip (finding H1). Its repair compares the header
+gate against a matched PMOS reference, and is held at these crossings:
+
+* signoff/crossings.toml, in CI, on the extracted core: at ss, 1.6 V
+  and low passives, -20 and 85 C, two mismatch samples each, DONE
+  rises at 139.0 to 160.1 ns and the far cells write and read with 0
+  errors; at ff, 1.95 V, -20 C, low passives and the 20 ns end, DONE
+  comes 7.0 ns after t_ready (signoff run of 939e26a's design).
+* make done-crossings (benches/checks/done_crossings.toml, run on
+  939e26a's design) at every crossing of tt, ss and ff with 1.6 and
+  1.95 V, -20 and 85 C and low and high passives: the ramp bench
+  (extracted core, islew 1) puts DONE at 101.9 to 252.5 ns, 24.8 to
+  67.0 ns after t_ready, and header_tb 20.0 to 51.2 ns after t_ready,
+  with the gate at 79 to 270 mV as BEN falls. In 40 mismatch samples
+  of header_tb at ss, 1.6 V, both temperatures and both passives DONE
+  rises in every sample, at 113.4 to 222.6 ns and 17.7 ns or more
+  after t_ready; at the 20 ns end (islew 3, ramps of 18.6 to 33.7 ns)
+  at tt and ff, 1.95 V, -20 C it comes 5.0 ns or more after t_ready.
+* The same ramp runs put the dip over the 5 mV limit at 1.95 V: 5.29
+  to 5.88 mV at 10 of the 12 crossings there (ss with low passives
+  under it), and 5.82 mV at ff, 1.95 V, -20 C, high passives on the
+  core before the repair. The dip comes before the clamp releases and
+  is listed as crossing_ramp_dip.
+
 6. Review of the drawn core
 ===========================
 
@@ -654,3 +680,22 @@ give the repairs and the runs that cover them.
      - seq_bench and seq_reset (29fbbb4: 1455 checks, 0 failures; 0
        unknown outputs); seq_flow: 41 hold buffers against 60, hold
        slack 0.194 ns at the fast corner.
+
+9. Review of the corner crossings
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - At ss, 1.6 V, low passives DONE never rose: a fixed trip current
+       on a poly resistor.
+     - high
+     - Replica against a matched reference, 2:1 mirror (failures 9.1).
+     - crossings.toml rows; make done-crossings.

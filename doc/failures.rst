@@ -906,3 +906,92 @@ Fix
    not only the first of each pass, as it does around every write, and
    the split at SAE is taken over every read again. post.py checks
    every read's SAE rise against those spans.
+
+9. Ramp done at the corner crossings
+====================================
+
+9.1 DONE never rose with slow PMOS and low-sheet poly at 1.6 V
+--------------------------------------------------------------
+
+Symptom
+   At ss, 1.6 V and low passives DONE did not rise at -20, 27 or
+   85 C: with the header gate G held at VSS, Y settled at 0.72 to
+   0.78 V, under the switching point of the gates that read it. In the
+   crossings configuration (signoff run on 9025c3e's core) DONE did not
+   rise at ss_low_cold sample 2 and ss_low_hot sample 2, and
+   ss_low_cold sample 2 read 3 far-cell bits wrong, because without
+   DONE the ring bitlines stay on the weak precharge pull-down and the
+   bias branch stays on. The locked corners pair ss with high passives
+   only, and the earlier crossing runs took low passives at 1.8 V,
+   27 C alone, where DONE rose.
+Cause
+   Y was the current of the weak replica XDRP (0.42/2 on G) times a
+   300 um poly resistor, a fixed trip current of about 3 uA. At G = 0
+   the replica reaches it only with strong PMOS, a high supply or
+   high-sheet poly: a DC sweep of G put the trip at G = 0.02 to 0.15 V
+   at 1.6 V and no trip at all at ss with low passives. The ramp at the
+   20 ns end at 1.6 V leaves G only 0.2 V above VSS at 90 % of VDDA, so
+   there is no room to move a fixed current threshold.
+Fix
+   A reference PMOS matched to the replica, with its gate at VSS while
+   EN is high, feeds a 2:1 NMOS mirror whose output loads Y. Y rises
+   once the replica carries half the reference's full-drive current,
+   so both sides follow the PMOS corner, the supply and the
+   temperature: the trip is at G = 0.17 to 0.25 V at 1.6 V and 0.27 to
+   0.35 V at 1.95 V over 20 crossings, mismatch sigma 15 mV. BEN cuts
+   the mirror's common source, so Y holds high on the replica once
+   DONE has risen. The crossings configuration keeps the case as rows.
+
+9.2 An NMOS cut in the reference let the NMOS set the trip
+----------------------------------------------------------
+
+Symptom
+   The first mirror cut tripped at G = 0.30 V at ss, 1.6 V, -20 C and
+   0.45 V at fs there, inside the Miller plateau of the fastest ramp,
+   against 0.06 to 0.08 V at the other corners.
+Cause
+   The BEN switch sat between the reference and the mirror diode, with
+   its source at the diode's 0.7 V. With slow NMOS at 1.6 V it had
+   about 0.9 V of gate drive and limited the reference current, so the
+   reference no longer matched the replica.
+Fix
+   The switch moved to the mirror's common source, where it has the
+   full supply on its gate and both sides of the mirror share its drop.
+
+9.3 A 2:3 mirror put DONE late
+------------------------------
+
+Symptom
+   With a 2:3 mirror and both PMOS at L 4, DONE came at 184 ns at tt
+   and 295 ns at ss_hot (150 and 259 ns before) and at 483 ns at the
+   200 ns end at ss_hot, close to the 500 ns ceiling, although a DC
+   sweep put the trip at G = 0.16 V.
+Cause
+   The trip sat where G approaches VSS slowly, once the starve device
+   leaves saturation, and Y moves on the small difference between the
+   replica and the mirror: in the transient Y crossed half the supply
+   only at G = 0.01 V. Two inverters on the comparison node, with the
+   devices placed to keep its track short, changed DONE by under 8 ns.
+Fix
+   A 2:1 mirror moves the trip to G = 0.17 V and more, where G still
+   falls at the starve current, and L 2 on both PMOS doubles the
+   current that moves Y. DONE is at 158 ns at tt and 253 ns at ss_hot,
+   and 419 to 451 ns at the 200 ns end. The buffer was taken out. At
+   the 20 ns end DONE still follows t_ready by 5 ns or more (block
+   bench, 40 samples at tt and ff, 1.95 V, -20 C).
+
+9.4 Narrow fingers disagree between schematic and extraction
+------------------------------------------------------------
+
+Symptom
+   A mirror diode drawn as one device with five 0.42 um fingers (w 2.1,
+   nf 5, L 1) drew 5.7 uA at 0.8 V in the kit's continuous models where
+   five separate 0.42 um devices draw 10.7 uA, and in a sweep run
+   through signoff sim ngspice found no model for it at any corner.
+Cause
+   The models take w as the total width and do not see the narrow
+   fingers, which the extraction returns as separate devices.
+Fix
+   The mirror is drawn as single devices of one size on both sides, so
+   its ratio and currents are the same in the schematic and in the
+   extraction.

@@ -51,7 +51,7 @@ CSK3 xc3.qb 0 2f
 * Gear integration, because the trapezoidal rule rings on the supply
 * currents of this deck. The device probes need the schematic netlist.
 option method=gear
-save v(vdd) v(vdda) v(en) v(ben) i(vsup) i(vbias) @m.xhdr.xstv.msky130_fd_pr__nfet_01v8[id] @m.xhdr.xdrp.msky130_fd_pr__pfet_01v8[id] @m.xhdr.xdrf.msky130_fd_pr__pfet_01v8[id]
+save v(vdd) v(vdda) v(en) v(ben) v(xhdr.g) i(vsup) i(vbias) @m.xhdr.xstv.msky130_fd_pr__nfet_01v8[id] @m.xhdr.xdrp.msky130_fd_pr__pfet_01v8[id] @m.xhdr.xdrf.msky130_fd_pr__pfet_01v8[id]
 tran 50p 3.5u 0 0.2n
 
 * thresholds from the corner supply
@@ -70,6 +70,11 @@ meas tran t_done when v(ben)=$&vhalf fall=1
 let ramp_ns   = (t_90 - t_10)*1e9
 let tready_ns = (t_99 - t_en)*1e9
 let done_ns   = (t_done - t_en)*1e9
+let done_after_ready_ns = (t_done - t_99)*1e9
+
+* header gate where BEN falls, the ramp-done detector's trip as it acts
+meas tran g_done find v(xhdr.g) at=$&t_done
+let g_done_mv = g_done*1e3
 
 * dip below the running peak and lowest rail, EN rise to EN fall
 let vdda  = v(vdda)
@@ -128,6 +133,8 @@ echo "dip_mv = $&dip_mv"
 echo "vdda_min_mv = $&vdda_min_mv"
 echo "tready_ns = $&tready_ns"
 echo "done_ns = $&done_ns"
+echo "done_after_ready_ns = $&done_after_ready_ns"
+echo "g_done_mv = $&g_done_mv"
 echo "iref_ua = $&iref_ua"
 echo "istarve_ua = $&istarve_ua"
 echo "idone_ua = $&idone_ua"

@@ -56,8 +56,8 @@ array, the core's schematic, the top levels and the whole-macro decks
 from their scripts. The runs outside the sign-off are make targets
 (`board-ramp`, `energy-slow`, `ramp-200`, `offset-planted`,
 `offset-complement`, `coupling-sensitivity`, `offset-neighbours`,
-`array-powerup` and `key-reliability`), and the datasheet gives their
-results.
+`array-powerup`, `key-reliability` and `done-crossings`), and the
+datasheet gives their results.
 
 ## 3 Results
 
