@@ -415,8 +415,8 @@ three sigma of 517.9 mV.
 =========
 
 The core (array, dummy ring and the header's analog devices) is one
-leaf cell drawn by ``layout/core.py``. It measures 146.6 x 49.4 um,
-7246 um2 (``build/gds/core.gds``). The cell is 4.85 x 2.19 um,
+leaf cell drawn by ``layout/core.py``. It measures 162.5 x 49.9 um,
+8112 um2 (``build/gds/core.gds``). The cell is 4.85 x 2.19 um,
 point-symmetric about its centre. Rows are placed by translation and
 columns mirrored in x, so a storage node faces the taps and supply
 contacts of the next row, each cell has its own bitline contact and

@@ -995,3 +995,26 @@ Fix
    The mirror is drawn as single devices of one size on both sides, so
    its ratio and currents are the same in the schematic and in the
    extraction.
+
+9.5 The longer device row lifted VDDA before the clamp released
+---------------------------------------------------------------
+
+Symptom
+   The first clean-clone run of the repaired core (0014d96) failed
+   ramp_monotonic at sf_hot: 5.28 mV against 5 mV, 4.75 mV before.
+   The dip came 1 ns after the pre-release peak of VDDA, 7.05 mV
+   against 6.44 mV before.
+Cause
+   The mirror sat between the PMOS group and the starve device, so G's
+   track, which runs to the starve device, grew from 28.9 to 37.6 fF,
+   and the tracks to the east pins grew with the row (X from 10.7 to
+   18.5 fF). G and X then moved later in the pre-slew, and the switch
+   conducted longer into the clamp before it let go. Scaling the
+   extracted capacitance of either net back to its old value in the
+   deck of that run brought the dip under 4.7 mV.
+Fix
+   The starve device is first in the NMOS group again, with the mirror
+   east of it: G's wire is 29.9 fF and X's 14.3 fF, and the ramp bench
+   gives a dip of 3.74 to 4.72 mV at the five corners (4.67 mV at
+   sf_hot, signoff sim on the reordered core). The schematic's G wire
+   load is 29.9 fF.

@@ -48,8 +48,11 @@ PLATE_GAP   = 1.3    # met3 bottom plate to unrelated met3, 1.2 and 1.34 apart
 # name, pmos, w, l, nf, drain, gate, source
 ROW = [
     [("XCLP",  False, 12.0, 0.15, 6, "VDDA", "CL",   "VSS")],
-    # the ramp-done devices sit at the east end of the PMOS group and the
-    # west end of the NMOS group, so that the tracks of Y and YM stay short
+    # the ramp-done devices sit at the east end of the PMOS group and next
+    # to the starve device, which stays first in the NMOS group so that
+    # G's track is no longer than it must be: with the mirror west of it,
+    # G's wire grew from 28.9 to 37.6 fF and the pre-slew lifted VDDA
+    # 0.5 mV further at sf_hot (failures 9.5)
     [("XSW",   True,  8.0,  0.18, 4, "VDDA", "G",    "VDD"),
      ("XRPD",  True,  8.0,  0.18, 4, "G",    "G",    "RS"),
      ("XRPS",  True,  8.0,  0.18, 4, "RS",   "REL",  "VDD"),
@@ -58,12 +61,12 @@ ROW = [
      ("XCLDP", True,  0.84, 0.15, 1, "CL",   "REL",  "VDD"),
      ("XDRF",  True,  0.42, 2.0,  1, "YM",   "ENB",  "VDD"),
      ("XDRP",  True,  0.42, 2.0,  1, "Y",    "G",    "VDD")],
-    [("XDMO1", False, 0.84, 2.0,  1, "Y",    "YM",   "YS"),
+    [("XSTV",  False, 2.0,  2.0,  4, "G",    "NB",   "VSS"),
+     ("XDMO1", False, 0.84, 2.0,  1, "Y",    "YM",   "YS"),
      ("XDRR",  False, 0.42, 0.15, 1, "Y",    "ENB",  "VSS"),
      ("XDMD1", False, 0.84, 2.0,  1, "YM",   "YM",   "YS"),
      ("XDMD2", False, 0.84, 2.0,  1, "YM",   "YM",   "YS"),
      ("XDRN",  False, 0.84, 0.15, 1, "YS",   "BEN",  "VSS"),
-     ("XSTV",  False, 2.0,  2.0,  4, "G",    "NB",   "VSS"),
      ("XGDS",  False, 0.42, 0.15, 1, "GD",   "DONE", "VSS"),
      ("XPS1",  False, 0.42, 0.15, 1, "PA",   "PRE",  "PB"),
      ("XPS2",  False, 0.42, 0.15, 1, "PB",   "ENI",  "VSS"),

@@ -23,9 +23,9 @@ XCM G VDDA sky130_fd_pr__cap_mim_m3_1 w=7.3 l=7.3
 * switch can answer at its low plateau current.
 XRES VDDA VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* wire load of G as drawn in the core (28.8 fF extracted, against the
+* wire load of G as drawn in the core (29.9 fF extracted, against the
 * 5 fF first estimate), from the control group to the switch and Cm
-CWG G VSS 28.8f
+CWG G VSS 29.9f
 
 * starve mirror, half the diode in hdr_bias at islew 1, L 2 to match
 * it and to hold its current as G moves
