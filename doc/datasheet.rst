@@ -22,7 +22,7 @@ logic simulation.
 Every figure below names the run that made it and whether it comes
 from the schematic, from the extracted core or from the model. Unless
 a figure names another run, it comes from the sign-off run of commit
-2b67957 (``.ci/run`` on a clean clone, ``signoff run
+152a699 (``.ci/run`` on a clean clone, ``signoff run
 signoff/scrampkey.toml``, SIGNOFF OPEN). The plots are drawn by
 ``scripts/plot_curves.py`` from the same run.
 
@@ -102,7 +102,7 @@ devices, and the header's clamp holds VDDA at VSS. When EN rises the
 wordlines fall first. A pre-slew then takes the header's gate to the
 edge of conduction while the clamp still holds VDDA, and only then
 does the clamp release and the starve current start the Miller ramp.
-VDDA rises in 46 to 113 ns (10 to 90 %) at the five corners and the
+VDDA rises in 47 to 113 ns (10 to 90 %) at the five corners and the
 cells decide during the ramp. The header then latches "ramp done",
 holds its gate at VSS and cuts the bias branch. Ramp done is a replica
 of the header switch on its gate that must carry half the current of
@@ -144,9 +144,9 @@ Parameter                              Value        Source
 Cycle, WLCLK high                      20, 10 ns    every whole-macro bench
 A, WE, D setup before the WLCLK rise   2 ns min     model violation check
 A, WE, D hold after the WLCLK fall     8 ns min     model violation check
-Access, WLCLK rise to Q, ss_cold       8 ns max     access row: 4.75 ns, extracted core
-t_ready, EN rise to VDDA within 1 %    500 ns max   ramp bench: 81.3 to 185.0 ns, extracted core
-t_done, EN rise to the first WLCLK     500 ns min   make ramp-200: 447.4 ns at ss_hot, extracted core
+Access, WLCLK rise to Q, ss_cold       8 ns max     access row: 4.74 ns, extracted core
+t_ready, EN rise to VDDA within 1 %    500 ns max   ramp bench: 82.3 to 186.2 ns, extracted core
+t_done, EN rise to the first WLCLK     500 ns min   make ramp-200: 443.7 ns at ss_hot, extracted core
 START hold after the clock edge        2.5 ns min   seq_flow minimum input delay
 t_off, EN low before the next EN rise  200 ns min   reenable bench
 =====================================  ===========  =============================================
@@ -182,37 +182,37 @@ range.
      - Status
    * - function_tt
      - 0 bits
-     - 0 bits, VDDA droop 33.9 and 34.4 mV
+     - 0 bits, VDDA droop 35.3 and 33.7 mV
      - tt, 2
      - schematic
      - met
    * - function
      - 0 bits
-     - 0 bits, droop 25.6 to 40.3 mV, no cell within 0.2 V of balance
+     - 0 bits, droop 25.9 to 42.5 mV, no cell within 0.2 V of balance
      - 5 corners, 2 each
      - schematic
      - met
    * - far_cell_rw
      - 0 bits
-     - 0 bits, write slack 9.58 to 9.81 ns
+     - 0 bits, write slack 9.59 to 9.80 ns, DONE 106.0 to 251.4 ns
      - 5 corners, 2 each
      - extracted
      - met
    * - access
      - 8 ns max
-     - 4.75 ns
+     - 4.74 ns
      - ss_cold
      - extracted
      - met
    * - ramp
      - 20 to 200 ns
-     - 46.8 (sf_hot) to 113.1 ns (fs_cold)
+     - 46.8 (sf_hot) to 113.2 ns (fs_cold), DONE 110.1 to 251.1 ns
      - 5 corners
      - extracted
      - met
    * - ramp_monotonic
      - 5 mV max
-     - 3.72 to 4.75 mV
+     - 3.74 to 4.72 mV
      - 5 corners
      - extracted
      - met
@@ -230,13 +230,13 @@ range.
      - met
    * - ones_fraction
      - 0.3 to 0.7
-     - 0.453 (ss_cold, ss_hot) to 0.516 (sf_hot)
+     - 0.438 (ss_hot) to 0.484 (fs_cold)
      - 5 corners, 64 each
      - schematic
      - met
    * - energy
      - 400 pJ max
-     - 172.4 and 172.8 pJ, 30.6 and 29.4 nA after the ramp
+     - 174.2 and 174.2 pJ, 30.5 and 29.8 nA after the ramp
      - tt, 2
      - schematic
      - met
@@ -248,7 +248,7 @@ range.
      - met
    * - standby (stretch)
      - 5 nA max
-     - 2.81 nA
+     - 2.78 nA
      - tt
      - schematic
      - met
@@ -260,7 +260,7 @@ range.
      - not met
    * - model_access
      - 15 % max
-     - 0.82 (ss_hot) to 2.18 % (tt)
+     - 0.84 (ss_hot) to 2.18 % (tt)
      - 5 corners
      - model
      - met
@@ -272,7 +272,7 @@ range.
      - met
    * - sense_reset (project)
      - 14 mV max
-     - 0.78 and 1.59 mV
+     - 0.81 and 1.19 mV
      - ss_cold, 2
      - extracted
      - met
@@ -308,7 +308,7 @@ range.
      - met
    * - reenable (project)
      - 0 bits
-     - 1 and 1 bits at tt, 1 and 0 at ss_cold
+     - 1 and 0 bits at tt, 0 and 1 at ss_cold
      - tt and ss_cold, 2 each
      - schematic
      - not met
@@ -324,6 +324,24 @@ range.
      - one extraction
      - extracted
      - met
+   * - done (crossings, project)
+     - 500 ns max
+     - 143.1 to 162.2 ns
+     - ss, 1.6 V, low passives, -20 and 85 C, 2 each
+     - extracted
+     - met
+   * - far_cell_rw (crossings, project)
+     - 0 bits
+     - 0 bits
+     - ss, 1.6 V, low passives, -20 and 85 C, 2 each
+     - extracted
+     - met
+   * - done_after_ready (crossings, project)
+     - 0 ns min
+     - 7.10 ns, ramp 19.0 ns
+     - ff, 1.95 V, -20 C, low passives, 20 ns end
+     - extracted
+     - met
 
 The whole-macro decks step at about a 400th of the fastest ramp from
 the EN rise until DONE, so no cell is left at its balance point by the
@@ -336,16 +354,16 @@ bench, whose parameters come from block runs of their own (section
 compared with. They are listed below. The extracted column is the
 model bench's own far-cell read, which stops after the first two
 reads that move Q7; the access row runs the whole far-cell sequence and
-gives 4.75 ns at ss_cold. The predicted split is clamped at VDD at
+gives 4.74 ns at ss_cold. The predicted split is clamped at VDD at
 every corner, because the read current would develop 5 to 8 V by SAE.
 
 =========  =======  =======  ========  =======  =======  ========  =======  =========
 Corner     t_wl     t_sae    I_read    C_BL     tau      sigma_SA  Model    Extracted
 =========  =======  =======  ========  =======  =======  ========  =======  =========
 tt         0.80 ns  2.66 ns  130.7 uA  31.1 fF  9.7 ps   8.19 mV   3.14 ns  3.08 ns
-ss_cold    1.17 ns  4.02 ns  80.9 uA   31.8 fF  13.6 ps  7.30 mV   4.82 ns  4.73 ns
+ss_cold    1.17 ns  4.02 ns  80.9 uA   31.8 fF  13.6 ps  7.30 mV   4.82 ns  4.74 ns
 ss_hot     1.14 ns  4.17 ns  68.2 uA   32.0 fF  14.3 ps  7.41 mV   4.93 ns  4.89 ns
-fs_cold    0.97 ns  3.19 ns  84.1 uA   32.0 fF  12.8 ps  7.08 mV   3.84 ns  3.77 ns
+fs_cold    0.97 ns  3.19 ns  84.1 uA   32.0 fF  12.8 ps  7.08 mV   3.84 ns  3.78 ns
 sf_hot     0.73 ns  2.51 ns  163.9 uA  30.5 fF  9.1 ps   9.15 mV   2.93 ns  2.89 ns
 =========  =======  =======  ========  =======  =======  ========  =======  =========
 
@@ -357,8 +375,8 @@ sf_hot     0.73 ns  2.51 ns  163.9 uA  30.5 fF  9.1 ps   9.15 mV   2.93 ns  2.89
 
 Each cell's power-up value is set by the mismatch of its four latch
 devices. Over 64 mismatch power-ups of a cell with its row and column
-loads (ones bench, schematic) the fraction of ones lies between 0.453
-and 0.516 at the five corners.
+loads (ones bench, schematic) the fraction of ones lies between 0.438
+and 0.484 at the five corners.
 
 .. image:: ones.png
    :alt: Fraction of ones by corner
@@ -542,7 +560,7 @@ Fault                     Slip                                     Result
 ========================  =======================================  ============================================
 bias_resistor_short       starve reference typed 19 um for 190     ramp 12.0 ns (sf_hot), 15.6 ns (tt)
 wlr_via_missing           via of the ring wordline left out        LVS of the core fails
-sense_reset_long          sense amplifier reset PMOS 4 um long     sense_reset 850 and 872 mV at ss_cold
+sense_reset_long          sense amplifier reset PMOS 4 um long     sense_reset 862 and 876 mV at ss_cold
 sae_tap_early             SAE taken from the delay line's first    model_split -65.3 (ss_cold), -59.4 (fs_cold)
                           tap, before the wordline rises
 seq_reset_skips_off       reset skips the t_off wait               seq_bench 35 failures
@@ -557,18 +575,18 @@ The rows and budgets below are not met. Each stands in
 =========================  =====================================================
 Item                       State
 =========================  =====================================================
-reenable (project row)     1 and 1 bits differ at tt, 1 and 0 at ss_cold, against
+reenable (project row)     1 and 0 bits differ at tt, 0 and 1 at ss_cold, against
                            0; the differing cells keep their sign at half the
                            supply and are turned later in the ramp (F3)
 undecided (stretch)        5.14 to 6.45 % against 5 %, an estimate
 header bias budget         14.29 uA at tt against 6 uA, until DONE
-VDDA droop budget          25.6 to 40.3 mV during a write against 20 mV, once
+VDDA droop budget          25.9 to 42.5 mV during a write against 20 mV, once
                            the wires couple to VDDA (failures 8.3)
-ramp dip budget            3.72 to 4.97 mV against 1 mV, limit 5 mV met
-crossing ramp dip          5.29 to 5.88 mV at 10 of the 12 crossings at 1.95 V,
+ramp dip budget            3.74 to 4.99 mV against 1 mV, limit 5 mV met
+crossing ramp dip          5.10 to 9.73 mV at 11 of the 12 crossings at 1.95 V,
                            over the 5 mV limit of the corners
 crossing sense offset      undecided search trials at sf 1.6 V, reads correct
-CI budget                  237.3 core-minutes against 220
+CI budget                  444.0 core-minutes against 220 on this machine
 =========================  =====================================================
 
 10. Runs outside the sign-off
@@ -588,14 +606,14 @@ breakpoint grid), with 25 to 27 nA drawn once the ramp is done.
 ``make ramp-200`` runs the ramp bench at the 200 ns end of the ramp
 window (islew from each corner's ramp fit) at tt, ss_cold and ss_hot,
 and holds DONE within 500 ns of the EN rise. The table gives its run on
-939e26a (extracted core).
+152a699 (extracted core).
 
 =========  ======  ========  ========  ========  =======
 Corner     islew   Ramp      t_ready   t_done    Dip
 =========  ======  ========  ========  ========  =======
-tt         0.3205  201.2 ns  287.8 ns  437.8 ns  4.95 mV
-ss_cold    0.5439  200.8 ns  309.9 ns  413.1 ns  3.73 mV
-ss_hot     0.5228  201.3 ns  306.7 ns  447.4 ns  4.06 mV
+tt         0.3205  200.5 ns  285.4 ns  433.8 ns  4.99 mV
+ss_cold    0.5439  200.3 ns  307.4 ns  410.2 ns  3.74 mV
+ss_hot     0.5228  200.6 ns  304.0 ns  443.7 ns  4.06 mV
 =========  ======  ========  ========  ========  =======
 
 The dip at this end comes before the clamp releases, and lies over
@@ -699,61 +717,67 @@ row and column.
 islew 1 and header_tb on the header block at every crossing of tt, ss
 and ff transistors with 1.6 and 1.95 V, -20 and 85 C and low and high
 passives, and header_tb with 40 mismatch samples where the replica has
-the least drive and at the 20 ns end. The table gives its run on the
-header and core of 939e26a.
+the least drive and at the 20 ns end. The table gives its run on
+152a699.
 
 ======================================================  ==================  ==================
 Run                                                     EN rise to DONE     DONE after t_ready
 ======================================================  ==================  ==================
-ramp, extracted core, 24 crossings                      101.9 to 252.5 ns   24.8 to 67.0 ns
-header_tb, 24 crossings                                 97.2 to 212.5 ns    20.0 to 51.2 ns
-header_tb, ss, 1.6 V, 4 crossings, 40 samples each      113.4 to 222.6 ns   17.7 ns or more
-header_tb, islew 3, tt and ff, 1.95 V, -20 C, 3 x 40    45.3 to 78.3 ns     5.0 ns or more
+ramp, extracted core, 24 crossings                      100.8 to 250.8 ns   24.7 to 66.8 ns
+header_tb, 24 crossings                                 97.6 to 213.0 ns    20.1 to 51.5 ns
+header_tb, ss, 1.6 V, 4 crossings, 40 samples each      113.6 to 223.2 ns   17.8 ns or more
+header_tb, islew 3, tt and ff, 1.95 V, -20 C, 3 x 40    45.5 to 78.5 ns     5.0 ns or more
 ======================================================  ==================  ==================
 
-The header gate is at 79 to 270 mV as BEN falls (header_tb, 24
+The header gate is at 79 to 271 mV as BEN falls (header_tb, 24
 crossings). The same ramp runs put the dip below the running peak of
-VDDA at 5.29 to 5.88 mV at 10 of the 12 crossings at 1.95 V, over the
-5 mV of the ramp_monotonic row, which holds at the five corners; the
-dip comes before the clamp releases (section 9).
+VDDA over the 5 mV of the ramp_monotonic row, which holds at the five
+corners, at 11 of the 12 crossings at 1.95 V: 5.10 to 5.89 mV before
+the clamp releases, and 9.73 mV in the ramp at ss, 1.95 V, -20 C, low
+passives (section 9).
 
 11. Sign-off run and its cost
 =============================
 
 ``make check`` runs the unit tests and ``signoff run`` on every
 configuration, then prints the minutes that each bench's runs took,
-one core a run. The table gives them for the sign-off run of 2b67957 on
-8 cores (32 minutes 52 seconds of wall time). The budget is 220 core-minutes, so that
-the run fits the 120-minute limit on a 2-core machine. This run is
-17.3 core-minutes over it, and the budget stands in the pending list.
-Against the run of a31d970 (290.5 core-minutes), macro fell from 143.2
-to 99.1, reenable from 27.6 to 19.3 and the planted faults from 11.5
-to 9.4, while offset rose from 32.0 to 41.4.
+one core a run. The table gives them for the sign-off run of 152a699 on
+this session's 8 cores (63 minutes 20 seconds of wall time). The
+budget is 220 core-minutes, so that the run fits the 120-minute limit
+on a 2-core machine. This run took 444.0, and the budget stands in the
+pending list. The benches whose work did not change took 1.4 to 3.2
+times as long as in the run of 2b67957 on an earlier machine (237.3
+in all): psnm 0.6 against 0.3, seq_flow 2.4 against 1.7, ones 44.7
+against 23.1, undecided 4.1 against 1.3. Three ramp runs at the lowest
+priority shared the machine for its first 50 minutes. The crossings
+configuration adds 11.7.
 
 ===================================  =====  ========
 Bench or fault                       Runs   Core-min
 ===================================  =====  ========
-access                               1      1.4
-energy                               2      10.7
-far_rw                               10     16.3
-macro                                10     99.1
-model                                5      7.9
-model_read                           2      0.4
-offset                               10     41.4
-ones                                 320    23.1
-psnm                                 40     0.3
-ramp                                 5      3.9
-reenable                             4      19.3
+access                               1      2.7
+energy                               2      22.6
+far_rw                               10     29.4
+macro                                10     170.7
+model                                5      17.7
+model_read                           2      0.9
+offset                               10     72.6
+ones                                 320    44.7
+psnm                                 40     0.6
+ramp                                 5      7.2
+reenable                             4      39.5
 seq_bench                            1      0.0
-seq_flow                             1      1.7
+seq_flow                             1      2.4
 seq_reset                            1      0.0
-standby                              1      1.1
-undecided                            5      1.3
-fault:bias_resistor_short/ramp       5      4.5
-fault:sae_tap_early/model_read       2      0.5
-fault:sense_reset_long/far_rw        2      4.4
+standby                              1      1.9
+undecided                            5      4.1
+fault:bias_resistor_short/ramp       5      6.8
+fault:sae_tap_early/model_read       2      1.2
+fault:sense_reset_long/far_rw        2      7.5
 fault:seq_reset_skips_off/seq_bench  1      0.0
-total                                       237.3
+crossings: far_rw                    4      10.5
+crossings: ramp_fast                 1      1.2
+total                                       444.0
 ===================================  =====  ========
 
 The whole-macro decks step at about a 400th of the fastest ramp from

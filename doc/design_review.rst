@@ -343,13 +343,15 @@ samples at each of the seven crossings. The table gives the second run.
      - Result at seven crossings
      - Closest to budget
    * - header_tb
-     - all pass
-     - ramp 46.9 ns (ss transistors, low passives) to 81.5 ns (ff
-       transistors, high passives) against 40 to 100 ns; bias 5.47 uA
-       at ss 1.95 V -20 C against 6 uA; dip 0.33 to 0.51 mV against
-       1 mV; droop 6.2 to 7.7 mV; t_ready 88.7 to 139.7 ns. With EN
-       low the header draws 25.7 nA at fs 1.95 V 85 C and 20.9 nA at
-       ff 1.6 V 85 C (standby is budgeted at tt only).
+     - all pass but the bias budget
+     - ramp 49.5 ns (ss transistors, low passives) to 79.8 ns (ff
+       transistors, high passives) against 40 to 100 ns; bias 10.2 to
+       17.5 uA until DONE against 6 uA, 2.9 to 8.2 uA of it in the
+       ramp-done detector (listed as header_bias_budget); dip 0.39 to
+       0.58 mV against 1 mV; droop 6.2 to 7.7 mV; t_ready 89.5 to
+       133 ns; DONE 115 to 176 ns. With EN low the header draws 25.7 nA
+       at fs 1.95 V 85 C and 20.9 nA at ff 1.6 V 85 C (standby is
+       budgeted at tt only). Rerun on 152a699.
    * - column_tb
      - all pass, no read or write error
      - access estimate 3.62 ns at sf 1.6 V -20 C; write margin 576 mV
@@ -372,31 +374,31 @@ samples at each of the seven crossings. The table gives the second run.
 The board-ramp run (make board-ramp, VDD over 1 ms with EN low, tt,
 schematic) keeps VDDA under 28.4 mV against 50 mV.
 
-The plan's passive crossings ran at 1.8 V and 27 C alone, and ss with
-low passives was not run at 1.6 V, where the ramp-done detector of the
-first cut did not trip (finding H1). Its repair compares the header
-gate against a matched PMOS reference, and is held at these crossings:
+The ramp-done detector compares the header gate against a matched
+PMOS reference (finding H1), and holds at these crossings:
 
 * signoff/crossings.toml, in CI, on the extracted core: at ss, 1.6 V
   and low passives, -20 and 85 C, two mismatch samples each, DONE
-  rises at 139.0 to 160.1 ns and the far cells write and read with 0
-  errors; at ff, 1.95 V, -20 C, low passives and the 20 ns end, DONE
-  comes 7.0 ns after t_ready (signoff run of 939e26a's design).
+  rises at 143.1 to 162.2 ns and the far cells write and read with 0
+  errors; at ff, 1.95 V, -20 C, low passives and the 20 ns end (ramp
+  19.0 ns), DONE comes 7.10 ns after t_ready (sign-off run of
+  152a699).
 * make done-crossings (benches/checks/done_crossings.toml, run on
-  939e26a's design) at every crossing of tt, ss and ff with 1.6 and
-  1.95 V, -20 and 85 C and low and high passives: the ramp bench
-  (extracted core, islew 1) puts DONE at 101.9 to 252.5 ns, 24.8 to
-  67.0 ns after t_ready, and header_tb 20.0 to 51.2 ns after t_ready,
-  with the gate at 79 to 270 mV as BEN falls. In 40 mismatch samples
-  of header_tb at ss, 1.6 V, both temperatures and both passives DONE
-  rises in every sample, at 113.4 to 222.6 ns and 17.7 ns or more
-  after t_ready; at the 20 ns end (islew 3, ramps of 18.6 to 33.7 ns)
-  at tt and ff, 1.95 V, -20 C it comes 5.0 ns or more after t_ready.
-* The same ramp runs put the dip over the 5 mV limit at 1.95 V: 5.29
-  to 5.88 mV at 10 of the 12 crossings there (ss with low passives
-  under it), and 5.82 mV at ff, 1.95 V, -20 C, high passives on the
-  core before the repair. The dip comes before the clamp releases and
-  is listed as crossing_ramp_dip.
+  152a699) at every crossing of tt, ss and ff with 1.6 and 1.95 V, -20
+  and 85 C and low and high passives: the ramp bench (extracted core,
+  islew 1) puts DONE at 100.8 to 250.8 ns, 24.7 to 66.8 ns after
+  t_ready, and header_tb 20.1 to 51.5 ns after t_ready, with the gate
+  at 79 to 271 mV as BEN falls. In 40 mismatch samples of header_tb at
+  ss, 1.6 V, both temperatures and both passives DONE rises in every
+  sample, at 113.6 to 223.2 ns and 17.8 ns or more after t_ready; at
+  the 20 ns end (islew 3, ramps of 18.6 to 33.8 ns) at tt and ff,
+  1.95 V, -20 C it comes 5.0 ns or more after t_ready.
+* The same ramp runs put the dip over the 5 mV limit at 1.95 V: 5.10
+  to 5.89 mV before the clamp releases at 10 of the 12 crossings there
+  (5.82 mV at ff, 1.95 V, -20 C, high passives on the core before the
+  repair), and 9.73 mV in the ramp at ss, 1.95 V, -20 C, low passives,
+  at two thirds of VDD. At 1.6 V it is 3.74 to 4.20 mV. Both are
+  listed as crossing_ramp_dip.
 
 6. Review of the drawn core
 ===========================

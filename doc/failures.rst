@@ -975,10 +975,10 @@ Cause
 Fix
    A 2:1 mirror moves the trip to G = 0.17 V and more, where G still
    falls at the starve current, and L 2 on both PMOS doubles the
-   current that moves Y. DONE is at 158 ns at tt and 253 ns at ss_hot,
-   and 419 to 451 ns at the 200 ns end. The buffer was taken out. At
-   the 20 ns end DONE still follows t_ready by 5 ns or more (block
-   bench, 40 samples at tt and ff, 1.95 V, -20 C).
+   current that moves Y. On the core of 152a699 DONE is at 156.7 ns at
+   tt and 250.8 ns at ss_hot (ramp bench), and 410.2 to 443.7 ns at the
+   200 ns end (make ramp-200). The buffer was taken out. At the 20 ns
+   end DONE still follows t_ready (section 10.5 of the datasheet).
 
 9.4 Narrow fingers disagree between schematic and extraction
 ------------------------------------------------------------

@@ -50,9 +50,8 @@ ROW = [
     [("XCLP",  False, 12.0, 0.15, 6, "VDDA", "CL",   "VSS")],
     # the ramp-done devices sit at the east end of the PMOS group and next
     # to the starve device, which stays first in the NMOS group so that
-    # G's track is no longer than it must be: with the mirror west of it,
-    # G's wire grew from 28.9 to 37.6 fF and the pre-slew lifted VDDA
-    # 0.5 mV further at sf_hot (failures 9.5)
+    # G's track stays short (29.9 fF): a longer G wire slows the pre-slew
+    # and lifts VDDA further before the clamp releases (failures 9.5)
     [("XSW",   True,  8.0,  0.18, 4, "VDDA", "G",    "VDD"),
      ("XRPD",  True,  8.0,  0.18, 4, "G",    "G",    "RS"),
      ("XRPS",  True,  8.0,  0.18, 4, "RS",   "REL",  "VDD"),
