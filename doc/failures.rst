@@ -928,8 +928,9 @@ Cause
    Y was the current of the weak replica XDRP (0.42/2 on G) times a
    300 um poly resistor, a fixed trip current of about 3 uA. At G = 0
    the replica reaches it only with strong PMOS, a high supply or
-   high-sheet poly: a DC sweep of G put the trip at G = 0.02 to 0.15 V
-   at 1.6 V and no trip at all at ss with low passives. The ramp at the
+   high-sheet poly: a DC sweep of G (scratch deck, not kept) put the
+   trip at G = 0.02 to 0.15 V at 1.6 V and no trip at all at ss with
+   low passives. The ramp at the
    20 ns end at 1.6 V leaves G only 0.2 V above VSS at 90 % of VDDA, so
    there is no room to move a fixed current threshold.
 Fix
@@ -937,8 +938,9 @@ Fix
    EN is high, feeds a 2:1 NMOS mirror whose output loads Y. Y rises
    once the replica carries half the reference's full-drive current,
    so both sides follow the PMOS corner, the supply and the
-   temperature: the trip is at G = 0.17 to 0.25 V at 1.6 V and 0.27 to
-   0.35 V at 1.95 V over 20 crossings, mismatch sigma 15 mV. BEN cuts
+   temperature: BEN falls with G at 79 to 271 mV over the 24 crossings
+   of make done-crossings, mismatch sigma 11 to 13 mV at ss, 1.6 V
+   (header_tb on 152a699). BEN cuts
    the mirror's common source, so Y holds high on the replica once
    DONE has risen. The crossings configuration keeps the case as rows.
 
@@ -948,7 +950,8 @@ Fix
 Symptom
    The first mirror cut tripped at G = 0.30 V at ss, 1.6 V, -20 C and
    0.45 V at fs there, inside the Miller plateau of the fastest ramp,
-   against 0.06 to 0.08 V at the other corners.
+   against 0.06 to 0.08 V at the other corners (DC sweep, scratch deck,
+   not kept).
 Cause
    The BEN switch sat between the reference and the mirror diode, with
    its source at the diode's 0.7 V. With slow NMOS at 1.6 V it had
@@ -965,7 +968,7 @@ Symptom
    With a 2:3 mirror and both PMOS at L 4, DONE came at 184 ns at tt
    and 295 ns at ss_hot (150 and 259 ns before) and at 483 ns at the
    200 ns end at ss_hot, close to the 500 ns ceiling, although a DC
-   sweep put the trip at G = 0.16 V.
+   sweep (scratch deck, not kept) put the trip at G = 0.16 V.
 Cause
    The trip sat where G approaches VSS slowly, once the starve device
    leaves saturation, and Y moves on the small difference between the
@@ -973,8 +976,8 @@ Cause
    only at G = 0.01 V. Two inverters on the comparison node, with the
    devices placed to keep its track short, changed DONE by under 8 ns.
 Fix
-   A 2:1 mirror moves the trip to G = 0.17 V and more, where G still
-   falls at the starve current, and L 2 on both PMOS doubles the
+   A 2:1 mirror moves the trip to G = 0.17 V and more in the same
+   sweep, where G still falls at the starve current, and L 2 on both PMOS doubles the
    current that moves Y. On the core of 152a699 DONE is at 156.7 ns at
    tt and 250.8 ns at ss_hot (ramp bench), and 410.2 to 443.7 ns at the
    200 ns end (make ramp-200). The buffer was taken out. At the 20 ns
@@ -986,8 +989,9 @@ Fix
 Symptom
    A mirror diode drawn as one device with five 0.42 um fingers (w 2.1,
    nf 5, L 1) drew 5.7 uA at 0.8 V in the kit's continuous models where
-   five separate 0.42 um devices draw 10.7 uA, and in a sweep run
-   through signoff sim ngspice found no model for it at any corner.
+   five separate 0.42 um devices draw 10.7 uA (scratch deck, not
+   kept), and in a sweep run through signoff sim ngspice found no model
+   for it at any corner.
 Cause
    The models take w as the total width and do not see the narrow
    fingers, which the extraction returns as separate devices.

@@ -91,12 +91,12 @@ XDTS XA  PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1
 * while EN is high) compare their currents through a 2:1 NMOS mirror.
 * Y rises once the replica carries half the reference's full-drive
 * current. Both sides move with the PMOS corner, supply and temperature
-* alike, so G trips at 0.17 to 0.25 V at 1.6 V and 0.27 to 0.35 V at
-* 1.95 V over the corners, mismatch sigma 15 mV: above the tail where
-* the starve device leaves G, and below G at t_ready of the 20 ns ramp
-* at 1.95 V (doc/failures.rst 9.1 and 9.3). The replica is 0.42/2, a
-* small load on G; the reference matches it, and draws 3 to 8 uA until
-* DONE.
+* alike, so BEN falls with G at 79 to 271 mV over the 24 crossings of
+* the specification's ranges, mismatch sigma 11 to 13 mV at ss, 1.6 V
+* (header_tb, make done-crossings): above the tail where the starve
+* device leaves G, and below G at t_ready of the 20 ns ramp at 1.95 V
+* (doc/failures.rst 9.1 and 9.3). The replica is 0.42/2, a small load
+* on G; the reference matches it, and draws 3 to 8 uA until DONE.
 XDRP Y   G   VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 XDRF YM  ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 nf=1
