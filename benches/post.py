@@ -134,14 +134,19 @@ def sense_reset(time, data, reads, supply):
     return max(residues) * 1e3
 
 
-def done_delay(time, data, sequence):
-    """EN rise to DONE, which must come before the first access."""
-    rise = sequence.enable_edges[0][1]
+def done_rise(time, data, rise):
+    """Time at which DONE rises after the EN rise at `rise`."""
     try:
-        done = waveform.crossing(time, data["v(xdut.done)"], stimulus.DONE_LEVEL, start=rise)
+        return waveform.crossing(time, data["v(xdut.done)"], stimulus.DONE_LEVEL, start=rise)
     except waveform.WaveformError:
         raise waveform.WaveformError(f"DONE does not rise in the {(time[-1] - rise) * 1e9:.0f} ns"
                                      " after the EN rise") from None
+
+
+def done_delay(time, data, sequence):
+    """EN rise to DONE, which must come before the first access."""
+    rise = sequence.enable_edges[0][1]
+    done = done_rise(time, data, rise)
     if done > sequence.first_clock:
         raise waveform.WaveformError(f"DONE rises {(done - rise) * 1e9:.1f} ns after the EN rise, after"
                                      f" the first WLCLK at {(sequence.first_clock - rise) * 1e9:.1f} ns")
@@ -247,7 +252,7 @@ def ramp_step(time, data, sequence, supply):
     not exceed a 400th of the ramp."""
     rise = sequence.enable_edges[0][1]
     ramp = waveform.rise(time, data["v(xdut.vdda)"], supply, rise)
-    done = waveform.crossing(time, data["v(xdut.done)"], stimulus.DONE_LEVEL, start=rise)
+    done = done_rise(time, data, rise)
     largest = float(np.max(np.diff(time[(time >= rise) & (time <= done)])))
     if largest > ramp / stimulus.STEPS_PER_RAMP:
         raise waveform.WaveformError(f"a step of {largest * 1e12:.0f} ps before DONE, over a"

@@ -714,7 +714,7 @@ row and column.
 --------------------------------
 
 ``make done-crossings`` runs the ramp bench on the extracted core at
-islew 1 and header_tb on the header block at every crossing of tt, ss
+islew 1 and header_tb on the header block (schematic) at every crossing of tt, ss
 and ff transistors with 1.6 and 1.95 V, -20 and 85 C and low and high
 passives, and header_tb with 40 mismatch samples where the replica has
 the least drive and at the 20 ns end. The table gives its run on

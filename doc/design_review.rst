@@ -387,7 +387,7 @@ PMOS reference (finding H1), and holds at these crossings:
   152a699) at every crossing of tt, ss and ff with 1.6 and 1.95 V, -20
   and 85 C and low and high passives: the ramp bench (extracted core,
   islew 1) puts DONE at 100.8 to 250.8 ns, 24.7 to 66.8 ns after
-  t_ready, and header_tb 20.1 to 51.5 ns after t_ready, with the gate
+  t_ready, and header_tb (schematic) 20.1 to 51.5 ns after t_ready, with the gate
   at 79 to 271 mV as BEN falls. In 40 mismatch samples of header_tb at
   ss, 1.6 V, both temperatures and both passives DONE rises in every
   sample, at 113.6 to 223.2 ns and 17.8 ns or more after t_ready; at

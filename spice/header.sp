@@ -103,7 +103,7 @@ XDRF YM  ENB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2.0 nf=1
 + ad=0.122 as=0.122 pd=1.42 ps=1.42
 * mirror of 0.84/2 units, two in the diode and one at Y, as single
 * devices so that the schematic and the extraction agree; the units'
-* area holds the trip's mismatch to the 15 mV sigma
+* area holds the trip's mismatch to the sigma above
 XDMD1 YM  YM  YS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.0 nf=1
 + ad=0.244 as=0.244 pd=2.26 ps=2.26
 XDMD2 YM  YM  YS  VSS sky130_fd_pr__nfet_01v8 w=0.84 l=2.0 nf=1
